@@ -15,7 +15,7 @@ import pam4  # noqa: E402
 import tx  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ["ip/slicer.sp", "ip/demux14.sp", "ip/pam4rx_afe.sp"]
+PARENTS = ["ip/slicer.sp", "ip/demux14.sp", "ip/pam4rx_front.sp", "ip/pam4rx_afe.sp"]
 SLICERS = ("hi", "mid", "lo")
 LATCHES = [(slicer, phase) for slicer in SLICERS for phase in ("e", "o")]
 TRIM_BITS = 6
