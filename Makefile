@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/pam4rx.toml
 CORNER ?= typical
 
-.PHONY: setup lane test build channel budget bench signoff clean
+.PHONY: setup lane test build channel stimulus budget bench signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -15,12 +15,17 @@ lane: setup build
 test: setup build
 	$(PYTHON) -m pytest -q tests
 
-build: channel
+build: channel stimulus
 
 channel: bench/channel.sp
 
 bench/channel.sp: scripts/channel.py
 	$(PYTHON) scripts/channel.py
+
+stimulus: bench/backend_stimulus.sp
+
+bench/backend_stimulus.sp: scripts/backend.py scripts/pam4.py
+	$(PYTHON) scripts/backend.py --stimulus
 
 budget:
 	$(PYTHON) scripts/budget.py

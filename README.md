@@ -81,8 +81,8 @@ configuration in `signoff/`.
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit for each leaf block, and the parents `slicer`, `demux14`, `pam4rx_front` and `pam4rx_afe` |
-| `bench/` | ngspice decks of the block benches, and the generated channel ladder |
-| `scripts/` | the channel generator, bench transmitter, budget, lane bench and measurements |
-| `tests/` | tests of the measurements, channel and transmitter; own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `bench/` | ngspice decks of the block benches, the generated channel ladder and the generated back-end stimulus |
+| `scripts/` | the channel generator, bench transmitter, budget, lane bench, back-end stimulus and count, and measurements |
+| `tests/` | tests of the measurements, back-end count, channel and transmitter; own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations and the open-items list |
 | `doc/` | datasheet, design review, design failures, channel and budget notes, plots |
