@@ -34,3 +34,29 @@ signoff: setup build
 
 clean:
 	rm -rf build
+
+# real-number model, its check bench and the training harness around the logic
+MODEL_PACKAGES := model/pam4rx_params_pkg.sv model/pam4rx_wave_pkg.sv model/pam4rx_measure_pkg.sv
+MODEL_BLOCKS := $(filter-out $(MODEL_PACKAGES) model/train_top.sv,$(wildcard model/*.sv))
+VERILATOR := verilator --binary --timing --assert --timescale 1ps/1fs --build-jobs 1 -Wno-fatal
+PARAMS ?= tests/cases/params_typical_vcm0p6.txt
+SEED ?= 1
+
+.PHONY: model-sim model-check margin-scan
+
+model-sim: build/model/Vtrain_top
+
+model-check: build/model/Vmodel_check
+
+build/model/Vtrain_top: $(MODEL_PACKAGES) $(MODEL_BLOCKS) model/train_top.sv $(wildcard rtl/*.sv)
+	mkdir -p build/model/train_top
+	$(VERILATOR) --top-module train_top --Mdir build/model/train_top -o ../Vtrain_top $^
+
+build/model/Vmodel_check: $(MODEL_PACKAGES) $(MODEL_BLOCKS) tests/model/model_check.sv
+	mkdir -p build/model/model_check
+	$(VERILATOR) --top-module model_check --Mdir build/model/model_check -o ../Vmodel_check $^
+
+# margin against sampling phase at the trained codes, for doc/plots/margin_scan.png
+margin-scan: build/model/Vtrain_top
+	build/model/Vtrain_top +params=$(PARAMS) +seed=$(SEED) +scan=build/model/margin_scan.csv
+	$(PYTHON) scripts/plot_margin_scan.py build/model/margin_scan.csv doc/plots/margin_scan.png
