@@ -42,14 +42,14 @@ module pam4rx_demux #(
     end
   end
 
-  always @(posedge ck250) begin
-    for (int symbol = 0; symbol < 8; symbol++) begin
-      automatic int edge_number = window_first_edge + symbol;
-      data[2 * symbol] <= edge_number >= 0 ? msb[edge_number % DEPTH] : 1'b0;
-      data[2 * symbol + 1] <= edge_number >= 0 ? lsb[edge_number % DEPTH] : 1'b0;
-    end
+  always @(posedge ck250 or posedge rst) begin
+    if (rst) data <= '0;
+    else
+      for (int symbol = 0; symbol < 8; symbol++) begin
+        automatic int edge_number = window_first_edge + symbol;
+        data[2 * symbol] <= edge_number >= 0 ? msb[edge_number % DEPTH] : 1'b0;
+        data[2 * symbol + 1] <= edge_number >= 0 ? lsb[edge_number % DEPTH] : 1'b0;
+      end
   end
-
-  always @(rst) if (rst !== 1'b0) data <= '0;
 
 endmodule

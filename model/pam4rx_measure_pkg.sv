@@ -152,10 +152,10 @@ package pam4rx_measure_pkg;
       result.thresholds[group] = (bottom_of_high[best] + top_of_low[best]) / 2;
       result.phases[group] = best * dt;
 
-      for (int offset = -phase_count; offset <= phase_count; offset++) begin
+      for (int shift = -phase_count; shift <= phase_count; shift++) begin
         bit open = 1;
         for (int symbol = first; symbol < first + count; symbol++) begin
-          real value = wave_at(wave, dt, origin + symbol * ui + (best + offset) * dt);
+          real value = wave_at(wave, dt, origin + symbol * ui + (best + shift) * dt);
           if (sent[symbol] >= HIGHS[group] && value <= result.thresholds[group]) open = 0;
           if (sent[symbol] <= LOWS[group] && value >= result.thresholds[group]) open = 0;
         end

@@ -63,7 +63,7 @@ package pam4rx_params_pkg;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "params: cannot open %s", path);
-    while ($fgets(line, file)) begin
+    while ($fgets(line, file) != 0) begin
       int first = 0;
       number++;
       while (first < line.len() && line.getc(first) inside {" ", "\t", "\r", "\n"}) first++;
@@ -173,9 +173,11 @@ package pam4rx_params_pkg;
       else $fatal(1, "params: latch_resolve and latch_tau must be positive");
     assert (scalar("noise_rms") >= 0 && scalar("jitter_rms") >= 0 && scalar("offset_sigma") >= 0)
       else $fatal(1, "params: noise_rms, jitter_rms and offset_sigma must not be negative");
+    // The demultiplexer takes a decision half a period after its edge, so the last symbol of a
+    // window is in hand 8.5 UI after the first, and a window cannot come out before 9 UI.
     assert (scalar("data_latency") == $floor(scalar("data_latency"))
-            && scalar("data_latency") >= 8 && scalar("data_latency") <= 64)
-      else $fatal(1, "params: data_latency %g is no whole number of 8 to 64 symbols", scalar("data_latency"));
+            && scalar("data_latency") >= 9 && scalar("data_latency") <= 64)
+      else $fatal(1, "params: data_latency %g is no whole number of 9 to 64 symbols", scalar("data_latency"));
     if (scalars.exists("tx_stuck_idle"))
       assert (scalars["tx_stuck_idle"] inside {0.0, 1.0})
         else $fatal(1, "params: tx_stuck_idle must be 0 or 1");
@@ -242,13 +244,13 @@ package pam4rx_params_pkg;
   // tables run from the most negative code up
   function automatic real dac_threshold(string slicer, logic signed [7:0] code);
     int index;
-    index = 128 + code;
+    index = 128 + int'(code);
     return tables[{"dac_", slicer}][index];
   endfunction
 
   function automatic real trim_shift(string latch, logic signed [5:0] code);
     int index;
-    index = 32 + code;
+    index = 32 + int'(code);
     return tables[{"trim_", latch}][index];
   endfunction
 

@@ -88,7 +88,7 @@ package pam4rx_wave_pkg;
   // The state goes by ref because Verilator 5.046 lost the copy-back of an inout argument in
   // the latch and drew the same number on every edge.
   function automatic longint unsigned seed_stream(longint unsigned seed, int stream);
-    longint unsigned mixed = seed + 64'h9E3779B97F4A7C15 * longint'(stream + 1);
+    longint unsigned mixed = seed + 64'h9E3779B97F4A7C15 * (longint'(stream) + 64'd1);
     mixed = (mixed ^ (mixed >> 30)) * 64'hBF58476D1CE4E5B9;
     mixed = (mixed ^ (mixed >> 27)) * 64'h94D049BB133111EB;
     mixed = mixed ^ (mixed >> 31);

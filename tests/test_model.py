@@ -260,7 +260,7 @@ def without(text, key):
     (params_text() + "vdd 1.2\n", "given twice"),
     (params_text(dac_lo=np.arange(-128, 127) * 1e-3), "255 values, not 256"),
     (params_text(trim_hi_o=np.arange(-32, 33) * 1e-3), "65 values, not 64"),
-    (params_text(data_latency="4"), "data_latency"),
+    (params_text(data_latency="8"), "data_latency 8 is no whole number"),
     ("", "holds no parameters"),
 ])
 def test_garbled_parameters_fail(binary, tmp_path, text, message):

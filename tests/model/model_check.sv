@@ -88,20 +88,20 @@ module model_check;
   endtask
 
   initial begin
-    string check;
+    string mode;
 
     load();
-    foreach (trims[latch]) trims[latch] = plusarg({"trim_", LATCHES[latch]}, 0);
-    foreach (thresholds[slicer]) thresholds[slicer] = plusarg({"thr_", SLICERS[slicer]}, 0);
-    obs = plusarg("obs", 0);
+    foreach (trims[latch]) trims[latch] = 6'(plusarg({"trim_", LATCHES[latch]}, 0));
+    foreach (thresholds[slicer]) thresholds[slicer] = 8'(plusarg({"thr_", SLICERS[slicer]}, 0));
+    obs = 2'(plusarg("obs", 0));
     tx_enable = 0;
     rst = 1;
 
-    if (!$value$plusargs("check=%s", check)) $fatal(1, "model_check: no +check= given");
-    case (check)
+    if (!$value$plusargs("check=%s", mode)) $fatal(1, "model_check: no +check= given");
+    case (mode)
       "measure": check_measure();
       "model": check_model();
-      default: $fatal(1, "model_check: unknown check %s", check);
+      default: $fatal(1, "model_check: unknown check %s", mode);
     endcase
     $finish(0);
   end
