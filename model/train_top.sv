@@ -4,14 +4,13 @@
 
 module train_top;
   import pam4rx_params_pkg::*;
-  import pam4rx_wave_pkg::*;
   import pam4rx_measure_pkg::*;
 
   localparam real RESET_RELEASE = 20e-9;
   localparam real CK125_PERIOD = 8e-9;
   localparam real EYE_MAX_DELAY = 8e-9;
-  localparam int STATUS_ADDRESS = 6'd0;
-  localparam int TRAIN_TIME_ADDRESS = 6'd1;
+  localparam logic [5:0] STATUS_ADDRESS = 6'd0;
+  localparam logic [5:0] TRAIN_TIME_ADDRESS = 6'd1;
 
   logic        rst, rst_n;
   logic [5:0]  trim_hi_e, trim_hi_o, trim_mid_e, trim_mid_o, trim_lo_e, trim_lo_o;
@@ -117,9 +116,10 @@ module train_top;
     rst_n = 1;
     released = $realtime * 1e-12;
 
+    // the limit counts periods of ck125 rather than its edges, so a dead clock ends the run too
     fork
       wait (train_done || train_fail);
-      repeat (max_cycles) @(posedge ck125);
+      #(max_cycles * CK125_PERIOD * 1e12);
     join_any
     disable fork;
 
