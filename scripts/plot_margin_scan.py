@@ -55,7 +55,7 @@ def plot_scan(scan, path, title):
     axes.axhline(0, color="black", linewidth=0.6)
     axes.axvline(0, color="tab:red", linewidth=0.6)
     top = max(scan[f"margin_{slicer}_mv"].max() for slicer in SLICERS)
-    axes.set_ylim(-0.5 * top, 1.2 * top)
+    axes.set_ylim(-0.5 * top, 1.45 * top)
     axes.set_xlabel("sampling phase from the model's instant (ps)")
     axes.set_ylabel("margin at the preamp inputs (mV)")
     axes.set_title(title)
