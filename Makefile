@@ -15,7 +15,7 @@ lane: setup build
 test: setup build
 	$(PYTHON) -m pytest -q tests
 
-build: channel
+build: channel logic
 
 channel: bench/channel.sp
 
