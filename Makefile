@@ -15,7 +15,7 @@ lane: setup build
 test: setup build
 	$(PYTHON) -m pytest -q tests
 
-build: channel stimulus
+build: channel stimulus model-sim logic
 
 channel: bench/channel.sp
 
@@ -65,3 +65,17 @@ build/model/Vmodel_check: $(MODEL_PACKAGES) $(MODEL_BLOCKS) tests/model/model_ch
 margin-scan: build/model/Vtrain_top
 	build/model/Vtrain_top +params=$(PARAMS) +seed=$(SEED) +scan=build/model/margin_scan.csv
 	$(PYTHON) scripts/plot_margin_scan.py build/model/margin_scan.csv doc/plots/margin_scan.png
+
+# logic bench: the logic trains on the real-number model in Verilator; reset test in Icarus
+LOGIC_RTL := $(wildcard rtl/*.sv)
+
+.PHONY: logic
+logic: build/logic/sim/Vlogic_tb build/logic/sim/reset_tb.vvp
+
+build/logic/sim/Vlogic_tb: $(MODEL_PACKAGES) $(MODEL_BLOCKS) $(LOGIC_RTL) bench/logic_tb.sv
+	mkdir -p build/logic/sim/obj
+	$(VERILATOR) -Wno-lint -Wno-style --top-module logic_tb --Mdir build/logic/sim/obj -o ../Vlogic_tb $^
+
+build/logic/sim/reset_tb.vvp: $(LOGIC_RTL) bench/reset_tb.sv
+	mkdir -p build/logic/sim
+	iverilog -g2012 -s reset_tb -o $@ $^
