@@ -23,6 +23,7 @@ SLICERS = ("hi", "mid", "lo")
 ARRAY_KEYS = {"pulse", "preamp_cm", "preamp_gain", "preamp_pole", "preamp_delay"}
 ARRAY_KEYS |= {f"dac_{slicer}" for slicer in SLICERS} | {f"trim_{latch}" for latch in LATCHES}
 ARRAY_LENGTHS = {**{f"dac_{slicer}": 256 for slicer in SLICERS}, **{f"trim_{latch}": 64 for latch in LATCHES}}
+OFFSET_SEED = 1
 RUNS = {"normal", "centring", "densities", "dac_reach", "trim_beyond", "closed_eye", "stuck_idle",
         "reset_midway", "symbol_order"}
 PRBS7_PERIOD = 127
@@ -91,10 +92,21 @@ def read_params(path):
                 raise BenchError(f"{where}: {key} takes one value, not {len(values)}")
             params[key] = values[0]
     for key in ("ui", "pulse_dt", "vcm", "sample_time", "pulse", "preamp_cm", "preamp_gain",
-                *(f"trim_{latch}" for latch in LATCHES), *(f"offset_{latch}" for latch in LATCHES)):
+                *(f"trim_{latch}" for latch in LATCHES)):
         if key not in params:
             raise BenchError(f"{path}: lacks {key}")
+    given = [f"offset_{latch}" in params for latch in LATCHES]
+    if any(given) and not all(given):
+        raise BenchError(f"{path}: holds some latch offsets but not all six")
+    if not any(given) and "offset_sigma" not in params:
+        raise BenchError(f"{path}: holds neither latch offsets nor offset_sigma")
     return params
+
+
+def draw_offsets(params, seed):
+    """Six latch offsets from offset_sigma and a fixed seed, for a base file that leaves them to its caller."""
+    draws = np.random.default_rng(seed).normal(0.0, params["offset_sigma"], len(LATCHES))
+    return {f"offset_{latch}": float(value) for latch, value in zip(LATCHES, draws)}
 
 
 def write_params(path, params, note):
@@ -187,6 +199,10 @@ def derive(base, case):
     """Parameters of one case from its base file, with a line saying what changed."""
     params = dict(base)
     notes = []
+    if "offset_hi_e" not in params:
+        seed = case.get("offset_seed", OFFSET_SEED)
+        params.update(draw_offsets(params, seed))
+        notes.append(f"offsets drawn with seed {seed} and sigma {params['offset_sigma'] * 1e3:.2f} mV")
     for key, value in case.get("set", {}).items():
         params[key] = float(value)
         notes.append(f"{key} {value}")

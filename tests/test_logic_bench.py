@@ -167,6 +167,30 @@ def test_offset_beyond_the_trim(tmp_path):
         bench.derive(params, {"name": "far", "run": "trim_beyond", "offset_beyond": "lo"})
 
 
+def test_offsets_drawn_when_the_base_leaves_them(tmp_path):
+    text = "\n".join(line for line in params_text(rectangle(0.02)).splitlines() if not line.startswith("offset_"))
+    params = bench.read_params(write(tmp_path, text + "\noffset_sigma 0.005\n"))
+    derived, notes = bench.derive(params, {"name": "drawn", "run": "normal"})
+    again, _ = bench.derive(params, {"name": "drawn", "run": "normal"})
+    other, _ = bench.derive(params, {"name": "drawn", "run": "normal", "offset_seed": 2})
+    drawn = np.array([derived[f"offset_{latch}"] for latch in bench.LATCHES])
+    assert np.array_equal(drawn, [again[f"offset_{latch}"] for latch in bench.LATCHES])
+    assert not np.allclose(drawn, [other[f"offset_{latch}"] for latch in bench.LATCHES])
+    assert "seed 1" in notes[0]
+    params["offset_sigma"] = 0.010
+    doubled, _ = bench.derive(params, {"name": "drawn", "run": "normal"})
+    assert np.allclose([doubled[f"offset_{latch}"] for latch in bench.LATCHES], 2 * drawn)
+
+
+def test_offsets_all_or_none(tmp_path):
+    text = params_text(rectangle(0.02)).replace("offset_hi_o 0.002\n", "")
+    with pytest.raises(bench.BenchError, match="not all six"):
+        bench.read_params(write(tmp_path, text))
+    text = "\n".join(line for line in params_text(rectangle(0.02)).splitlines() if not line.startswith("offset_"))
+    with pytest.raises(bench.BenchError, match="neither latch offsets nor offset_sigma"):
+        bench.read_params(write(tmp_path, text + "\n"))
+
+
 def test_scalar_settings(tmp_path):
     params = bench.read_params(write(tmp_path, params_text(rectangle(0.02))))
     derived, notes = bench.derive(params, {"name": "idle", "run": "stuck_idle", "set": {"tx_stuck_idle": 1}})
