@@ -48,19 +48,26 @@ def plot(trace, path, title):
     import matplotlib.pyplot as plt
 
     time = trace["time_us"]
+
+    # the last row holds the trained codes, so the code lines run on a little past it
+    line_time = np.append(time, time[-1] + 1.0)
+
+    def line(name):
+        return np.append(trace[name], trace[name][-1])
+
     colours = {"hi": "tab:blue", "mid": "tab:orange", "lo": "tab:green"}
     figure, (trims, thresholds, counts) = plt.subplots(3, 1, sharex=True, figsize=(7, 6.2))
     for name in COLUMNS[4:10]:
         latch = name.removeprefix("trim_")
         slicer, phase = latch.split("_")
-        trims.step(time, trace[name], where="post", label=latch, linewidth=1, color=colours[slicer],
+        trims.step(line_time, line(name), where="post", label=latch, linewidth=1, color=colours[slicer],
                    linestyle="-" if phase == "e" else "--")
     trims.set_ylabel("trim code")
     trims.legend(ncol=6, fontsize=7, loc="upper right")
 
     for name in COLUMNS[10:13]:
         slicer = name.removeprefix("thr_")
-        thresholds.step(time, trace[name], where="post", label=slicer, linewidth=1, color=colours[slicer])
+        thresholds.step(line_time, line(name), where="post", label=slicer, linewidth=1, color=colours[slicer])
     thresholds.set_ylabel("threshold code")
     thresholds.legend(ncol=3, fontsize=7, loc="upper right")
 
