@@ -35,7 +35,7 @@ signoff: setup build
 clean:
 	rm -rf build
 
-# logic bench: the logic trains on the real-number model in Verilator; reset test in Icarus
+# logic bench on the real-number model in Verilator, and the reset test in Icarus
 LOGIC_MODEL_PACKAGES := model/pam4rx_params_pkg.sv model/pam4rx_wave_pkg.sv model/pam4rx_measure_pkg.sv
 LOGIC_MODEL := $(LOGIC_MODEL_PACKAGES) \
 	$(filter-out $(LOGIC_MODEL_PACKAGES) model/train_top.sv,$(wildcard model/*.sv))

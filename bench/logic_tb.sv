@@ -1,4 +1,4 @@
-// Logic testbench: pam4rx_ctrl trains on the real-number model, one case a run (+case=NAME)
+// Logic testbench, pam4rx_ctrl training on the real-number model, one case a run (+case=NAME)
 
 `timescale 1ps / 1fs
 
@@ -436,8 +436,8 @@ module logic_tb;
   int pair;
   bit pattern_on;
 
-  // After a rising edge the next window goes to the falling edge, the low half of word
-  // pair; after a falling edge it goes to the rising edge, the high half.
+  // After a rising edge the next window goes to the falling edge, which fills the low
+  // half of word pair. After a falling edge it goes to the rising edge and the high half.
   always @(ck125)
     if (pattern_on) begin
       logic low_half;
@@ -511,8 +511,8 @@ module logic_tb;
     check("prbs_alignment", found_phases == 1, $sformatf("%0d phases of the bench's PRBS7 match 8 words", found_phases));
   endtask
 
-  // training trace: every finished window count with the codes it was taken at, and the
-  // trained codes once at the end (kind 2)
+  // Training trace. Every finished window count is written with the codes it was taken
+  // at, and the trained codes once more at the end (kind 2).
   int trace_file;
   bit traced_end;
 

@@ -1,4 +1,4 @@
-// Reset test: every output of pam4rx_ctrl must be known a few cycles after reset
+// Reset test, every output of pam4rx_ctrl known a few cycles after reset
 
 `timescale 1ns / 1ps
 

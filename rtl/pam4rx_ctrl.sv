@@ -1,4 +1,4 @@
-// Receiver control: word assembly, PRBS7 checking, training and registers
+// Receiver control with word assembly, PRBS7 checking, training and registers
 
 module pam4rx_ctrl (
   input  logic        clk,

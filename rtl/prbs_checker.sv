@@ -1,7 +1,7 @@
 // PRBS7 checker. While enabled it seeds the reference from the received word and
-// declares lock after LOCK_WORDS error-free words in a row; any error before that
-// reseeds it. Once locked the reference runs free, so errors made on purpose during
-// centring never pull it off. Mission-mode totals count only while tally is asserted.
+// declares lock after LOCK_WORDS error-free words in a row, and any error before that
+// reseeds it. Once locked the reference runs free, so the errors that centring makes on
+// purpose cannot pull it off. Mission-mode totals count only while tally is asserted.
 
 module prbs_checker #(
   parameter int LOCK_WORDS = 16

@@ -1,9 +1,9 @@
 // Threshold acquisition and centring for the three slicers (index 0 hi, 1 mid, 2 lo).
-// Acquisition runs with the transmitter on but before lock: two successive
+// Acquisition runs with the transmitter on but before lock. Two successive
 // approximations on the slicer's own ones density find where it enters and leaves its
 // PRBS7 plateau, and the middle of the plateau is kept. Centring runs with the checker
-// locked: each threshold is bisected up and down from there to the last error-free
-// codes and set to the middle of that window, rounded down.
+// locked and bisects each threshold up and down from there to the last error-free
+// codes, then sets it to the middle of that window, rounded down.
 
 module threshold_search #(
   parameter int SEARCH_WORDS  = 32,

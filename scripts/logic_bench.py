@@ -242,7 +242,7 @@ class Outcome:
 
 
 def parse_output(name, run, miss, text, returncode):
-    """Checks and figures of one run; a crash, a missing end line or a count that disagrees is a problem."""
+    """Checks and figures of one run. A crash, a missing end line or a count that disagrees is a problem."""
     outcome = Outcome(name, run, miss)
     reported = None
     for line in text.splitlines():
