@@ -39,8 +39,8 @@ clean:
 MODEL_PACKAGES := model/pam4rx_params_pkg.sv model/pam4rx_wave_pkg.sv model/pam4rx_measure_pkg.sv
 MODEL_BLOCKS := $(filter-out $(MODEL_PACKAGES) model/train_top.sv,$(wildcard model/*.sv))
 VERILATOR := verilator --binary --timing --assert --timescale 1ps/1fs --build-jobs 1 -Wno-fatal
-PARAMS ?= tests/cases/params_typical_vcm0p6.txt
 SEED ?= 1
+TITLE ?= model margin against sampling phase
 
 .PHONY: model-sim model-check margin-scan
 
@@ -56,7 +56,9 @@ build/model/Vmodel_check: $(MODEL_PACKAGES) $(MODEL_BLOCKS) tests/model/model_ch
 	mkdir -p build/model/model_check
 	$(VERILATOR) --top-module model_check --Mdir build/model/model_check -o ../Vmodel_check $^
 
-# margin against sampling phase at the trained codes, for doc/plots/margin_scan.png
+# margin against sampling phase at the trained codes, for doc/plots/margin_scan.png; PARAMS
+# must name a whole parameter file, its six latch offsets included
 margin-scan: build/model/Vtrain_top
+	@test -n "$(PARAMS)" || { echo "margin-scan: give PARAMS=FILE"; exit 1; }
 	build/model/Vtrain_top +params=$(PARAMS) +seed=$(SEED) +scan=build/model/margin_scan.csv
-	$(PYTHON) scripts/plot_margin_scan.py build/model/margin_scan.csv doc/plots/margin_scan.png
+	$(PYTHON) scripts/plot_margin_scan.py build/model/margin_scan.csv doc/plots/margin_scan.png --title "$(TITLE)"
