@@ -169,8 +169,8 @@ package pam4rx_measure_pkg;
     return result;
   endfunction
 
-  // Input-referred signal at the latches and its slope at every edge over one period of the
-  // repeating pattern; edge k decides symbol k, sampled at that symbol's time plus the phase.
+  // Input-referred signal at the latches and its slope over one period of the repeating
+  // pattern. Edge k decides symbol k and sits at that symbol's departure plus the phase.
   function automatic decisions_t decisions(ref wave_t response, input real dt,
                                            ref levels_t period, input real ui,
                                            input real phase);
@@ -213,7 +213,7 @@ package pam4rx_measure_pkg;
     endcase
   endfunction
 
-  // trip point of a latch referred to the preamp inputs; the offset holds the codes-0 part
+  // Trip point of a latch referred to the preamp inputs. The offset holds the codes-0 part.
   function automatic real latch_trip(codes_t codes, int latch);
     int slicer = latch / 2;
     return offset(LATCHES[latch])

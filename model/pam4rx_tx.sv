@@ -21,7 +21,7 @@ module pam4rx_tx (
     level = 0;
     symbol = -1;
 
-    // symbol k leaves at k UI; the pattern restarts from its seed whenever the far end leaves idle
+    // Symbol k leaves at k UI. The pattern restarts from its seed whenever the far end leaves idle.
     forever begin
       #((symbol + 1) * UI * 1e12 - $realtime);
       assert (!$isunknown(tx_enable)) else $fatal(1, "tx: tx_enable is unknown at %t", $realtime);
