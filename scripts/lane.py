@@ -1,8 +1,6 @@
 """Transistor lane at one corner: trims, thresholds, then PRBS7 through the whole receiver."""
 
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,17 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import pam4  # noqa: E402
 import tx  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ["ip/slicer.sp", "ip/demux14.sp", "ip/pam4rx_afe.sp"]
-SLICERS = ("hi", "mid", "lo")
-LATCHES = [(slicer, phase) for slicer in SLICERS for phase in ("e", "o")]
-TRIM_BITS = 6
-THR_BITS = 8
+from decks import (LATCHES, SLICERS, THR_BITS, TRIM_BITS, Corner, bits,  # noqa: E402,F401
+                   channel_and_transmitter, children_seconds, code_sources, deck, node, receiver,
+                   rising_edges, simulate)
 
 # bench timing
-CLOCK_DELAY = 0.12e-9          # first rising edge of ckp after symbol 0 leaves the transmitter; set at typical
-RESET_RELEASE = 2.0e-9
 LANE_SYMBOLS = 184
 FILL_SYMBOLS = 20
 # the 4.3 ns channel and about 7 ns of latches and demultiplexer put the first filled symbol before
@@ -40,110 +32,6 @@ DECISION_WAIT = 0.95e-9
 DITHER_SAMPLES = 3            # decisions, about 2 mV of ramp at the preamp inputs
 DAC_CODES = (-128, -96, -64, -32, -16, 0, 16, 32, 64, 96, 127)
 DAC_SWEEP = 2.0                # differential volts at the transmitter, each way; about 0.37 V at the preamp inputs
-
-
-class Corner:
-    def __init__(self):
-        try:
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.vcm = float(os.environ["SIGNOFF_VCM"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as missing:
-            raise SystemExit(f"lane: {missing} is not set; run this bench through signoff")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SystemExit(f"lane: {path} does not exist")
-
-
-def bits(value, count):
-    """Two's complement bits of value, bit 0 first."""
-    low, high = -(1 << (count - 1)), (1 << (count - 1)) - 1
-    if not low <= value <= high:
-        raise ValueError(f"code {value} does not fit {count} bits")
-    return [(value >> index) & 1 for index in range(count)]
-
-
-def code_sources(corner, trims, thresholds, obs=(0, 0)):
-    lines = []
-    for (slicer, phase), code in zip(LATCHES, trims):
-        for index, bit in enumerate(bits(code, TRIM_BITS)):
-            lines.append(f"vtrim_{slicer}_{phase}{index} trim_{slicer}_{phase}{index} 0 dc {bit * corner.vdd}")
-    for slicer, code in zip(SLICERS, thresholds):
-        for index, bit in enumerate(bits(code, THR_BITS)):
-            lines.append(f"vthr_{slicer}{index} thr_{slicer}{index} 0 dc {bit * corner.vdd}")
-    lines += [f"vobs{index} obs{index} 0 dc {bit * corner.vdd}" for index, bit in enumerate(obs)]
-    return lines
-
-
-def receiver(corner, whole):
-    """The receiver, its supply, reference, reset and the 1 GHz bench clock.
-
-    The whole receiver is instance xafe; the front end alone, which the calibration runs use,
-    is instance xfront with its four Gray streams loaded as the demultiplexer loads them."""
-    codes = [f"trim_{slicer}_{phase}{index}" for slicer, phase in LATCHES for index in range(TRIM_BITS)]
-    codes += [f"thr_{slicer}{index}" for slicer in SLICERS for index in range(THR_BITS)]
-    codes += ["obs0", "obs1"]
-    half = 0.5e-9
-    edge = 40e-12
-    lines = [
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 20u",
-        f"vckp ckp_source 0 pulse(0 {{vdd}} {CLOCK_DELAY - edge / 2} {edge} {edge} {half - edge} {2 * half})",
-        f"vckn ckn_source 0 pulse({{vdd}} 0 {CLOCK_DELAY - edge / 2} {edge} {edge} {half - edge} {2 * half})",
-        "rckp ckp_source ckp 50",
-        "rckn ckn_source ckn 50",
-    ]
-    if not whole:
-        streams = ["msb_e", "lsb_e", "msb_o", "lsb_o"]
-        return lines + [
-            "xfront padp padn ckp ckn iref " + " ".join(codes + streams) + " ck0 ck180 vdd 0 pam4rx_front",
-            "* stream loads, estimate of two flip-flop inputs and wiring",
-            *[f"c{stream} {stream} 0 6f" for stream in streams],
-        ]
-    outputs = [f"data{index}" for index in range(16)]
-    return lines + [
-        f"vrst rst_source 0 pwl(0 {{vdd}} {RESET_RELEASE} {{vdd}} {RESET_RELEASE + edge} 0)",
-        "rrst rst_source rst 1k",
-        "xafe padp padn ckp ckn rst iref " + " ".join(codes + outputs) + " ck250 ck125 vdd 0 pam4rx_afe",
-        "* output loads, estimate of the logic's inputs and wiring",
-        *[f"c{output} {output} 0 5f" for output in outputs],
-        "cck250 ck250 0 5f",
-        "cck125 ck125 0 10f",
-    ]
-
-
-def node(whole, name):
-    """Path of a net of the front end in either deck; the front end's own ports sit one level up."""
-    if name in ("ck0", "ck180"):
-        return f"v(xafe.{name})" if whole else f"v({name})"
-    return f"v(xafe.xfront.{name})" if whole else f"v(xfront.{name})"
-
-
-def deck(corner, title, body, control):
-    includes = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
-    includes += [f'.include "{ROOT / name}"' for name in PARENTS + ["bench/channel.sp"]]
-    return "\n".join([f"* {title}", *includes, *body, ".control", *control, ".endc", ".end", ""])
-
-
-def simulate(corner, name, text):
-    path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    path.write_text(text)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    trouble = [line for line in output.splitlines()
-               if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode or trouble:
-        raise SystemExit(f"lane: ngspice failed in {name} ({trouble[:2] or 'exit ' + str(done.returncode)}); see {log}")
-    return output
-
-
-def channel_and_transmitter(corner, sources):
-    return [*sources, "rtxp txp padp_far 50", "rtxn txn padn_far 50", "xchannel padp_far padn_far padp padn channel"]
 
 
 def calibrate_trims(corner):
@@ -209,12 +97,6 @@ def residual_offsets(corner, trims):
         seen = np.interp(edges, t, differential)
         offsets.append(trip_point(seen, decided, f"{slicer} {phase}"))
     return offsets
-
-
-def rising_edges(t, v, level):
-    above = v > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
 def trip_point(seen, decided, name):
@@ -328,11 +210,6 @@ def first_symbol(sent, offset):
         if np.array_equal(sent[index:index + pam4.PERIOD], np.roll(measure.PRBS7_PERIOD, -offset)):
             return index
     raise SystemExit("lane: the sent stream holds no whole PRBS7 period at the compared phase")
-
-
-def children_seconds():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 def main():

@@ -101,6 +101,16 @@ def idle_sources(vcm, nodes=NODES):
     return [f"v{node} {node} 0 dc {vcm:.6g}" for node in nodes]
 
 
+def pulse_sources(vcm, level=1, nodes=NODES):
+    """One UI of a single level from t = 0, between held common mode before and after."""
+    positive, negative = leg_voltages([level], vcm)
+    _check_vcm(vcm)
+    times = [0.0, EDGE, pam4.UI, pam4.UI + EDGE]
+    lines = _pwl(nodes[0], nodes[0], times, [vcm, positive[0], positive[0], vcm])
+    lines += _pwl(nodes[1], nodes[1], times, [vcm, negative[0], negative[0], vcm])
+    return lines
+
+
 def ramp_sources(vcm, low, high, start, duration, nodes=NODES):
     """Open-circuit differential voltage ramped from low to high, held before and after."""
     _check_vcm(vcm)

@@ -123,6 +123,27 @@ def test_idle_sources_hold_the_common_mode():
     assert tx.idle_sources(0.2) == ["vtxp txp 0 dc 0.2", "vtxn txn 0 dc 0.2"]
 
 
+def test_pulse_is_one_ui_of_a_third_of_the_outer_level():
+    legs = parse(tx.pulse_sources(0.6))
+    differential = lambda t: at(legs["txp"], t) - at(legs["txn"], t)  # noqa: E731
+    # open circuit, so twice the loaded third of 0.4 V
+    assert differential(0.0) == pytest.approx(0.0)
+    assert differential(20e-12) == pytest.approx(0.4 / 3, abs=1e-5)
+    assert differential(40e-12) == pytest.approx(0.8 / 3, abs=1e-5)
+    assert differential(UI) == pytest.approx(0.8 / 3, abs=1e-5)
+    assert differential(UI + 40e-12) == pytest.approx(0.0, abs=1e-9)
+    assert differential(3e-9) == pytest.approx(0.0, abs=1e-9)
+    assert at(legs["txp"], 0.3e-9) + at(legs["txn"], 0.3e-9) == pytest.approx(1.2)
+    low = parse(tx.pulse_sources(0.6, -1))
+    assert at(low["txp"], 0.3e-9) - at(low["txn"], 0.3e-9) == pytest.approx(-0.8 / 3, abs=1e-5)
+
+
+@pytest.mark.parametrize("vcm, level", [(1.3, 1), (0.6, 2), (0.6, 0)])
+def test_bad_pulse_fails(vcm, level):
+    with pytest.raises(ValueError):
+        tx.pulse_sources(vcm, level)
+
+
 def test_ramp_ends():
     legs = parse(tx.ramp_sources(0.6, -0.12, 0.12, 2e-9, 60e-9))
     assert at(legs["txp"], 1e-9) - at(legs["txn"], 1e-9) == pytest.approx(-0.12)

@@ -1,0 +1,271 @@
+"""Deck building and ngspice runs shared by the lane and the block measurements."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PARENTS = ["ip/slicer.sp", "ip/demux14.sp", "ip/pam4rx_afe.sp"]
+SLICERS = ("hi", "mid", "lo")
+LATCHES = [(slicer, phase) for slicer in SLICERS for phase in ("e", "o")]
+TRIM_BITS = 6
+THR_BITS = 8
+
+# bench clock and reset
+CLOCK_DELAY = 0.12e-9          # first rising edge of ckp after symbol 0 leaves the transmitter; set at typical
+CLOCK_EDGE = 40e-12
+CLOCK_PERIOD = 1e-9
+RESET_RELEASE = 2.0e-9
+
+# CPU seconds of every ngspice run so far, by run name
+CPU = {}
+
+TROUBLE = re.compile(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted")
+
+
+def program():
+    return Path(sys.argv[0]).stem or "decks"
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vcm = float(os.environ["SIGNOFF_VCM"])
+            self.temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SystemExit(f"{program()}: {missing} is not set; run this bench through signoff")
+        except ValueError as garbled:
+            raise SystemExit(f"{program()}: a SIGNOFF_ variable is not a number ({garbled})")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"{program()}: {path} does not exist")
+
+
+def bits(value, count):
+    """Two's complement bits of value, bit 0 first."""
+    low, high = -(1 << (count - 1)), (1 << (count - 1)) - 1
+    if not low <= value <= high:
+        raise ValueError(f"code {value} does not fit {count} bits")
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def code_sources(corner, trims, thresholds, obs=(0, 0)):
+    lines = []
+    for (slicer, phase), code in zip(LATCHES, trims):
+        for index, bit in enumerate(bits(code, TRIM_BITS)):
+            lines.append(f"vtrim_{slicer}_{phase}{index} trim_{slicer}_{phase}{index} 0 dc {bit * corner.vdd}")
+    for slicer, code in zip(SLICERS, thresholds):
+        for index, bit in enumerate(bits(code, THR_BITS)):
+            lines.append(f"vthr_{slicer}{index} thr_{slicer}{index} 0 dc {bit * corner.vdd}")
+    lines += [f"vobs{index} obs{index} 0 dc {bit * corner.vdd}" for index, bit in enumerate(obs)]
+    return lines
+
+
+def clock_sources(clock_delay=CLOCK_DELAY):
+    """The 1 GHz bench clock, ckp and ckn through 50 ohm; ckp's first rising edge is centred on clock_delay."""
+    half = CLOCK_PERIOD / 2
+    start = clock_delay - CLOCK_EDGE / 2
+    return [
+        f"vckp ckp_source 0 pulse(0 {{vdd}} {start} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE} {CLOCK_PERIOD})",
+        f"vckn ckn_source 0 pulse({{vdd}} 0 {start} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE} {CLOCK_PERIOD})",
+        "rckp ckp_source ckp 50",
+        "rckn ckn_source ckn 50",
+    ]
+
+
+def receiver(corner, whole, clock_delay=CLOCK_DELAY):
+    """The receiver, its supply, reference, reset and the 1 GHz bench clock.
+
+    The whole receiver is instance xafe; the front end alone, which the calibration runs use,
+    is instance xfront with its four Gray streams loaded as the demultiplexer loads them."""
+    codes = [f"trim_{slicer}_{phase}{index}" for slicer, phase in LATCHES for index in range(TRIM_BITS)]
+    codes += [f"thr_{slicer}{index}" for slicer in SLICERS for index in range(THR_BITS)]
+    codes += ["obs0", "obs1"]
+    lines = ["vdd vdd 0 {vdd}", "iref vdd iref 20u", *clock_sources(clock_delay)]
+    if not whole:
+        streams = ["msb_e", "lsb_e", "msb_o", "lsb_o"]
+        return lines + [
+            "xfront padp padn ckp ckn iref " + " ".join(codes + streams) + " ck0 ck180 vdd 0 pam4rx_front",
+            "* stream loads, estimate of two flip-flop inputs and wiring",
+            *[f"c{stream} {stream} 0 6f" for stream in streams],
+        ]
+    outputs = [f"data{index}" for index in range(16)]
+    return lines + [
+        *reset_source(),
+        "xafe padp padn ckp ckn rst iref " + " ".join(codes + outputs) + " ck250 ck125 vdd 0 pam4rx_afe",
+        "* output loads, estimate of the logic's inputs and wiring",
+        *[f"c{output} {output} 0 5f" for output in outputs],
+        "cck250 ck250 0 5f",
+        "cck125 ck125 0 10f",
+    ]
+
+
+def reset_source():
+    return [f"vrst rst_source 0 pwl(0 {{vdd}} {RESET_RELEASE} {{vdd}} {RESET_RELEASE + CLOCK_EDGE} 0)",
+            "rrst rst_source rst 1k"]
+
+
+def front_end():
+    """Pads, termination and CTLE loaded by the three preamps, with the supply and the bias."""
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "xpadp padp vdd 0 rx_pad",
+        "xpadn padn vdd 0 rx_pad",
+        "xterm padp padn 0 rx_term",
+        "xctle padp padn prep pren 0 ctle",
+        "cprep prep 0 10f $ wire-load estimate, CTLE to three preamps",
+        "cpren pren 0 10f $ wire-load estimate",
+        "iref vdd iref 20u",
+        "xbias iref ipre_hi ipre_mid ipre_lo idac_hi idac_mid idac_lo vdd 0 bias",
+    ]
+    for slicer in SLICERS:
+        lines += [f"xpre_{slicer} prep pren outp_{slicer} outn_{slicer} ipre_{slicer} vdd 0 preamp",
+                  f"coutp_{slicer} outp_{slicer} 0 16f $ wire-load estimate with latch and DAC inputs",
+                  f"coutn_{slicer} outn_{slicer} 0 16f $ wire-load estimate with latch and DAC inputs"]
+    return lines
+
+
+def clock_load(common_mode, differential=10e-3):
+    """clk_buf loaded as in the receiver: three latches with their SR latches on each rail and the
+    divider, whose outputs carry estimates of their flip-flop clock inputs. The latches see a
+    small differential input at common_mode, clear of their trip point; rst is the caller's."""
+    lines = ["xclk ckp ckn ck0 ck180 vdd 0 clk_buf",
+             f"vlp lp 0 dc {common_mode + differential / 2}",
+             f"vln ln 0 dc {common_mode - differential / 2}"]
+    for slicer, phase in LATCHES:
+        name = f"{slicer}_{phase}"
+        rail = "ck0" if phase == "e" else "ck180"
+        lines += [f"xsa_{name} lp ln {rail} p_{name} n_{name} 0 0 0 0 0 0 vdd 0 sa_latch",
+                  f"xsr_{name} n_{name} p_{name} q_{name} qb_{name} vdd 0 sr_latch",
+                  f"cq_{name} q_{name} 0 3f $ wire-load estimate, decoder input and route"]
+    lines.append("xdiv ck0 ck180 rst ck500e ck500eb ck500o ck500ob ck250 ck250b ck125 vdd 0 divider")
+    # two first-stage or align flip-flops on each ck500 pin and four on each ck500b pin, sixteen
+    # output flip-flops on ck250 and eight hold flip-flops on ck250b, 1.5 fF each plus the route
+    for pin, flops in (("ck500e", 2), ("ck500eb", 4), ("ck500o", 2), ("ck500ob", 4), ("ck250", 16), ("ck250b", 8)):
+        lines.append(f"c{pin} {pin} 0 {1.5 * flops + 10:g}f $ wire-load estimate, {flops} flip-flop clocks and route")
+    lines.append("cck125 ck125 0 10f $ wire-load estimate, the logic's clock root")
+    return lines
+
+
+def node(whole, name):
+    """Path of a net of the front end in either deck; the front end's own ports sit one level up."""
+    if name in ("ck0", "ck180"):
+        return f"v(xafe.{name})" if whole else f"v({name})"
+    return f"v(xafe.xfront.{name})" if whole else f"v(xfront.{name})"
+
+
+def deck(corner, title, body, control):
+    includes = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    includes += [f'.include "{ROOT / name}"' for name in PARENTS + ["bench/channel.sp"]]
+    lines = [f"* {title}", *includes, *body]
+    if control is not None:
+        lines += [".control", *control, ".endc"]
+    return "\n".join(lines + [".end", ""])
+
+
+def simulate(corner, name, text):
+    path = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    path.write_text(text)
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
+        returncode = reap(process, name)
+    output = log.read_text(errors="replace")
+    trouble = [line for line in output.splitlines() if TROUBLE.match(line)]
+    if returncode or trouble:
+        raise SystemExit(f"{program()}: ngspice failed in {name} ({trouble[:2] or 'exit ' + str(returncode)}); see {log}")
+    return output
+
+
+def reap(process, name):
+    """Wait for an ngspice run and book its own CPU time, which os.times() would mix across threads."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    CPU[name] = CPU.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+    return process.returncode
+
+
+class Session:
+    """ngspice in pipe mode, for searches that choose their next step from the last result.
+
+    Every command is followed by an echo of a numbered marker, and the reply is read up to it."""
+
+    def __init__(self, corner, name, text):
+        path = corner.folder / f"{name}.sp"
+        path.write_text(text)
+        self.log = open(corner.folder / f"{name}.log", "w")
+        self.name = name
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=corner.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def __call__(self, command):
+        self.count += 1
+        marker = f"@@{self.count}@@"
+        try:
+            self.process.stdin.write(f"{command}\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.fail(f"ngspice ended before '{command}'")
+        reply = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.fail(f"ngspice ended during '{command}'")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            reply.append(line)
+        trouble = [line.strip() for line in reply if TROUBLE.match(line)]
+        if trouble:
+            self.fail(f"'{command}' gave {trouble[0]}")
+        return reply
+
+    def value(self, expression):
+        """A scalar printed by ngspice."""
+        for line in self(f"print {expression}"):
+            found = re.match(r"(?!ngspice \d+ ->).* = (\S+)\s*$", line)
+            if found:
+                try:
+                    return float(found.group(1))
+                except ValueError:
+                    break
+        self.fail(f"ngspice printed no number for {expression}")
+
+    def close(self):
+        if self.process.returncode is not None:
+            return
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        reap(self.process, self.name)
+        self.log.close()
+
+    def fail(self, message):
+        self.process.kill()
+        reap(self.process, self.name)
+        self.log.close()
+        raise SystemExit(f"{program()}: {message} in {self.name}; see {self.log.name}")
+
+
+def channel_and_transmitter(corner, sources):
+    return [*sources, "rtxp txp padp_far 50", "rtxn txn padn_far 50", "xchannel padp_far padn_far padp padn channel"]
+
+
+def rising_edges(t, v, level):
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def children_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
