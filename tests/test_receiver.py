@@ -1,0 +1,233 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import pam4  # noqa: E402
+import receiver  # noqa: E402
+
+
+# clock edges
+
+def test_rising_edges_of_a_square_wave():
+    t = np.linspace(0, 4e-9, 4001)
+    corners = [0.0]
+    for period in range(4):
+        corners += [period * 1e-9 + 0.48e-9, period * 1e-9 + 0.52e-9, period * 1e-9 + 0.98e-9, period * 1e-9 + 1.02e-9]
+    levels = [0.0] + [0.0, 1.2, 1.2, 0.0] * 4
+    v = np.interp(t, corners, levels)
+    edges = receiver.rising_edges(t, v, 0.6)
+    assert edges == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9], abs=2e-12)
+    falling = receiver.rising_edges(t, -v, -0.6)
+    assert falling == pytest.approx([1e-9, 2e-9, 3e-9], abs=2e-12)
+
+
+# trip point of a ramp
+
+def test_trip_point_is_the_midpoint_of_the_flip():
+    seen = np.arange(-10, 11) * 1e-3
+    decided = (seen > 2.5e-3).astype(int)
+    assert receiver.trip_point(seen, decided, "x") == pytest.approx(2.5e-3)
+    decided = (seen > -4.5e-3).astype(int)
+    assert receiver.trip_point(seen, decided, "x") == pytest.approx(-4.5e-3)
+
+
+def _refused_decisions():
+    seen = np.arange(-10, 11) * 1e-3
+    flip = (seen > 0).astype(int)
+    late_zero = flip.copy()
+    late_zero[18] = 0                    # eight decisions past the flip, beyond any dither
+    garbled = flip.copy()
+    garbled[3] = 2
+    return {
+        "never flips, all 1": (seen, np.ones(seen.size, dtype=int)),
+        "never flips, all 0": (seen, np.zeros(seen.size, dtype=int)),
+        "late zero": (seen, late_zero),
+        "not a logic level": (seen, garbled),
+        "one decision short": (seen, flip[:-1]),
+    }
+
+
+@pytest.mark.parametrize("case", sorted(_refused_decisions()))
+def test_trip_point_refuses(case):
+    seen, decided = _refused_decisions()[case]
+    with pytest.raises(SystemExit):
+        receiver.trip_point(seen, decided, "x")
+
+
+def test_trip_point_of_a_dithering_flip_is_its_centre():
+    seen = np.arange(-10, 11) * 1e-3
+    decided = (seen > 2.5e-3).astype(int)
+    decided[15] = 0                      # 1 1 0 1 after the flip at 2.5 mV: one contradiction
+    assert receiver.trip_point(seen, decided, "x") == pytest.approx(2.5e-3)
+    decided = (seen > 2.5e-3).astype(int)
+    decided[11] = 1                      # 0 1 0 1: two equal splits, at 0.5 and 2.5 mV
+    assert receiver.trip_point(seen, decided, "x") == pytest.approx(1.5e-3)
+    decided = (seen > -2.5e-3).astype(int)
+    decided[10] = 0                      # the same dither below zero keeps its sign
+    assert receiver.trip_point(seen, decided, "x") == pytest.approx(-2.5e-3)
+
+
+# where the compared symbols start
+
+def test_first_symbol_finds_the_sent_index():
+    sent = pam4.prbs7_symbols(184)
+    assert receiver.first_symbol(sent, 23) == 23
+    assert receiver.first_symbol(list(sent), 0) == 0
+
+
+def test_first_symbol_fails_on_a_stream_without_that_phase():
+    sent = pam4.prbs7_symbols(184)
+    sent[60] = -sent[60]
+    with pytest.raises(SystemExit):
+        receiver.first_symbol(sent[:150], 40)
+
+
+# port bits of the trained codes
+
+def trained_ports():
+    ports = receiver.zero_ports()
+    ports.update(trim_hi_e="111111", trim_mid_o="000001", thr_hi="00110101", thr_lo="11001110")
+    return ports
+
+
+class FakeCorner:
+    vdd = 1.2
+
+
+def test_port_sources_drive_each_bit_as_the_port_holds_it():
+    lines = receiver.port_sources(FakeCorner, trained_ports(), obs="01")
+    drive = {line.split()[0]: float(line.split()[-1]) for line in lines}
+    # thr_lo = 1100 1110 is -50: bits 1, 2, 3, 6 and 7 high, bit 0 low
+    assert [drive[f"vthr_lo{index}"] for index in range(8)] == [0, 1.2, 1.2, 1.2, 0, 0, 1.2, 1.2]
+    assert [drive[f"vtrim_mid_o{index}"] for index in range(6)] == [1.2, 0, 0, 0, 0, 0]
+    assert all(drive[f"vtrim_hi_e{index}"] == 1.2 for index in range(6))
+    assert (drive["vobs0"], drive["vobs1"]) == (1.2, 0)
+    assert len(lines) == 6 * 6 + 3 * 8 + 2
+
+
+@pytest.mark.parametrize("name, value", [("thr_mid", "0101010"), ("trim_lo_o", "0000002"), ("thr_hi", "x0110101")])
+def test_port_sources_refuse_garbled_bits(name, value):
+    ports = trained_ports()
+    ports[name] = value
+    with pytest.raises(ValueError):
+        receiver.port_sources(FakeCorner, ports)
+
+
+def test_port_sources_refuse_a_missing_port():
+    ports = trained_ports()
+    del ports["trim_lo_e"]
+    with pytest.raises(ValueError):
+        receiver.port_sources(FakeCorner, ports)
+
+
+def test_twos_complement_for_printing():
+    assert receiver.twos_complement("11001110") == -50
+    assert receiver.twos_complement("00110101") == 53
+    assert receiver.twos_complement("100000") == -32
+    assert receiver.twos_complement("011111") == 31
+
+
+# what the training harness printed
+
+HARNESS = """\
+- model/train_top.sv:1: Verilog $finish
+train_us = 84.512
+train_fail_code = 0
+code trim_hi_e = 111111
+code trim_hi_o = 000000
+code trim_mid_e = 000010
+code trim_mid_o = 000001
+code trim_lo_e = 111110
+code trim_lo_o = 000000
+code thr_hi = 00110101
+code thr_mid = 00000000
+code thr_lo = 11001110
+model_eye_height_mv = 66.1
+model_eye_width_ui = 0.61
+model_margin_1e12_mv = 12.5
+model_noise_rms_mv = 0.8
+model_jitter_rms_ps = 1.5
+model_sampling_margin_hi_mv = 30.2
+model_sampling_margin_mid_mv = 35.0
+model_sampling_margin_lo_mv = 28.7
+"""
+
+
+def test_read_training_takes_figures_and_bits():
+    figures, ports = receiver.read_training(HARNESS)
+    assert figures["train_us"] == pytest.approx(84.512)
+    assert figures["model_sampling_margin_lo_mv"] == pytest.approx(28.7)
+    assert ports["thr_lo"] == "11001110"
+    assert ports["trim_hi_e"] == "111111"
+
+
+@pytest.mark.parametrize("broken", [
+    HARNESS.replace("code thr_mid = 00000000\n", ""),
+    HARNESS.replace("train_us = 84.512\n", ""),
+    HARNESS.replace("= 00110101", "= 0011010"),
+    HARNESS.replace("model_eye_height_mv = 66.1", "model_eye_height_mv = nan"),
+    HARNESS.replace("model_margin_1e12_mv = 12.5", "model_margin_1e12_mv = twelve"),
+    "",
+])
+def test_read_training_refuses_missing_or_garbled_lines(broken):
+    with pytest.raises(ValueError):
+        receiver.read_training(broken)
+
+
+# seeded offsets
+
+def test_seeded_offsets_repeat_and_scale_with_sigma():
+    first = receiver.seeded_offsets(4e-3)
+    assert first == receiver.seeded_offsets(4e-3)
+    assert np.allclose(receiver.seeded_offsets(8e-3), 2 * np.array(first))
+    assert len(first) == 6
+    with pytest.raises(SystemExit):
+        receiver.seeded_offsets(float("nan"))
+
+
+# sampling margins at the latch edges
+
+def margin_case():
+    """Preamp outputs that follow the sent levels, read at edges 400 ps into each symbol."""
+    sent = pam4.prbs7_symbols(60)
+    origin, ui = 4.3e-9, pam4.UI
+    edges = origin + np.arange(sent.size) * ui + 0.4e-9
+    differences = {slicer: 0.02 * (sent - receiver.SLICER_LEVEL[slicer]) for slicer in receiver.SLICERS}
+    return edges, differences, sent, origin, ui
+
+
+def test_sampling_margins_of_clean_outputs():
+    edges, differences, sent, origin, ui = margin_case()
+    margins, shift, count = receiver.sampling_margins(edges, differences, sent, origin, ui, np.arange(10, 50))
+    assert shift == 0 and count == 40
+    assert margins["mid"] == pytest.approx(0.02)        # a +-1 symbol is one level from zero
+    assert margins["hi"] == pytest.approx(0.02)
+    assert margins["lo"] == pytest.approx(0.02)
+
+
+def test_sampling_margins_show_a_wrong_sign_as_negative():
+    edges, differences, sent, origin, ui = margin_case()
+    index = 10 + int(np.flatnonzero(sent[10:50] == 3)[0])
+    differences["hi"] = differences["hi"].copy()
+    differences["hi"][index] = -0.005                  # a +3 read below the hi threshold
+    margins, _, _ = receiver.sampling_margins(edges, differences, sent, origin, ui, np.arange(10, 50))
+    assert margins["hi"] == pytest.approx(-0.005)
+    assert margins["mid"] == pytest.approx(0.02)
+
+
+def test_sampling_margins_find_the_symbol_after_a_late_preamp():
+    edges, differences, sent, origin, ui = margin_case()
+    late = edges + ui                                   # the same decisions one symbol later
+    margins, shift, _ = receiver.sampling_margins(late, differences, sent, origin, ui, np.arange(10, 50))
+    assert shift == -1
+    assert margins["mid"] == pytest.approx(0.02)
+
+
+def test_sampling_margins_refuse_mismatched_lengths():
+    edges, differences, sent, origin, ui = margin_case()
+    differences["lo"] = differences["lo"][:-1]
+    with pytest.raises(ValueError):
+        receiver.sampling_margins(edges, differences, sent, origin, ui, np.arange(10, 50))
