@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and
 the plan and worked concrete cases through it. A second review of the plan added two cases (S1 and
-S2). The table keeps every finding with its severity, the fix, and the test or run that covers it.
-Where the covering part is not built yet, the row says which part will carry it, and that part is on
-the open-items list in ``signoff/pending``.
+S2), and a review of the first transistor lane four more (L1 to L4). The table keeps every finding
+with its severity, the fix, and the test or run that covers it. Where the covering part is not built
+yet, the row says which part will carry it, and that part is on the open-items list in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,21 +22,23 @@ the open-items list in ``signoff/pending``.
        draw, up to 22 mV against a 25 mV half-eye at slow.
      - blocks prbs_corners
      - The lane trains against offsets measured on its own netlist at the corner.
-     - The lane bench prints each latch's residual offset under the codes it uses. Until the model
-       exists those codes come from a direct trim search on the lane's latches.
+     - The lane bench measures the six trip points on its own front end, trains the logic on the
+       model against them, and prints each latch's residual offset under the trained trims
+       (``scripts/receiver.py lane``, every corner).
    * - R2
      - With the transmitter on, the hi and lo thresholds cannot be acquired through the Gray lsb,
        so training ends in "no plateau".
      - blocks training_time
      - ``therm2gray`` has ``obs[1:0]``, which puts t_hi or t_lo alone on lsb.
-     - ``ip/therm2gray.sp`` and ``bench/backend.sp``. The logic bench's density case comes with the
-       logic.
+     - The backend bench counts wrong outputs for Gray and each obs setting at every corner (row
+       backend_wrong_outputs). The logic bench's case obs_densities acquires 25.2, 50.4 and 75.6 %
+       through obs and sees errors on both sides of every eye.
    * - R3
      - Sign and 6 bits at 1.5 mV reach only 94.5 mV, short of the upper eye's top edge.
      - blocks training_time
      - Sign and 7 bits, two's complement, at least 170 mV each way at every corner.
-     - The lane bench prints each DAC's full scale at its corner. The 190 mV model case comes with
-       the model.
+     - The lane bench prints each DAC's reach from its code-by-code table at the corner. The logic
+       bench's case outer_190mv trains with the hi window's upper edge at 191 mV.
    * - R4
      - A CTLE with 6.3 dB at typical gives 5.6 to 5.9 dB at fast, where rppd and MIM both run low.
      - blocks ctle_boost
@@ -66,13 +69,14 @@ the open-items list in ``signoff/pending``.
      - blocks the faults check
      - The model takes each DAC's and trim's code-by-code transfer, and the model fault is a trim
        sign bit on the wrong side.
-     - Comes with the model and its fault.
+     - The fault trim_sign_swapped (a patch to ``ip/sa_latch.sp``) reaches the model through the
+       measured trim table, and training_time reads 250 us, the time-out, at typical 0.6 V.
    * - R9
      - "word[2k+1:2k] is symbol k, msb first" put the msb at word[2k+1], so a checker never locks.
      - blocks logic_bench
      - word[n] = b[n], so data[2j] and word[2k] carry the msb.
      - ``tests/test_measure.py`` holds a window with one +3 symbol at position 5. The logic bench's
-       case comes with the logic.
+       case symbol_order puts one +3 on data and finds it at word[10] and word[20] alone.
    * - R10
      - CI's CPU time was counted low.
      - cost
@@ -92,5 +96,29 @@ the open-items list in ``signoff/pending``.
      - blocks every prbs row once the logic drives the codes
      - One format for every trim and threshold port: two's complement, with the sign bit weighing
        -32 or -128. The DAC and the trim decode it in their own cells.
-     - The lane bench drives the port bits of the codes in two's complement. The rule that the
-       lane drives the exact bits that the logic writes comes with the logic.
+     - The training harness prints each code port of ``pam4rx_ctrl`` as its bits, and the lane
+       bench drives one source a bit from them with no conversion (``tests/test_receiver.py``).
+   * - L1
+     - The preamp peaks above 1 GHz, more at fast, and with the CTLE over-equalises the outer
+       slicers: 16 symbol errors in 127 at fast.
+     - blocks prbs_corners
+     - The preamp is held within 1 dB of flat from DC to 4 GHz, so the CTLE alone equalises.
+     - The preamp bench prints peaking_db, held to 1 dB at every corner by the project's row
+       preamp_peaking. prbs_corners at fast.
+   * - L2
+     - Each eye is measured at its own best phase, but decisions are made at the latch edges, so no
+       figure showed the margin at the decision.
+     - hides the cause of a corner failure
+     - The lane prints each slicer's smallest signed preamp-output difference at its latch edges.
+     - ``sampling_margin_hi_mv`` (mid, lo) of the lane bench beside the model's, every corner.
+   * - L3
+     - pam4rx_front and pam4rx_afe shared one file.
+     - style
+     - ``ip/pam4rx_front.sp`` holds the front end alone.
+     - Reading ``ip/``.
+   * - L4
+     - ``bench/backend.sp`` ran in no configuration, so the obs select was checked by no CI run.
+     - hides a broken obs path
+     - The backend bench is part of ``signoff/pam4rx.toml`` and counts wrong outputs against the
+       PRBS7 definition.
+     - Row backend_wrong_outputs (at most 0) at every corner.

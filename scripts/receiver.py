@@ -278,8 +278,10 @@ def lane_bench(corner, parameters, offsets):
 
     with ThreadPoolExecutor(2) as pool:
         lane_run = pool.submit(prbs_run, corner, "lane", ports, LANE_SYMBOLS)
-        residual_run = pool.submit(latch_trip_points, corner, ports, "residual")
-        (t, wave, sent, lane_seconds), residuals = lane_run.result(), residual_run.result()
+        trims_alone = zero_ports() | {name: value for name, value in ports.items() if name.startswith("trim_")}
+        residual_run = pool.submit(latch_trip_points, corner, trims_alone, "residual")
+        residuals = residual_run.result()
+        t, wave, sent, lane_seconds = lane_run.result()
 
     differential = wave[node(True, "prep")] - wave[node(True, "pren")]
     opening = measure.eye(t, differential, sent, 0.0, skip=FILL_SYMBOLS, max_delay=EYE_MAX_DELAY)
