@@ -18,7 +18,7 @@ xmp5 boostn inp tailp tailp sg13_lv_pmos w=3.9u l=0.13u ng=2 $ matches xmp4
 * NMOS input pair and its tail
 xmn2 foldp inn tailn vss sg13_lv_nmos w=3.5u l=0.18u ng=1 $ against 0.25 um, 0.18 um has 13 % more gm and 24 % less gate capacitance at 75 uA; the wider of the two pairs, as it carries the middle of the range at slow cold
 xmn3 foldn inp tailn vss sg13_lv_nmos w=3.5u l=0.18u ng=1 $ matches xmn2
-xmn1 tailn switched vss vss sg13_lv_nmos w=96u l=0.5u ng=24 $ 1.07 times xmn14, which lifts the NMOS end at slow; 1.15 put slow cold over 3 dB
+xmn1 tailn switched vss vss sg13_lv_nmos w=112u l=0.5u ng=28 $ 1.25 times xmn14 lifts the NMOS end to the middle of the range; 1.07 left sf cold at 2.85 dB of spread and 1.4 put fast at 3.0 dB
 
 * Current switch. It takes the tail current off the PMOS pair as tailp rises with the
 * common mode and hands it to the NMOS tail. The switch gate sits at vref, which
@@ -56,23 +56,29 @@ xmn4 outp vboost boostp vss sg13_lv_nmos w=4u l=0.13u ng=2 $ 50 to 100 uA; this 
 xmn5 outn vboost boostn vss sg13_lv_nmos w=4u l=0.13u ng=2 $ matches xmn4
 xmp23 vboost ibias vdd vdd sg13_lv_pmos w=5.95u l=0.5u ng=2 $ 7 uA
 xmn26 vboost vboost vboostlow vss sg13_lv_nmos w=0.62u l=0.13u ng=1 $ copy of xmn4 at its current density
-xmn27 vboostlow vboostlow vss vss sg13_lv_nmos w=3.9u l=0.25u ng=1 $ a quarter of xmn8's density puts the boost nodes 0.12 to 0.15 V under the load nodes, so xmn6 stays saturated; a single diode left them at 0.1 V at fast
-xmn6 boostp loadp vss vss sg13_lv_nmos w=5.6u l=0.25u ng=2 $ four times xmn8 plus xmn9; its gate behind xr1 makes the load inductive up to 1 GHz
-xmn7 boostn loadn vss vss sg13_lv_nmos w=5.6u l=0.25u ng=2 $ matches xmn6
-xr1 outp loadp vss rppd w=0.5u l=16.3u b=0 m=1 $ 8.5 kohm; with 20 kohm the load gate recharged with a 0.4 ns time constant after an overdrive, which closed the outer slicers' eyes; 7 kohm put slow cold over 3 dB
-xr2 outn loadn vss rppd w=0.5u l=16.3u b=0 m=1 $ matches xr1
-xc1 loadp vss cap_cmim w=1.8u l=1.8u $ 5 fF, 0.2 dB more gain at 1 GHz at slow
-xc2 loadn vss cap_cmim w=1.8u l=1.8u $ matches xc1
+xmn27 vboostlow vboostlow vss vss sg13_lv_nmos w=3.9u l=0.25u ng=1 $ 1.8 uA per um puts the boost nodes 0.3 V under the outputs, so xmn4 and xmn6 stay saturated; a single diode left them at 0.1 V at fast
 
-* positive-feedback load
-xmn8 loadp loadp vss vss sg13_lv_nmos w=1u l=0.25u ng=1 $ diode
-xmn9 loadp loadn vss vss sg13_lv_nmos w=0.4u l=0.25u ng=1 $ 0.4 of the diode at the same Vgs, a loop gain of 0.34 to 0.40 at every corner and split
-xmn10 loadn loadp vss vss sg13_lv_nmos w=0.4u l=0.25u ng=1 $ matches xmn9
-xmn11 loadn loadn vss vss sg13_lv_nmos w=1u l=0.25u ng=1 $ matches xmn8
+* Load. A resistor from each output to a centre tap sets the gain, which stays flat up
+* to the output pole. The diodes and the mirror xmn6, xmn7 hang on the centre tap, where
+* the differential signal cancels, so they act on the common mode alone. Do not take the
+* mirror's gate from the outputs through a resistor: that load turns inductive and the
+* preamp peaks by up to 5 dB at fast.
+xr1 outp loadc vss rppd w=0.5u l=5.2u b=0 m=1 $ 2.7 kohm against about 40 fF on each output puts the pole at 1.1 to 1.6 GHz; 3.3 kohm narrowed the outer slicers' windows by 50 ps, 2 kohm cost 1.1 dB
+xr2 outn loadc vss rppd w=0.5u l=5.2u b=0 m=1 $ matches xr1
+xmn8 loadc loadc vss vss sg13_lv_nmos w=0.75u l=0.25u ng=1 $ 25 uA through each resistor, which holds the centre tap 70 mV under the outputs
+xmn11 loadc loadc vss vss sg13_lv_nmos w=0.75u l=0.25u ng=1 $ matches xmn8
+xmn6 boostp loadc vss vss sg13_lv_nmos w=2.5u l=0.25u ng=2 $ 3.3 times xmn8, about 80 uA, so the sinks below need less width
+xmn7 boostn loadc vss vss sg13_lv_nmos w=2.5u l=0.25u ng=2 $ matches xmn6
 
-* Output common mode. The sinks carry the PMOS pair's standing current, so the
-* differential load xmn6 stays small. Their gates are driven by a common-mode loop
-* that holds the outputs near 0.57 of vdd for the StrongARM's NMOS inputs.
+* Positive-feedback load. The cross-coupled pair runs from its own tail, so its gm and the
+* loop gain with xr1 do not follow the output common mode or the current split.
+xmn9 outp outn xtail vss sg13_lv_nmos w=2u l=0.25u ng=1 $ 5 uA each; gm times 2.7 kohm is 0.20 at slow, 0.25 at typical and 0.30 at fast, flat within 0.01 over the common mode, so no hysteresis
+xmn10 outn outp xtail vss sg13_lv_nmos w=2u l=0.25u ng=1 $ matches xmn9
+xmn29 xtail nbias vss vss sg13_lv_nmos w=3.6u l=0.5u ng=1 $ 10 uA, half the reference; 6 uA gave the same spread and flatness
+
+* Output common mode. The sinks carry the PMOS pair's standing current with xmn6 and
+* xmn7. Their gates are driven by a common-mode loop that holds the outputs near 0.57
+* of vdd for the StrongARM's NMOS inputs.
 xmn17 boostp vcmctrl vss vss sg13_lv_nmos w=18.2u l=0.25u ng=5 $ 65 to 170 uA as the common mode moves
 xmn18 boostn vcmctrl vss vss sg13_lv_nmos w=18.2u l=0.25u ng=5 $ matches xmn17
 xr3 vdd vcmref vss rppd w=0.5u l=82.4u b=0 m=1 $ 43 kohm
