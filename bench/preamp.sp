@@ -60,8 +60,12 @@ while step < points
     echo "ERROR: the sweep does not run from 10 MHz to 4 GHz"
     quit 1
   end
-  let response = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  let peak = vecmax(response) - response[0]
+  let response = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  if response[0] <= 0
+    echo "ERROR: no output at 10 MHz"
+    quit 1
+  end
+  let peak = db(vecmax(response) / response[0])
   let const.peaking[step] = peak
   echo "peaking_db_at_$mv = $&peak"
   destroy all

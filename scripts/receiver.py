@@ -258,6 +258,21 @@ def sampling_margins(edges, differences, sent, origin, ui, symbols, shifts=range
 
 # benches
 
+def dac_reach(transfer, rail=blocks.REACH):
+    """Largest and smallest code that the preamp balanced, and their thresholds from code 0.
+
+    blocks.py writes the servo's rail for a code it could not balance, so those codes are left out."""
+    transfer = np.asarray(transfer, dtype=float)
+    if transfer.size != 256:
+        raise ValueError(f"a threshold table holds 256 codes, not {transfer.size}")
+    codes = np.arange(-128, 128)
+    balanced = np.abs(transfer) < rail * (1 - 1e-6)
+    if not balanced[128] or not balanced.any():
+        raise ValueError("code 0 of the threshold table is not balanced")
+    top, bottom = codes[balanced].max(), codes[balanced].min()
+    return (int(top), transfer[top + 128] - transfer[128]), (int(bottom), transfer[bottom + 128] - transfer[128])
+
+
 def model_bench(corner, parameters):
     sigma = blocks.read_parameters(parameters)["offset_sigma"]
     figures, ports = train(corner, parameters, seeded_offsets(sigma), "training")
@@ -327,9 +342,10 @@ def lane_bench(corner, parameters, offsets):
     table = blocks.read_parameters(parameters)
     for slicer in SLICERS:
         print(f"thr_{slicer} = {twos_complement(ports[f'thr_{slicer}'])}")
-        transfer = np.asarray(table[f"dac_{slicer}"])
-        print(f"dac_{slicer}_top_mv = {(transfer[-1] - transfer[128]) * 1e3:.1f}")
-        print(f"dac_{slicer}_bottom_mv = {(transfer[0] - transfer[128]) * 1e3:.1f}")
+        reach = dac_reach(table[f"dac_{slicer}"])
+        for side, (code, volts) in zip(("top", "bottom"), reach):
+            print(f"dac_{slicer}_{side}_code = {code}")
+            print(f"dac_{slicer}_{side}_mv = {volts * 1e3:.1f}")
     for name, height, width in zip(("lower", "middle", "upper"), opening.heights, opening.widths):
         print(f"eye_{name}_mv = {height * 1e3:.2f}")
         print(f"eye_{name}_ui = {width:.3f}")

@@ -231,3 +231,22 @@ def test_sampling_margins_refuse_mismatched_lengths():
     differences["lo"] = differences["lo"][:-1]
     with pytest.raises(ValueError):
         receiver.sampling_margins(edges, differences, sent, origin, ui, np.arange(10, 50))
+
+
+# reach of a threshold DAC
+
+def test_dac_reach_leaves_out_codes_at_the_servo_rail():
+    transfer = 0.002 * np.arange(-128, 128) + 0.001
+    transfer[:20] = -0.4                  # codes -128 to -109 never balanced
+    transfer[-5:] = 0.4                   # codes 123 to 127 neither
+    (top, top_volts), (bottom, bottom_volts) = receiver.dac_reach(transfer)
+    assert (top, bottom) == (122, -108)
+    assert top_volts == pytest.approx(0.244)
+    assert bottom_volts == pytest.approx(-0.216)
+
+
+def test_dac_reach_refuses_a_short_or_dead_table():
+    with pytest.raises(ValueError):
+        receiver.dac_reach(np.zeros(255))
+    with pytest.raises(ValueError):
+        receiver.dac_reach(np.full(256, 0.4))
