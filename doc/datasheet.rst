@@ -7,8 +7,8 @@ the input common mode can sit anywhere from 0.2 to 1.0 V. A 100 ohm termination 
 centre tap and a passive CTLE pass the common mode through untouched, and three rail-to-rail
 slicers decide each symbol at half rate against thresholds set by their own DACs.
 
-Every figure on this page comes from ngspice on the schematic (no layout is drawn yet), and each
-names the run that made it.
+Every figure on this page comes from ngspice on the schematic (no layout is drawn yet) unless it is
+marked as the model's, and each names the run that made it.
 
 Pins
 ----
@@ -84,75 +84,263 @@ lengths (0.13 um PMOS, 0.18 um NMOS) come from the fT and capacitance budget, an
 those lengths from the kit's models.
 
 Clocked sampling behind the preamp. The published comparator decides asynchronously. Here the
-preamp only has to give linear gain (the architecture's budget is 6 to 12 dB at 1 GHz; see the
-known limits), and two half-rate StrongARM latches decide. The positive-feedback load is kept at a
-loop gain of 0.34 to 0.40 at every corner and split of the current, so the preamp has no
-hysteresis: DC sweeps of the preamp alone, up and down at each corner's common mode, cross zero at
-the same input within 0.01 mV (runs outside the benches).
+preamp only has to give linear gain, and two half-rate StrongARM latches decide, so its load is
+built for a flat response rather than for speed of decision. Each output has a 2.7 kohm resistor to
+a centre tap, where the diodes and the mirrors that carry the standing current sit, so they act on
+the common mode alone. The cross-coupled pair (mn9, mn10) runs from its own 10 uA tail across the
+outputs, so its loop gain with the resistors (0.20 at slow, 0.25 at typical, 0.30 at fast) does not
+follow the output common mode or the current split, and the preamp has no hysteresis. The first
+cut took the mirror's gate from the outputs through 8.5 kohm, which bought recovery from the outer
+slicers' overdrive but made the load inductive: the preamp then peaked by up to 5.9 dB above 1 GHz
+at fast and over-equalised the outer slicers together with the CTLE (``doc/failures.rst``). With the
+resistive load the preamp is flat (no peaking up to 4 GHz at any corner or common mode) and the CTLE
+alone sets the equalisation.
 
 No single-ended output stage. The paper's current-mirror output stage (mp8, mp9, mn12, mn13)
 converts to one CMOS output. The latches take the preamp's differential outputs directly, so the
 stage is dropped, and with it its delay and power.
 
+Logic
+-----
+
+The control logic (``rtl/``, top ``pam4rx_ctrl``) runs on ck125. The falling edge of ck125 takes the
+earlier window of eight symbols into the low half of the word and the rising edge completes it, so
+word[n] = b[n] with symbol 0 earliest. Reset is asserted asynchronously and released through a
+two-flop synchroniser, and training starts by itself after the release.
+
+=================== ========= ==================================================================
+Port                Direction Description
+=================== ========= ==================================================================
+clk, rst_n          in        ck125 from the receiver, reset (active low)
+data[15:0]          in        eight symbols from the demultiplexer, taken on both edges of clk
+word[31:0]          out       received word, word[2k] the msb of symbol k
+word_valid          out       a new word on this rising edge
+trim_hi_e ... _lo_o out       six trim codes, 6-bit two's complement
+thr_hi, _mid, _lo   out       threshold codes, 8-bit two's complement
+obs[1:0]            out       decoder select
+tx_enable           out       asks the far end to leave idle and send Gray PRBS7
+reg_addr[5:0]       in        register word address
+reg_wdata, reg_we   in        register write data and strobe
+reg_rdata[31:0]     out       register read data, one cycle after the address
+train_done          out       training finished
+train_fail          out       training stopped with a failure code
+=================== ========= ==================================================================
+
+Training
+~~~~~~~~
+
+Every measurement goes through one window counter. It waits eight words for a new code to reach the
+word and then counts ones, or checker errors, on the bits of the latch or slicer under test. Even
+latches are watched on symbols 0, 2, 4 and so on, odd latches on the odd symbols, and each latch sees
+all 127 PRBS7 phases within 16 words.
+
+===== ============ =================================================== ============= ========================
+Step  Name         Work                                                Time-out      Failure codes
+===== ============ =================================================== ============= ========================
+1     settle       128 valid words                                     2.0 us        1 no words
+2     calibrate    Transmitter idle, thresholds at 0. Each latch in    24 us         2 trim saturated,
+                   turn, watched alone (mid on msb, hi and lo on lsb                 3 not converged,
+                   with obs 01 and 10): a 6-bit successive                           4 time-out
+                   approximation for the highest trim that reads ones
+                   at least half of 256 samples, then that trim or the
+                   next, whichever reads nearer half
+3     acquire      tx_enable. Each slicer on its own ones density      32 us         5 no plateau,
+                   (25.2, 50.4 and 75.6 % within 2 %): the plateau's                 6 time-out
+                   two ends by successive approximation, at least 4
+                   codes wide, its middle kept and checked over 127
+                   words
+4     lock         The checker seeds its reference from the received   8.2 us        7 no lock
+                   word and needs 16 error-free words in a row
+5     centre       For each slicer, errors on msb (mid) or lsb (hi,    32 us         8 window under
+                   lo): the upper rail is tried, then a bisection                    MIN_WINDOW,
+                   finds the last error-free code; the same downward.                9 time-out
+                   A rail without errors is the edge and sets a
+                   status bit. Centre = floor((upper + lower) / 2)
+===== ============ =================================================== ============= ========================
+
+A failure asserts train_fail at once, the failure code and the latch or slicer index go to STATUS, and
+TRAIN_TIME then reads 31250 cycles (250 us), the overall time-out. The step time-outs are about 1.5
+times each step's longest run. In a normal training at 0.6 V the steps take about 1.0, 16, 20.4, 0.3
+and 16.8 us (logic bench, case normal_vcm0p6, model).
+
+.. image:: plots/training_trace.png
+
+Codes and window counts against time in one training (logic bench, case normal_vcm0p6, on the model
+at typical).
+
+Registers
+~~~~~~~~~
+
+======== ======================== ========== ========================================================
+Address  Name                     Access     Contents
+======== ======================== ========== ========================================================
+0        STATUS                   read       0 train_done, 1 train_fail, 2 busy, 3 checker locked,
+                                             6:4 step (1 to 5 as above, 6 done, 7 failed),
+                                             11:8 failure code, 18:16 failure index,
+                                             21:19 lower rail reached (hi, mid, lo),
+                                             24:22 upper rail reached (hi, mid, lo)
+1        TRAIN_TIME               read       ck125 cycles from reset release (or restart) to done,
+                                             31250 after a failure
+2        CONTROL                  write      0 restarts training, 1 clears the error totals
+3        MIN_WINDOW               read/write 7:0 smallest centred window in DAC codes, reset value 8
+4 to 9   TRIM_HI_E to TRIM_LO_O   read       trim codes, sign-extended
+10 to 12 THR_HI, THR_MID, THR_LO  read       threshold codes, sign-extended
+13       ERRORS_MSB               read       msb errors since done or the last clear, saturating
+14       ERRORS_LSB               read       lsb errors, likewise
+15       WORDS_CHECKED            read       words compared, likewise
+16 to 18 WINDOW_HI to WINDOW_LO   read       7:0 lower edge, 15:8 upper edge (signed codes),
+                                             24:16 window in codes
+19 to 21 DENSITY_HI to DENSITY_LO read       11:0 ones at the acquired code over 2032 samples
+======== ======================== ========== ========================================================
+
+Model
+-----
+
+The model (``model/``) is real-number SystemVerilog, one module a block, and its parameters come from
+short transistor runs of the blocks at the same corner (``scripts/blocks.py``), inside the bench that
+uses them. It runs in Verilator.
+
+The channel, pads, termination and CTLE are linear, so the differential voltage at the preamp inputs
+is the measured pulse response p(t) scaled by every symbol sent, v(t) = sum over k of a_k p(t - k UI).
+p comes from one UI of level +1 through the whole front end, loaded by the three preamps, sampled
+every 10 ps. Each preamp passes v through one pole and an excess delay at its DC gain G, taken from a
+table over common mode at the bench's vcm, and a latch decides 1 when
+
+    s(t_edge) + n > offset + (thr(code) - thr(0)) + (trim(code) - trim(0)) / G
+
+with every term referred to the preamp inputs. The threshold DAC and the trim enter code by code
+from their measured tables, with no fit and no assumption of monotonicity. The offset is the latch's
+trip point at codes 0. n is Gaussian with the noise budget's rms, drawn per decision from the latch's
+own seeded generator, and each clock edge moves by the budget's rms jitter through the local slope.
+An input too small to resolve within the half period decides at random. The decoder, demultiplexer
+and divider place the decisions on data[15:0] with the latency of the transistor back end.
+
+Training runs on a symbol-rate path (about forty taps at the sampling instant). The eye and the
+sampling margins run on a 10 ps path over one PRBS7 period. margin_1e12 is an estimate: the smallest
+signed vertical margin at the decision over the pattern and the six latches, less 7.03 sigma, with
+sigma^2 = noise^2 + (slope x jitter)^2.
+
+The noise budget (``scripts/noise_budget.py``) takes the noise from ``.noise`` of the front end and
+preamp referred to the preamp inputs, the jitter from ``.noise`` of the clock buffer over its edge
+slope (an upper estimate), and the offset sigma from the kit's mismatch parameter of the latch's
+input pair referred through the preamp.
+
 Results
 -------
 
-All figures are from ngspice on the schematic. ``sim X C`` stands for
-``signoff sim signoff/pam4rx.toml X --corner C``. The lane's common mode is 0.6 V at typical, 0.2 V
-at slow and 1.0 V at fast, and its sampling phase is fixed at typical.
+``sim X C`` stands for ``signoff sim signoff/pam4rx.toml X --corner C``. Transistor figures are from
+ngspice on the schematic, since no layout is drawn yet. The lane's common mode is 0.6 V at typical,
+0.2 V at slow and 1.0 V at fast. Its bench clock is fixed at one phase, centred at typical by the
+model's margin scan, and the lane runs on the port bits that the logic wrote after training on the
+model at that corner, against the latch offsets measured on the lane's own front end.
 
-================================================ ============= ============= ============= ============================
-Figure                                           slow          typical       fast          Run
-================================================ ============= ============= ============= ============================
-PRBS7 symbol errors (127 symbols, 254 bits)      0             0             16            sim lane C
-Smallest eye at the preamp inputs (mV)           65.6          67.5          70.0          sim lane C
-Smallest eye width (UI)                          0.564         0.622         0.662         sim lane C
-Energy per bit (pJ), termination excluded        0.88          1.15          1.38          sim lane C
-Latch trims used (even, odd)                     0 to 1, -1    -1, -1        0, 0          sim lane C
-Residual latch offsets under those trims (mV)    -1.8 to 0.9   -1.8 to -1.5  -0.8 to -0.1  sim lane C
-Threshold codes (hi, mid, lo)                    40, 0, -41    53, 0, -54    46, 0, -46    sim lane C
-Threshold DAC step near code 0 (mV)              2.50          1.83          1.90          sim lane C (codes -16, 16)
-Threshold DAC reach each way (mV)                206 (code 64) 222 (code 96) 240 (code 96) sim lane C
-CTLE boost at 1 GHz (dB)                         7.17          6.90          6.56          sim ctle C
-Preamp gain at 1 GHz, 0.2 to 1.0 V (dB)          2.2 to 3.8    3.2 to 5.5    3.4 to 5.7    sim preamp C
-Preamp gain spread over common mode (dB)         1.65          2.34          2.28          sim preamp C
-Latch resolve, +-20 mV (ps)                      399 to 410                                sim latch slow
-================================================ ============= ============= ============= ============================
+================================================ ============== ============== ============== ============================
+Figure (schematic unless marked model)           slow           typical        fast           Run
+================================================ ============== ============== ============== ============================
+PRBS7 symbol errors (127 symbols, 254 bits)      0              0              0              sim lane C
+Smallest eye at the preamp inputs (mV)           65.9           67.7           70.2           sim lane C
+Smallest eye width (UI)                          0.566          0.624          0.664          sim lane C
+Model eye at the preamp inputs (mV), model       67.0           70.0           71.4           sim lane C
+Model against transistor eye height (%)          1.8            3.5            1.8            sim lane C
+Sampling margin hi, mid, lo (mV)                 15.9, 33.9,    55.5, 64.0,    57.2, 68.6,    sim lane C
+                                                 28.1           54.9           60.9
+Model sampling margin hi, mid, lo (mV), model    34.2, 36.0,    57.8, 66.4,    70.2, 73.0,    sim lane C
+                                                 39.4           67.5           73.5
+Energy per bit (pJ), termination excluded        0.87           1.13           1.39           sim lane C
+Trained trims (hi, mid, lo; even, odd)           0 on all six   1, 0; 0, 0;    0, 1; 0, 1;    sim lane C
+                                                                1, 0           0, 0
+Latch offsets before trim (mV)                   -0.21 to 0.17  -0.67 to 0.06  -0.37 to -0.03 sim lane C
+Residual offsets under the trained trims (mV)    -0.21 to 0.17  -0.31 to 0.78  -0.37 to 0.32  sim lane C
+Trained thresholds (hi, mid, lo)                 38, 1, -37     51, 1, -52     48, -1, -49    sim lane C
+Threshold DAC step near code 0 (mV)              2.56           1.75           1.73           sim lane C (codes -16, 16)
+Threshold DAC reach each way (mV)                379 (code 63)  299 (code      377 (code      sim lane C
+                                                                112)           125)
+Training time (us), 0.2, 0.6 and 1.0 V, model    55.0 to 55.4   55.0 to 55.7   55.4 to 55.7   sim model C
+Margin at 1e-12 (mV), estimate, model            15.1 to 16.4   17.2 to 22.3   22.9 to 27.4   sim model C
+CTLE boost at 1 GHz (dB)                         7.18           6.90           6.54           sim ctle C
+Preamp gain at 1 GHz, 0.2 to 1.0 V (dB)          -0.1 to 0.9    1.4 to 3.8     3.3 to 5.6     sim preamp C
+Preamp gain spread over common mode (dB)         1.41           2.41           2.68           sim preamp C
+Preamp peaking up to 4 GHz (dB)                  0              0              0              sim preamp C
+Latch resolve, +-20 mV at the slicer input (ps)  438            291 to 294     200            sim latch C
+Back end, wrong outputs                          0              0              0              sim backend C
+================================================ ============== ============== ============== ============================
+
+The model's margin at 1e-12 assumes 0.90 to 0.94 mV rms of noise and 0.42 ps rms of jitter at slow,
+0.68 to 0.77 mV and 0.31 ps at typical, and 0.56 to 0.65 mV and 0.22 ps at fast, all from the noise
+budget of the same run. Offsets in the model bench are drawn from a fixed seed with the budget's
+sigma (2.6 to 4.6 mV at the preamp inputs); in the lane bench they are the lane's own.
+
+The residual offset after trim on the mismatch bench is at most 2.86 mV over 12 fixed-seed samples
+at each of 0.2, 0.6 and 1.0 V (``signoff sim signoff/pam4rx.toml offset --corner typical``,
+schematic with the kit's mismatch models), with trims from -27 to +28. The logic bench passes every
+case with no failure, and no output of the logic is unknown after reset in Icarus (``signoff sim
+signoff/pam4rx.toml logic``).
 
 At the crossings of ``signoff/pam4rx_crossed.toml`` (ss at 1.14 V and -40 C; sf and fs at 1.14 V
-and 100 C and at 1.26 V and -40 C) the preamp's gain spread is 1.75 to 2.95 dB, the largest at
-ss, 1.14 V and -40 C (``signoff sim signoff/pam4rx_crossed.toml preamp``).
+and 100 C and at 1.26 V and -40 C) the preamp's gain spread is 2.12 to 2.45 dB and its peaking 0 dB
+(``signoff sim signoff/pam4rx_crossed.toml preamp``). The CTLE, latch and back-end benches were run
+once outside CI at ss 1.14 V -40 C, ff 1.14 V 100 C and with the passives' corners against the
+transistors'. All met their rows: the lowest boost was 6.56 dB (ff, 1.14 V, 100 C), the slowest
+latch 419 ps (ss, 1.14 V, -40 C), and the back end made no wrong output. Those latch figures are the
+first-cut preamp's.
 
-Sampling instant at typical. The front-end deck of the typical lane run, rerun with the lane's
-own codes (trims -1, thresholds 53, 0 and -54) and the clocks and latch outputs saved (outside the
-benches), puts the ck0 edge 421 ps into the symbol at the preamp inputs, whose eyes are centred at
-245 to 264 ps. At that edge every preamp output has the right sign for every symbol, by at least
-28 mV (hi), 32 mV (mid) and 21 mV (lo), and the three even latches decide all 102 symbols as sent.
-
-The lane bench costs 2.05 CPU seconds per simulated bit at typical (1530 CPU seconds for the whole
-bench, trim search and DAC transfer included).
+The lane bench costs 2.4 to 2.5 CPU seconds per simulated bit and 1320 to 1390 CPU seconds in all,
+block measurements and offset runs included (sim lane C).
 
 .. image:: plots/eye_typical.png
 
 The typical eye at the preamp inputs, folded over every symbol after the transmitter's fill (sim
 lane typical).
 
+.. image:: plots/margin_scan.png
+
+The model's margin against sampling phase at typical and 0.6 V, at the trained codes, plain and at
+1e-12 (``make margin-scan`` on the parameter file of ``signoff sim signoff/pam4rx.toml model
+--corner typical --at vcm=0.6``).
+
+Model parameters by corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the lane bench's own block runs at each corner's common mode (sim lane C).
+
+================================================ ============= ============= =============
+Parameter                                        slow          typical       fast
+================================================ ============= ============= =============
+Pulse peak at the preamp inputs, level +1 (mV)   60.6          54.9          49.4
+Preamp DC gain at the lane's common mode         1.56          2.27          2.28
+Preamp pole (GHz)                                0.79          0.88          1.02
+Trim step at the latch input (mV)                1.57          1.47          1.35
+Trim range at the latch input (mV)               -49.8 to 49.2 -46.7 to 46.1 -42.9 to 42.3
+Latch resolve at 20 mV (ps), regeneration tau    402, 49.0     275, 31.9     196, 22.8
+First ck0 edge after symbol 0 leaves (ps)        341           308           285
+Noise at the preamp inputs (mV rms)              0.90          0.68          0.65
+Jitter (ps rms)                                  0.41          0.31          0.22
+Latch offset sigma at the preamp inputs (mV)     4.57          3.13          3.12
+Decision to data[15:0] (symbols)                 10            10            10
+================================================ ============= ============= =============
+
 Known limits
 ------------
 
-- The lane fails at fast: 16 symbol errors in 127, every one a +1 after -3 read as +3 or a -1
-  after +3 read as -3. At fast and 1.0 V the preamp's active load gives 2.8 dB more gain at 1 GHz
-  than at DC (1.0 dB at DC, 3.8 dB at 1 GHz, from an AC run of the preamp alone with 27 fF loads, outside
-  the benches), so the preamp
-  and the CTLE together over-equalise the outer slicers. It stands in ``signoff/pending``.
-- The preamp's gain at 1 GHz is 2.2 to 5.7 dB across the corners and the common-mode range,
-  below the architecture's 6 to 12 dB. The active load's 8.5 kohm gate resistor buys recovery
-  from the outer slicers' overdrive at the cost of gain.
-- The threshold DAC's transfer is not linear: the step near code 0 is 1.8 to 2.5 mV, and wider
-  codes reach further per code (206 mV at code 64 at slow). Beyond about 0.4 V at the preamp
-  inputs the largest codes fold back, so the lane's DC transfer sweeps only +-0.37 V there.
-- The residual offsets above come from a schematic without mismatch, so they show the trim's
-  step and the latches' systematic offset only; the mismatch bench is not built yet.
+- The preamp's gain at 1 GHz is -0.1 to 5.6 dB across the corners and the common-mode range, far
+  below the architecture's 6 to 12 dB, and close to unity at slow. The flat resistive load gives up
+  gain for a response without peaking, and the positive feedback is kept small because at slow it
+  lowers an output pole that already sits near 0.8 GHz. The lane still decides every symbol at
+  every corner, but the hi slicer's sampling margin at slow is 15.9 mV.
+- The latch resolves 20 mV at the slicer input in 438 ps at slow, inside the 500 ps row, but the
+  back end's first demultiplexer stage takes the decoder's lsb only about 30 ps after a decision
+  that arrives then. A decision that resolves more than about 440 ps after its edge can be taken
+  wrongly at slow.
+- The model's one-pole preamp has no overdrive recovery, kickback or clock skew, so its sampling
+  margin at slow (34 mV for hi) is twice the transistors' (15.9 mV). Its eye at the preamp inputs
+  is within 3.5 % of the transistors' at every corner.
+- The threshold DAC's transfer is not linear. The step near code 0 is 1.7 to 2.6 mV, just over the
+  architecture's 2.5 mV at slow, and wider codes reach much further per code as the input pairs
+  compress (at slow and 0.2 V, code 32 balances at 84 mV and code 64 at 395 mV, in a DC sweep outside
+  the benches). Codes beyond 63 at slow, 112 at typical and 125 at fast could not be balanced within
+  the measurement's +-0.4 V, so the model holds them at that rail.
+- The lane runs without mismatch, so its offsets before and after trim show the trim's step and the
+  latches' systematic offset only. Mismatch is judged on the offset bench.
 - The eye row of the specification is judged with the slicer extracted; no layout exists yet, so
   the slow eye above is the schematic's.
 - The channel is a 74 cm board trace with its package (``doc/channel.rst``), and the eye is

@@ -143,3 +143,52 @@ Clocks and back end
      - The stand-in divider released the odd half-rate clock in the wrong phase.
      - The transistor divider defines the phases after reset, and the lane compares the word
        order exactly.
+
+Logic, model and benches
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane failed at fast with 16 symbol errors in 127, every one an outer level read after
+       a run of the opposite one.
+     - The preamp's load took the mirror's gate from the outputs through 8.5 kohm, which made it
+       inductive: up to 5.9 dB of peaking above 1 GHz at fast, on top of a CTLE that already
+       matches the channel.
+     - A 2.7 kohm resistor from each output to a centre tap that holds the diodes and mirrors, and
+       the cross-coupled pair on its own 10 uA tail. No peaking up to 4 GHz at any corner, and a
+       row of the project's own holds it to 1 dB.
+   * - Every noise draw of the model came out equal, as a fixed offset of 8.65 sigma on every
+       latch.
+     - Verilator 5.046 returns an ``inout`` function argument as zero, so the generator's state
+       never advanced.
+     - The state is passed by ``ref``.
+   * - An ``op`` for each of the 256 threshold codes took 0.5 to 1 s, and DC sweeps that switched
+       DAC bits fell back to gmin stepping.
+     - A cold operating point of preamp, DAC and bias needs about 430 Newton iterations.
+     - The DAC alone is stepped through its codes in Gray order, and each code's current is mapped
+       through one servo-balanced sweep of the preamp.
+   * - The latch's trim table came out with pairs of equal values at slow.
+     - A trial right after a near-trip cycle moved the next trip point by 3 mV.
+     - A reset cycle 10 mV below the expected trip point before every trial, and more settling
+       cycles after a code change that flips several bits.
+   * - Trip points in the offset bench drifted by about 1 mV within a run.
+     - Each trim's steering gate node settles slowly from the operating point.
+     - A short run first brings it to its running level, and each trim step waits for its own
+       settling time.
+   * - The lane's residual-offset ramp found no flip on the hi latches.
+     - The ramp ran with the trained thresholds, which put the hi and lo trip points far outside
+       its +-24 mV at the preamp inputs.
+     - The residual ramp runs with the trained trims and threshold codes of 0.
+   * - The back-end bench took 500 CPU s at typical.
+     - Four whole words for each obs setting, with a skipped word at each change.
+     - Symbol-by-symbol comparison over five words from PRBS7 symbol 108 and a 20 ps step
+       ceiling, 117 to 122 CPU s.
+   * - A guessed clock-buffer delay of 105 ps launched the back-end bench's decisions 36 ps early
+       at slow.
+     - The delay had not been measured with that bench's rail loads.
+     - 141 ps, measured at slow in that bench.

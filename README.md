@@ -17,50 +17,59 @@ common mode may sit anywhere from 0.2 to 1.0 V.
                                                   thr_dac x3   clk_buf (0/180 deg, 1 GHz)  divider (/2 /4 /8)
 ```
 
-The SystemVerilog logic (the last 2:1 stage, PRBS7 checker, calibration and threshold search), the
-real-number model and the slicer's layout are not built yet; `signoff/pending` lists them.
+SystemVerilog logic on the 125 MHz word clock makes the 32-bit word, calibrates every latch's offset
+with the far end idle and centres each threshold in its error-free window. It trains on a
+real-number model whose parameters come from transistor runs of the blocks at the same corner, and
+the transistor lane then runs on exactly the port bits that the logic wrote. The slicer's layout and
+the logic's place and route are not built yet; `signoff/pending` lists them.
 
 ## Results
 
-Every figure below is from ngspice on the schematic (no layout is drawn yet, so nothing is
-extracted and no figure comes from a model). Each names the run that made it; `sim lane typical`
-stands for `signoff sim signoff/pam4rx.toml lane --corner typical`, and so on.
+Each figure names the run that made it and says where it comes from: the schematic in ngspice (no
+layout is drawn yet, so nothing is extracted) or the model. `sim lane typical` stands for
+`signoff sim signoff/pam4rx.toml lane --corner typical`, and so on.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| PRBS7 symbol errors, typical | 0 in 127 symbols (254 bits) | 0 | sim lane typical |
-| PRBS7 symbol errors, slow | 0 in 127 symbols (254 bits) | 0 | sim lane slow |
-| PRBS7 symbol errors, fast | 16 in 127 symbols, open in `signoff/pending` | 0 | sim lane fast |
-| Smallest eye at the preamp inputs, slow | 65.6 mV, 0.564 UI | at least 50 mV, 0.3 UI | sim lane slow |
-| Smallest eye at the preamp inputs, typical | 67.5 mV, 0.622 UI | (judged at slow) | sim lane typical |
-| Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.15 pJ/bit | at most 6 pJ/bit | sim lane typical |
-| Residual latch offset under the trims used, typical (no mismatch) | -1.8 to -1.5 mV | (offset_residual is judged on the mismatch bench, not built yet) | sim lane typical |
-| Threshold DAC reach, each way | 206 mV slow, 222 mV typical, 240 mV fast | at least 170 mV (design review R3) | sim lane at each corner |
-| CTLE boost at 1 GHz | 6.56 dB fast, 6.90 dB typical, 7.17 dB slow | at least 6 dB at every corner | sim ctle at each corner |
-| Preamp gain spread over 0.2 to 1.0 V | 1.65 dB slow, 2.34 dB typical, 2.28 dB fast | at most 3 dB at slow and fast | sim preamp at each corner |
-| Preamp gain spread at crossed corners | 1.75 to 2.95 dB (largest at ss, 1.14 V, -40 C) | at most 3 dB | `signoff sim signoff/pam4rx_crossed.toml preamp` |
-| Preamp gain at 1 GHz over 0.2 to 1.0 V | 2.2 to 3.8 dB slow, 3.2 to 5.5 dB typical, 3.4 to 5.7 dB fast | (architecture: 6 to 12 dB) | sim preamp at each corner |
-| Latch resolve time, +-20 mV, slow | 399 ps at 0.2 V, 410 ps at 1.0 V | at most 500 ps | sim latch slow |
-| Lane simulation cost, typical | 2.05 CPU s per simulated bit, 1530 CPU s for the whole bench | | sim lane typical |
+| Figure | Value | Limit | From | Run |
+|---|---|---|---|---|
+| PRBS7 symbol errors (127 symbols, 254 bits) on the trained codes | 0 at typical, slow and fast | 0 | schematic | sim lane C |
+| Smallest eye at the preamp inputs, slow | 65.9 mV, 0.566 UI | at least 50 mV, 0.3 UI | schematic | sim lane slow |
+| Smallest sampling margin at the preamp outputs (hi, mid, lo) | 15.9, 33.9, 28.1 mV slow; 55.5, 64.0, 54.9 mV typical; 57.2, 68.6, 60.9 mV fast | (printed) | schematic | sim lane C |
+| Model eye against the transistors | 1.8 % slow, 3.5 % typical, 1.8 % fast | at most 20 % | model and schematic | sim lane C |
+| Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.13 pJ/bit | at most 6 pJ/bit | schematic | sim lane typical |
+| Training time, reset release to done, 0.2 to 1.0 V | 55.0 to 55.7 us at every corner | at most 200 us | model | sim model C |
+| Margin at 1e-12, estimate with 0.56 to 0.94 mV rms noise and 0.22 to 0.42 ps rms jitter | 15.1 to 27.4 mV | at least 0 (stretch) | model | sim model C |
+| Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 2.86 mV | at most 10 mV (6 mV stretch) | schematic with mismatch | sim offset typical |
+| Residual offset of the lane's latches under the trained trims | -0.37 to 0.78 mV | (one trim step) | schematic | sim lane C |
+| CTLE boost at 1 GHz, loaded by three preamps | 6.54 dB fast, 6.90 dB typical, 7.18 dB slow | at least 6 dB | schematic | sim ctle C |
+| Preamp gain spread over 0.2 to 1.0 V | 2.68 dB at fast (largest) | at most 3 dB at slow and fast | schematic | sim preamp C |
+| Preamp peaking up to 4 GHz, every common mode | 0 dB at every corner and crossing | at most 1 dB (own row) | schematic | sim preamp C |
+| Preamp gain spread at crossed corners | 2.12 to 2.45 dB | at most 3 dB (own row) | schematic | `signoff sim signoff/pam4rx_crossed.toml preamp` |
+| Latch resolve time, +-20 mV at the slicer input, slow | 438 ps | at most 500 ps | schematic | sim latch slow |
+| Back end, wrong outputs for Gray and each obs setting | 0 at every corner | 0 (own row) | schematic | sim backend C |
+| Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | model and RTL | sim logic typical |
+| Lane simulation cost | 2.4 to 2.5 CPU s per simulated bit | | schematic | sim lane C |
 
-The bench's sampling phase is fixed at typical. The typical eye at the preamp inputs, folded over
-every symbol after the transmitter's 20-symbol fill (sim lane typical):
+The bench's sampling phase is fixed and was centred at typical with the model's margin scan. The
+typical eye at the preamp inputs, folded over every symbol after the transmitter's 20-symbol fill
+(sim lane typical):
 
 ![Typical eye at the preamp inputs](doc/plots/eye_typical.png)
 
 ## Getting started
 
-On a fresh machine of this kind (Debian with the IHP SG13G2 kit in `$PDK_ROOT`, ngspice and
-`signoff` on the path), these two commands do all set-up:
+On a fresh machine of this kind (Debian with the IHP SG13G2 kit in `$PDK_ROOT`, and ngspice,
+Verilator, Icarus Verilog and `signoff` on the path), these two commands do all set-up:
 
 ```
-make lane     # installs the Python packages, then runs the transistor lane at typical
+make lane     # installs the Python packages, builds the logic and model, runs the lane at typical
 make test     # installs the Python packages, then runs the tests
 ```
 
 `make lane` runs `signoff sim signoff/pam4rx.toml lane --corner typical` and prints the lane's
 figures; its decks, logs and the eye plot land in `build/signoff/pam4rx.sim.lane/spec/lane/typical`.
-`make bench BENCH=preamp CORNER=slow` runs one block bench at one corner.
+`make bench BENCH=preamp CORNER=slow` runs one block bench at one corner, `make model-cases`
+regenerates the model's test cases in `tests/cases/`, and `make margin-scan PARAMS=FILE` draws the
+model's margin against sampling phase from a parameter file of a model or lane run.
 
 ## Sign-off
 
@@ -73,16 +82,18 @@ configuration in `signoff/`.
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/pam4rx.toml` | the specification's locked rows (`signoff/pam4rx.limits.toml`, a copy of the lock) |
-| `signoff/pam4rx_crossed.toml` | the preamp's common-mode flatness at crossings of process, supply and temperature outside the locked corners |
+| `signoff/pam4rx.toml` | the specification's locked rows (`signoff/pam4rx.limits.toml`, a copy of the lock), and the project's own rows on preamp peaking and the back end |
+| `signoff/pam4rx_crossed.toml` | the preamp's common-mode flatness and peaking at crossings of process, supply and temperature outside the locked corners |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit for each leaf block, and the parents `slicer`, `demux14`, `pam4rx_front` and `pam4rx_afe` |
-| `bench/` | ngspice decks of the block benches, the generated channel ladder and the generated back-end stimulus |
-| `scripts/` | the channel generator, bench transmitter, budget, lane bench, back-end stimulus and count, and measurements |
-| `tests/` | tests of the measurements, back-end count, channel and transmitter; own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `bench/` | ngspice decks of the block benches, the generated channel ladder and back-end stimulus, and the logic's testbenches |
+| `rtl/` | the control logic, one SystemVerilog module a file, top `pam4rx_ctrl` |
+| `model/` | the real-number model of the receiver and the training harness |
+| `scripts/` | the channel generator, bench transmitter, budgets, block measurements for the model, the model and lane bench, the logic bench, back-end stimulus and count, and measurements |
+| `tests/` | tests of the measurements, benches, model, channel and transmitter; own inputs and the model's cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations and the open-items list |
 | `doc/` | datasheet, design review, design failures, channel and budget notes, plots |
