@@ -88,7 +88,7 @@ module train_top;
       decisions_t seen = decisions_at(shift);
       $fwrite(file, "%.1f", shift * 1e12);
       for (int tail = 0; tail < 2; tail++)
-        foreach (SLICERS[slicer]) $fwrite(file, ",%.3f", decision_margin(seen, codes, slicer, tail) * 1e3);
+        foreach (SLICERS[slicer]) $fwrite(file, ",%.3f", decision_margin(seen, codes, slicer, bit'(tail)) * 1e3);
       $fwrite(file, "\n");
     end
     $fclose(file);
