@@ -53,7 +53,7 @@ while step < points
   let const.gain[step] = signed
   echo "gain_at_$mv = $&signed"
 
-  * Peaking is the largest gain from 10 MHz to 4 GHz over the gain at 10 MHz.
+  * peaking from 10 MHz to 4 GHz
   ac dec 20 10meg 4g
   let top = length(frequency) - 1
   if abs(frequency[0] - 1e7) > 1 or abs(frequency[top] - 4e9) > 1

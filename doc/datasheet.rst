@@ -71,30 +71,32 @@ The preamp follows the asynchronous comparator of Lim and Kwon, "Design of an as
 comparator for a 1.2 Gbps signal receiver", section II: an NMOS folded-cascode pair (mn1 to mn3,
 mp2, mp3, mp6, mp7) and a PMOS source-coupled pair (mp1, mp4, mp5, mn6, mn7) are summed through the
 gain-boosting pair mn4 and mn5 with r1 and r2, and loaded by the cross-coupled pair mn8 to mn11.
-The device names in ``ip/preamp.sp`` are the paper's. Three things change at 1.2 V.
+The device names in ``ip/preamp.sp`` are the paper's. Three things change at 1.2 V, and the second
+brings a change of load with it.
 
 Folded-cascode headroom. At 3.0 V each device of the folded branch had room to spare, but at 1.2 V
 it gets about 0.15 V, so the two pairs conduct together only in a narrow band of common mode. We
 added a current switch (xmp10 and xmn14) that hands the tail current from the PMOS pair to the
 NMOS pair as the common mode rises, inside the band where both still work, and puts the traded
 current back into the folding and boost nodes so the output common mode does not move. A small
-common-mode loop holds the outputs at 0.64 to 0.70 V for the StrongARM's NMOS inputs (operating
-point with the DAC at code 0, at the three corners and 0.2, 0.6 and 1.0 V of input common mode). The input
+common-mode loop holds the outputs at 0.65 to 0.70 V for the StrongARM's NMOS inputs (at the three
+corners over 0.2 to 1.0 V of input common mode, operating points outside the benches). The input
 lengths (0.13 um PMOS, 0.18 um NMOS) come from the fT and capacitance budget, and the thresholds at
 those lengths from the kit's models.
 
-Clocked sampling behind the preamp. The published comparator decides asynchronously. Here the
-preamp only has to give linear gain, and two half-rate StrongARM latches decide, so its load is
-built for a flat response rather than for speed of decision. Each output has a 2.7 kohm resistor to
-a centre tap, where the diodes and the mirrors that carry the standing current sit, so they act on
-the common mode alone. The cross-coupled pair (mn9, mn10) runs from its own 10 uA tail across the
-outputs, so its loop gain with the resistors (0.20 at slow, 0.25 at typical, 0.30 at fast) does not
-follow the output common mode or the current split, and the preamp has no hysteresis. The first
-cut took the mirror's gate from the outputs through 8.5 kohm, which bought recovery from the outer
-slicers' overdrive but made the load inductive: the preamp then peaked by up to 5.9 dB above 1 GHz
-at fast and over-equalised the outer slicers together with the CTLE (``doc/failures.rst``). With the
-resistive load the preamp is flat (no peaking up to 4 GHz at any corner or common mode) and the CTLE
-alone sets the equalisation.
+Clocked sampling behind the preamp. The published comparator decides asynchronously, and its
+positive-feedback load speeds that decision. Here two half-rate StrongARM latches decide, so the
+preamp only has to give linear gain, and the CTLE alone must set the equalisation. Each output is
+therefore loaded by a 2.7 kohm resistor to a centre tap, where the load diodes (mn8, mn11) and the
+mirror (mn6, mn7) sit. The differential signal cancels there, so they carry the common mode only,
+and the gain falls monotonically from DC with no peaking at any corner or common mode. The
+cross-coupled pair (mn9, mn10) is dropped: on a resistive load its negative conductance trades
+bandwidth for gain one for one, and at a loop gain of 0.27 it moved the -3 dB point from 1.3 to
+0.95 GHz and raised the spread over common mode to 3.4 dB at fast (runs outside the benches).
+Without it the preamp cannot show hysteresis, and DC sweeps up and down cross zero at the same
+input at every corner. The first cut kept a positive-feedback load and took the mirror's gate from
+each output through 8.5 kohm, which made the load inductive. That preamp peaked by up to 5.9 dB above
+1 GHz at fast and, with the CTLE, over-equalised the outer slicers (``doc/failures.rst``).
 
 No single-ended output stage. The paper's current-mirror output stage (mp8, mp9, mn12, mn13)
 converts to one CMOS output. The latches take the preamp's differential outputs directly, so the

@@ -83,13 +83,39 @@ Preamp and threshold DAC
        -3.
      - At fast and 1.0 V the active load gives 2.8 dB more gain at 1 GHz than at DC, so the preamp
        and the CTLE together over-equalise the outer slicers.
-     - Not mended yet, and open in ``signoff/pending``. A load mirror of 3 in place of 4 opens the
-       fast windows on recorded inputs but leaves the typical lo window 15 ps wide.
+     - Mended by the resistive load below. A load mirror of 3 in place of 4 had opened the fast
+       windows on recorded inputs but left the typical lo window 15 ps wide.
    * - The lane's DC transfer of the DAC saw a preamp output cross zero twice in one sweep.
      - At +-3 V at the transmitter, about 0.55 V at the preamp inputs, the pairs are fully switched
        and the largest DAC codes fold back.
      - The sweep spans +-2 V at the transmitter (about +-0.37 V at the preamp inputs), which holds
        every threshold the lane uses; the fold beyond +-0.4 V is a known limit.
+
+   * - The preamp peaked 2 to 5 dB above its DC gain, most at fast and 1.0 V, and with the CTLE
+       over-equalised the outer slicers (16 errors at fast).
+     - The mirror xmn6, xmn7 took its gate from each output through 8.5 kohm, so the load's
+       conductance fell from about 0.5 mS at DC to 0.12 mS above 1 GHz, an inductive load.
+     - A 2.7 kohm resistor from each output to a centre tap is the whole differential load, and the
+       diodes and the mirror sit on the centre tap. No peaking at any corner, and no symbol error
+       at slow, typical or fast.
+   * - With the first resistive load the threshold DAC reached only 73 mV at typical and 0.2 V.
+     - At 0.2 V the PMOS pair's signal reaches the output through xmn4, which carried only 38 uA
+       after 25 uA a side went into the load diodes, and xmn4 cut off once the DAC asked for more.
+     - Load diodes at 7 to 20 uA and folding sources from 135 to 155 uA, so xmn4 carries 44 to 89
+       uA. The reach is at least 253 mV at every corner and at 0.2, 0.6 and 1.0 V.
+   * - With the resistive load the spread over common mode reached 2.85 dB at sf, 1.26 V, -40 C.
+     - The resistive load no longer lifts the gain where the NMOS pair works alone.
+     - xmn1 at 1.33 times xmn14, 2.35 dB there and under 2.75 dB at every corner.
+   * - xmn6 sat 40 mV into triode at fs, 1.14 V, 100 C.
+     - Its gate sits on the centre tap at 0.58 to 0.65 V, higher than the old load node.
+     - xmn27 from 3.9 to 2 um lifts the boost nodes by about 40 mV.
+   * - A cross-coupled pair on the resistive load (loop gain 0.27) put fast at 3.4 dB of spread and
+       moved the -3 dB point from 1.3 to 0.95 GHz.
+     - Its negative conductance trades bandwidth for gain one for one.
+     - The pair is dropped, a change from the published circuit stated in the datasheet.
+   * - The preamp bench printed 32 dB of peaking for a preamp with no output.
+     - The peaking vector kept its initial values when every step failed.
+     - The bench stops with an error when the gain at 10 MHz is not positive.
 
 StrongARM latch
 ---------------
@@ -154,14 +180,6 @@ Logic, model and benches
    * - Failure
      - Cause
      - Fix
-   * - The lane failed at fast with 16 symbol errors in 127, every one an outer level read after
-       a run of the opposite one.
-     - The preamp's load took the mirror's gate from the outputs through 8.5 kohm, which made it
-       inductive: up to 5.9 dB of peaking above 1 GHz at fast, on top of a CTLE that already
-       matches the channel.
-     - A 2.7 kohm resistor from each output to a centre tap that holds the diodes and mirrors, and
-       the cross-coupled pair on its own 10 uA tail. No peaking up to 4 GHz at any corner, and a
-       row of the project's own holds it to 1 dB.
    * - Every noise draw of the model came out equal, as a fixed offset of 8.65 sigma on every
        latch.
      - Verilator 5.046 returns an ``inout`` function argument as zero, so the generator's state

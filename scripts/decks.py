@@ -16,7 +16,7 @@ TRIM_BITS = 6
 THR_BITS = 8
 
 # bench clock and reset
-CLOCK_DELAY = 0.21e-9          # first rising edge of ckp after symbol 0 leaves the transmitter; centred at typical by the model's margin scan
+CLOCK_DELAY = 0.15e-9          # first rising edge of ckp after symbol 0 leaves the transmitter; centred at typical by the model's margin scan
 CLOCK_EDGE = 40e-12
 CLOCK_PERIOD = 1e-9
 RESET_RELEASE = 2.0e-9

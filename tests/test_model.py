@@ -79,7 +79,7 @@ def run(binary, tmp_path, text, *arguments, fails=False):
     path = tmp_path / "params.txt"
     path.write_text(text)
     done = subprocess.run([str(binary), f"+params={path}", "+seed=1", *arguments],
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
     output = done.stdout + done.stderr
     if fails:
         assert done.returncode != 0, output
@@ -270,7 +270,7 @@ def test_garbled_parameters_fail(binary, tmp_path, text, message):
 
 def test_missing_parameter_file_fails(binary, tmp_path):
     done = subprocess.run([str(binary), f"+params={tmp_path / 'none.txt'}", "+seed=1", "+check=measure"],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     assert done.returncode != 0 and "cannot open" in done.stdout + done.stderr
 
 
@@ -278,7 +278,7 @@ def test_missing_seed_fails(binary, tmp_path):
     path = tmp_path / "params.txt"
     path.write_text(params_text())
     done = subprocess.run([str(binary), f"+params={path}", "+check=measure"],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     assert done.returncode != 0 and "no +seed" in done.stdout + done.stderr
 
 

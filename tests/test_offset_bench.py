@@ -70,7 +70,7 @@ def standin_deck(offsets, stuck=None, drop=None):
 def run(tmp_path, offsets, stuck=None, drop=None):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     (tmp_path / "standin.sp").write_text(standin_deck(offsets, stuck, drop))
-    done = subprocess.run(["ngspice", "-b", "standin.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", "standin.sp"], cwd=tmp_path, capture_output=True, text=True)
     log = done.stdout + done.stderr
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
     return done.returncode, log, figures

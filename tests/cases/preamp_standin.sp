@@ -1,4 +1,4 @@
-* Stand-in preamp for the preamp bench's own tests: a second-order low-pass of known peaking
+* Stand-in preamp with a second-order low-pass of known peaking, for the preamp bench's tests
 .subckt preamp inp inn outp outn ibias vdd vss
 
 * the two tails the bench reads

@@ -3,9 +3,10 @@
 amplitudeslicer is the PAM4 receiver slice of a DC-coupled host port: 2 GBd (4 Gb/s) from two pads
 to a 32-bit word at 125 MHz, in IHP SG13G2 1.2 V CMOS with sg13_lv devices. A passive CTLE equalises
 the channel, and three slicers decide each symbol at half rate. Each slicer is a rail-to-rail preamp
-(an NMOS folded-cascode pair and a PMOS pair summed through a gain-boosting stage with a
-positive-feedback load) followed by two StrongARM latches with their own offset trims, and a
-threshold DAC steers current into the preamp's summing nodes. A Gray decoder, a transistor 1:4
+(an NMOS folded-cascode pair and a PMOS pair summed through a gain-boosting stage, after a
+published comparator whose positive-feedback load gives way here to a flat resistive one) followed
+by two StrongARM latches with their own offset trims, and a threshold DAC steers current into the
+preamp's summing nodes. A Gray decoder, a transistor 1:4
 demultiplexer and a divider bring the decisions down to sixteen outputs at 250 Mb/s. The input
 common mode may sit anywhere from 0.2 to 1.0 V.
 
