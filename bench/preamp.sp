@@ -1,4 +1,4 @@
-Preamp gain at 1 GHz over the input common-mode range
+Preamp gain at 1 GHz and peaking up to 4 GHz over the input common-mode range
 .include ip/bias.sp
 .include ip/preamp.sp
 .include ip/thr_dac.sp
@@ -31,6 +31,7 @@ coutn outn 0 3f   $ wire-load estimate, preamp to DAC and both latches
 setplot const
 let points = 33
 let gain = vector(points)
+let peaking = vector(points)
 setplot
 let step = 0
 while step < points
@@ -51,6 +52,22 @@ while step < points
   end
   let const.gain[step] = signed
   echo "gain_at_$mv = $&signed"
+
+  * peaking from 10 MHz to 4 GHz
+  ac dec 20 10meg 4g
+  let top = length(frequency) - 1
+  if abs(frequency[0] - 1e7) > 1 or abs(frequency[top] - 4e9) > 1
+    echo "ERROR: the sweep does not run from 10 MHz to 4 GHz"
+    quit 1
+  end
+  let response = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  if response[0] <= 0
+    echo "ERROR: no output at 10 MHz"
+    quit 1
+  end
+  let peak = db(vecmax(response) / response[0])
+  let const.peaking[step] = peak
+  echo "peaking_db_at_$mv = $&peak"
   destroy all
   let step = step + 1
 end
@@ -65,5 +82,8 @@ if low < floor
 end
 let gain_spread_db = 20 * log10(high / low)
 echo "gain_spread_db = $&gain_spread_db"
+
+let peaking_db = vecmax(const.peaking)
+echo "peaking_db = $&peaking_db"
 .endc
 .end

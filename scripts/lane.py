@@ -22,7 +22,7 @@ TRIM_BITS = 6
 THR_BITS = 8
 
 # bench timing
-CLOCK_DELAY = 0.12e-9          # first rising edge of ckp after symbol 0 leaves the transmitter; set at typical
+CLOCK_DELAY = 0.15e-9          # first rising edge of ckp after symbol 0 leaves the transmitter; set at typical
 RESET_RELEASE = 2.0e-9
 LANE_SYMBOLS = 184
 FILL_SYMBOLS = 20
