@@ -72,7 +72,7 @@ clean:
 # real-number model, its check bench and the training harness around the logic
 MODEL_PACKAGES := model/pam4rx_params_pkg.sv model/pam4rx_wave_pkg.sv model/pam4rx_measure_pkg.sv
 MODEL_BLOCKS := $(filter-out $(MODEL_PACKAGES) model/train_top.sv,$(wildcard model/*.sv))
-VERILATOR := verilator --binary --timing --assert --timescale 1ps/1fs --build-jobs 1 -Wno-fatal
+VERILATOR := verilator --binary --timing --assert --timescale 1ps/1fs --build-jobs 4 -Wno-fatal
 SEED ?= 1
 TITLE ?= model margin against sampling phase
 

@@ -51,7 +51,7 @@ ctle            526 ohm in parallel with 1.45 pF in each leg and 694 ohm across 
 preamp          Rail-to-rail front end after the asynchronous comparator of Lim and Kwon
                 (below), with a current switch, a common-mode loop and about 1 mW.
 thr_dac         Sign and seven bits of current steered into the preamp's outputs, unit cell
-                0.63 uA, input-referred step 1.5 to 2.5 mV.
+                0.63 uA, input-referred step 1.7 to 2.4 mV.
 sa_latch        StrongARM latch with an NMOS input pair and a 6-bit trim (R-2R ladders drive a
                 steering pair into the integrating nodes), step about 1.4 mV at its input.
 sr_latch        NAND SR latch, holding each decision for one clock period.
@@ -240,54 +240,60 @@ model at that corner, against the latch offsets measured on the lane's own front
 Figure (schematic unless marked model)           slow           typical        fast           Run
 ================================================ ============== ============== ============== ============================
 PRBS7 symbol errors (127 symbols, 254 bits)      0              0              0              sim lane C
-Smallest eye at the preamp inputs (mV)           65.9           67.7           70.2           sim lane C
-Smallest eye width (UI)                          0.566          0.624          0.664          sim lane C
+Smallest eye at the preamp inputs (mV)           64.8           66.5           69.2           sim lane C
+Smallest eye width (UI)                          0.564          0.606          0.646          sim lane C
 Model eye at the preamp inputs (mV), model       67.0           70.0           71.4           sim lane C
-Model against transistor eye height (%)          1.8            3.5            1.8            sim lane C
-Sampling margin hi, mid, lo (mV)                 15.9, 33.9,    55.5, 64.0,    57.2, 68.6,    sim lane C
-                                                 28.1           54.9           60.9
-Model sampling margin hi, mid, lo (mV), model    34.2, 36.0,    57.8, 66.4,    70.2, 73.0,    sim lane C
-                                                 39.4           67.5           73.5
-Energy per bit (pJ), termination excluded        0.87           1.13           1.39           sim lane C
-Trained trims (hi, mid, lo; even, odd)           0 on all six   1, 0; 0, 0;    0, 1; 0, 1;    sim lane C
-                                                                1, 0           0, 0
-Latch offsets before trim (mV)                   -0.21 to 0.17  -0.67 to 0.06  -0.37 to -0.03 sim lane C
-Residual offsets under the trained trims (mV)    -0.21 to 0.17  -0.31 to 0.78  -0.37 to 0.32  sim lane C
-Trained thresholds (hi, mid, lo)                 38, 1, -37     51, 1, -52     48, -1, -49    sim lane C
-Threshold DAC step near code 0 (mV)              2.56           1.75           1.73           sim lane C (codes -16, 16)
-Threshold DAC reach each way (mV)                379 (code 63)  299 (code      377 (code      sim lane C
-                                                                112)           125)
-Training time (us), 0.2, 0.6 and 1.0 V, model    55.0 to 55.4   55.0 to 55.7   55.4 to 55.7   sim model C
-Margin at 1e-12 (mV), estimate, model            15.1 to 16.4   17.2 to 22.3   22.9 to 27.4   sim model C
+Model against transistor eye height (%)          3.4            5.2            3.2            sim lane C
+Sampling margin hi, mid, lo (mV)                 33.7, 40.8,    47.5, 62.4,    52.7, 59.5,    sim lane C
+                                                 35.0           49.0           48.8
+Model sampling margin hi, mid, lo (mV), model    46.8, 44.4,    64.8, 65.6,    56.8, 60.5,    sim lane C
+                                                 47.8           64.6           61.1
+Energy per bit (pJ), termination excluded        0.90           1.17           1.43           sim lane C
+Trained trims (hi, mid, lo; even, odd)           0, 0; 0, 0;    0, 1; 0, 1;    0, 1; 0, 1;    sim lane C
+                                                 0, 1           0, 1           0, 1
+Latch offsets before trim (mV)                   -0.51 to -0.14 -0.58 to -0.23 -0.63 to -0.29 sim lane C
+Residual offsets under the trained trims (mV)    -0.51 to 1.74  -0.23 to 0.85  -0.29 to 0.73  sim lane C
+Trained thresholds (hi, mid, lo)                 47, 0, -47     57, 0, -57     52, -1, -53    sim lane C
+Threshold DAC step near code 0 (mV)              2.35           1.70           1.68           sim lane C (codes -16, 16)
+Threshold DAC reach, last balanced codes (mV)    +361 (104),    +338 (127),    +328 (127),    sim lane C
+                                                 -363 (-104)    -346 (-128)    -339 (-128)
+Training time (us), 0.2, 0.6 and 1.0 V, model    55.0           55.0 to 55.4   54.7 to 55.7   sim model C
+Margin at 1e-12 (mV), estimate, model            21.9 to 26.3   27.5 to 28.1   27.0 to 28.3   sim model C
 CTLE boost at 1 GHz (dB)                         7.18           6.90           6.54           sim ctle C
-Preamp gain at 1 GHz, 0.2 to 1.0 V (dB)          -0.1 to 0.9    1.4 to 3.8     3.3 to 5.6     sim preamp C
-Preamp gain spread over common mode (dB)         1.41           2.41           2.68           sim preamp C
+Preamp gain at 1 GHz, 0.2 to 1.0 V (dB)          -1.0 to 0.4    1.3 to 3.3     2.8 to 5.0     sim preamp C
+Preamp gain spread over common mode (dB)         1.42           1.98           2.25           sim preamp C
 Preamp peaking up to 4 GHz (dB)                  0              0              0              sim preamp C
-Latch resolve, +-20 mV at the slicer input (ps)  438            291 to 294     200            sim latch C
+Latch resolve, +-20 mV at the slicer input (ps)  421 to 426     283            195            sim latch C
 Back end, wrong outputs                          0              0              0              sim backend C
 ================================================ ============== ============== ============== ============================
 
-The model's margin at 1e-12 assumes 0.90 to 0.94 mV rms of noise and 0.42 ps rms of jitter at slow,
-0.68 to 0.77 mV and 0.31 ps at typical, and 0.56 to 0.65 mV and 0.22 ps at fast, all from the noise
-budget of the same run. Offsets in the model bench are drawn from a fixed seed with the budget's
-sigma (2.6 to 4.6 mV at the preamp inputs); in the lane bench they are the lane's own.
+The model's margin at 1e-12 assumes 1.14 to 1.17 mV rms of noise and 0.42 ps rms of jitter at
+slow, 0.86 to 0.97 mV and 0.31 ps at typical, and 0.74 to 0.87 mV and 0.22 ps at fast, all from the
+noise budget of the same run. Offsets in the model bench are drawn from a fixed seed with the
+budget's sigma (3.9 to 5.3 mV at the preamp inputs); in the lane bench they are the lane's own.
 
-The residual offset after trim on the mismatch bench is at most 2.86 mV over 12 fixed-seed samples
-at each of 0.2, 0.6 and 1.0 V (``signoff sim signoff/pam4rx.toml offset --corner typical``,
-schematic with the kit's mismatch models), with trims from -27 to +28. The logic bench passes every
-case with no failure, and no output of the logic is unknown after reset in Icarus (``signoff sim
-signoff/pam4rx.toml logic``).
+The lane's transistor runs take 20 ps as their largest time step. Runs of the same lane at 10 ps,
+before its offset ramps were shortened, gave a smallest eye of 65.7 mV at slow, 67.6 mV at typical
+and 70.1 mV at fast, 0.9 to 1.1 mV more, at 1.6 times the CPU time (sim lane C with the step
+changed, outside CI).
+
+The residual offset after trim on the mismatch bench is at most 2.75 mV over 12 fixed-seed
+samples at each of 0.2, 0.6 and 1.0 V (``signoff sim signoff/pam4rx.toml offset --corner typical``,
+schematic with the kit's mismatch models), with trims from -30 to +31. The logic bench
+passes every case with no failure, and no output of the logic is unknown after reset in Icarus
+(``signoff sim signoff/pam4rx.toml logic``).
 
 At the crossings of ``signoff/pam4rx_crossed.toml`` (ss at 1.14 V and -40 C; sf and fs at 1.14 V
-and 100 C and at 1.26 V and -40 C) the preamp's gain spread is 2.12 to 2.45 dB and its peaking 0 dB
-(``signoff sim signoff/pam4rx_crossed.toml preamp``). The CTLE, latch and back-end benches were run
-once outside CI at ss 1.14 V -40 C, ff 1.14 V 100 C and with the passives' corners against the
-transistors'. All met their rows: the lowest boost was 6.56 dB (ff, 1.14 V, 100 C), the slowest
-latch 419 ps (ss, 1.14 V, -40 C), and the back end made no wrong output. Those latch figures are the
-first-cut preamp's.
+and 100 C and at 1.26 V and -40 C) the preamp's gain spread is 1.73 to 2.74 dB and its
+peaking 0 dB (``signoff sim signoff/pam4rx_crossed.toml preamp``). The CTLE and latch benches were
+run once outside CI at ss 1.14 V -40 C, ff 1.14 V 100 C, ss 1.14 V 100 C with the passives' bcs
+corners, ff 1.26 V -40 C with their wcs corners, and tt with each, at 0.2 and 1.0 V. All met their
+rows: the lowest boost was 6.55 dB (tt, bcs, 1.0 V), the slowest latch 429 ps (ss, 1.14 V, 100 C,
+bcs, 1.0 V) and 413 ps at ss 1.14 V -40 C. The back-end bench, which holds no preamp, made no wrong
+output at the same six crossings in an earlier run.
 
-The lane bench costs 2.4 to 2.5 CPU seconds per simulated bit and 1320 to 1390 CPU seconds in all,
-block measurements and offset runs included (sim lane C).
+The lane bench costs about 2.1 CPU seconds per simulated bit and 1030 to 1260 CPU seconds in
+all, block measurements and offset runs included (sim lane C).
 
 .. image:: plots/eye_typical.png
 
@@ -308,39 +314,44 @@ From the lane bench's own block runs at each corner's common mode (sim lane C).
 ================================================ ============= ============= =============
 Parameter                                        slow          typical       fast
 ================================================ ============= ============= =============
-Pulse peak at the preamp inputs, level +1 (mV)   60.6          54.9          49.4
-Preamp DC gain at the lane's common mode         1.56          2.27          2.28
-Preamp pole (GHz)                                0.79          0.88          1.02
+Pulse peak at the preamp inputs, level +1 (mV)   60.6          55.0          49.4
+Preamp DC gain at the lane's common mode         1.34          1.81          1.74
+Preamp pole (GHz)                                1.19          1.31          1.57
 Trim step at the latch input (mV)                1.57          1.47          1.35
-Trim range at the latch input (mV)               -49.8 to 49.2 -46.7 to 46.1 -42.9 to 42.3
-Latch resolve at 20 mV (ps), regeneration tau    402, 49.0     275, 31.9     196, 22.8
-First ck0 edge after symbol 0 leaves (ps)        341           308           285
-Noise at the preamp inputs (mV rms)              0.90          0.68          0.65
-Jitter (ps rms)                                  0.41          0.31          0.22
-Latch offset sigma at the preamp inputs (mV)     4.57          3.13          3.12
+Trim range at the latch input (mV)               -49.9 to 49.1 -46.7 to 45.9 -43.0 to 42.3
+Latch resolve at 20 mV (ps), regeneration tau    402, 48.8     274, 32.1     192, 22.1
+First ck0 edge after symbol 0 leaves (ps)        281           248           225
+Noise at the preamp inputs (mV rms)              1.14          0.86          0.84
+Jitter (ps rms)                                  0.42          0.31          0.22
+Latch offset sigma at the preamp inputs (mV)     5.32          3.94          4.09
 Decision to data[15:0] (symbols)                 10            10            10
 ================================================ ============= ============= =============
 
 Known limits
 ------------
 
-- The preamp's gain at 1 GHz is -0.1 to 5.6 dB across the corners and the common-mode range, far
-  below the architecture's 6 to 12 dB, and close to unity at slow. The flat resistive load gives up
-  gain for a response without peaking, and the positive feedback is kept small because at slow it
-  lowers an output pole that already sits near 0.8 GHz. The lane still decides every symbol at
-  every corner, but the hi slicer's sampling margin at slow is 15.9 mV.
-- The latch resolves 20 mV at the slicer input in 438 ps at slow, inside the 500 ps row, but the
+- The preamp's gain at 1 GHz is -1.0 to 5.0 dB across the corners and the common-mode range, far
+  below the architecture's 6 to 12 dB, and below unity at slow. The flat resistive load gives up
+  gain for a response without peaking, and the positive-feedback pair of the published circuit is
+  dropped. The lane still decides every symbol at every corner, and its smallest sampling margin
+  is 33.7 mV, on the hi slicer at slow.
+- The latch resolves 20 mV at the slicer input in 426 ps at slow, inside the 500 ps row, but the
   back end's first demultiplexer stage takes the decoder's lsb only about 30 ps after a decision
-  that arrives then. A decision that resolves more than about 440 ps after its edge can be taken
-  wrongly at slow.
+  that arrives then (25 ps at ss, 1.14 V, -40 C). A decision that resolves more than about 440 ps
+  after its edge can be taken wrongly at slow.
 - The model's one-pole preamp has no overdrive recovery, kickback or clock skew, so its sampling
-  margin at slow (34 mV for hi) is twice the transistors' (15.9 mV). Its eye at the preamp inputs
-  is within 3.5 % of the transistors' at every corner.
-- The threshold DAC's transfer is not linear. The step near code 0 is 1.7 to 2.6 mV, just over the
-  architecture's 2.5 mV at slow, and wider codes reach much further per code as the input pairs
-  compress (at slow and 0.2 V, code 32 balances at 84 mV and code 64 at 395 mV, in a DC sweep outside
-  the benches). Codes beyond 63 at slow, 112 at typical and 125 at fast could not be balanced within
-  the measurement's +-0.4 V, so the model holds them at that rail.
+  margins run up to 17 mV above the transistors' (hi at typical). Its eye at the preamp inputs is
+  within 5.2 % of the transistors' at every corner.
+- In the lane a trim code moves its latch's trip point about 1.8 times as far at the preamp inputs
+  as the model's trim table divided by the preamp's DC gain (1.43 against 0.81 mV at typical). The
+  table is measured on a latch alone, driven from ideal sources; in the lane the latch sits behind
+  the preamp's 2.7 kohm outputs, and the difference has not been traced further. A trained trim
+  can therefore overshoot, as on the lo odd latch at slow, which is left 1.74 mV off.
+- The threshold DAC's transfer is not linear. The step near code 0 is 1.7 to 2.4 mV, and wider
+  codes reach further per code as the input pairs compress. At slow, codes beyond +-104 could not
+  be balanced within the measurement's +-0.4 V, so the model holds them at that rail.
+- The trim range is almost used up at 0.2 V. On the offset bench two of the 72 latches at that
+  common mode took the top code, +31, and one of them was left 1.98 mV off.
 - The lane runs without mismatch, so its offsets before and after trim show the trim's step and the
   latches' systematic offset only. Mismatch is judged on the offset bench.
 - The eye row of the specification is judged with the slicer extracted; no layout exists yet, so

@@ -70,7 +70,9 @@ yet, the row says which part will carry it, and that part is on the open-items l
      - The model takes each DAC's and trim's code-by-code transfer, and the model fault is a trim
        sign bit on the wrong side.
      - The fault trim_sign_swapped (a patch to ``ip/sa_latch.sp``) reaches the model through the
-       measured trim table, and training_time reads 250 us, the time-out, at typical 0.6 V.
+       measured trim table. signoff's fault check reruns training_time on the patched copy at every
+       corner; on such a copy the model bench at slow read 250 us, the time-out, at 0.2, 0.6 and
+       1.0 V.
    * - R9
      - "word[2k+1:2k] is symbol k, msb first" put the msb at word[2k+1], so a checker never locks.
      - blocks logic_bench
@@ -80,7 +82,8 @@ yet, the row says which part will carry it, and that part is on the open-items l
    * - R10
      - CI's CPU time was counted low.
      - cost
-     - The plan's count is about 140 CPU minutes.
+     - The plan's count was about 140 CPU minutes; the built benches took about 230 before the
+       lane's step and ramps were cut, and about 195 after.
      - ``.ci/run`` prints its own time.
    * - S1
      - At ss, 1.14 V and -40 C the thresholds rise about 0.1 V, so the overlap of the two input
@@ -88,8 +91,10 @@ yet, the row says which part will carry it, and that part is on the open-items l
        reaches that crossing.
      - risks preamp_gain_flatness
      - The overlap and the current switch are sized with that corner in view.
-     - The preamp bench in ``signoff/pam4rx_crossed.toml`` (row preamp_gain_flatness_crossed,
-       at most 3 dB) at ss, 1.14 V, -40 C and at the four skewed process corners, hot and cold.
+     - The preamp bench in ``signoff/pam4rx_crossed.toml`` (rows preamp_gain_flatness_crossed,
+       at most 3 dB, and preamp_peaking_crossed, at most 1 dB) at ss, 1.14 V, -40 C and at the four
+       skewed process corners, hot and cold: 1.73 to 2.74 dB. The CTLE and latch benches ran once
+       outside CI at six crossings (datasheet, Results).
    * - S2
      - "Sign and 7 bits" in the DAC against "signed" ports in the logic: a two's complement -50
        read as sign and magnitude lands 39 to 70 mV too low.

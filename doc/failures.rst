@@ -210,3 +210,17 @@ Logic, model and benches
        at slow.
      - The delay had not been measured with that bench's rail loads.
      - 141 ps, measured at slow in that bench.
+   * - With the trim fault of ``tests/faults/trim_sign_swapped.patch`` applied, the model bench
+       stopped at slow and 1.0 V instead of printing a failed training.
+     - The latch's regeneration time constant came from a 2 mV input, which that latch, 45 mV out
+       of balance, did not resolve within the cycle, so the timing measurement failed.
+     - The small input follows a reset cycle, as every trial does, and the first of 2, 5 and 10 mV
+       that resolves within the cycle gives the time constant. The fault now fails training_time
+       at 250 us (``signoff sim signoff/pam4rx.toml model --corner slow --at vcm=1.0`` on a patched
+       copy).
+   * - CI took 43 min on 8 cores, over its 30 min.
+     - About 13,600 CPU seconds of benches, the lane's 18-minute transistor run among them, and the
+       planted trim fault's nine model runs after the rest.
+     - The latch's trim table is swept on two rigs side by side, the lane's transistor runs take
+       20 ps as their largest step, its offset ramps are a third shorter, the Verilator builds
+       use four jobs, and the tests and the crossed configuration run at a lower priority.

@@ -60,7 +60,7 @@ SETTLE_MOST = 5
 WARM_UP = 30
 RESET_BELOW = 10e-3            # reset cycles sit this far under the expected trip point
 RESOLVE_INPUT = 20e-3
-SMALL_INPUT = 2e-3
+SMALL_INPUTS = (2e-3, 5e-3, 10e-3)  # the first that resolves within the cycle gives latch_tau
 # The largest time step is the lane's 10 ps. The trip point of a full-scale trim code still moves
 # with it, by 0.45 mV from 10 ps to 2.5 ps, so the table is the lane's and not a converged one.
 LATCH_STEP = "10p"
@@ -384,7 +384,7 @@ def find_trip(trial, guess, spread=TRIP_SPREAD, limit=TRIP_LIMIT, linear=TRIP_LI
     return low - d_low * (high - low) / (d_high - d_low)
 
 
-def regeneration_tau(delay_small, delay_large, small=SMALL_INPUT, large=RESOLVE_INPUT):
+def regeneration_tau(delay_small, delay_large, small=SMALL_INPUTS[0], large=RESOLVE_INPUT):
     """Time constant of the exponential growth from two resolve times at two inputs."""
     if not (0 < small < large) or not (math.isfinite(delay_small) and math.isfinite(delay_large)):
         raise ValueError("tau: need 0 < small < large input and finite delays")
@@ -397,7 +397,7 @@ class LatchRig:
     """One StrongARM with its SR latch and the SR latch's decoder load, clocked at 1 GHz from a
     50 ohm source, its differential input and trim code changed between cycles."""
 
-    def __init__(self, corner, common_mode, code):
+    def __init__(self, corner, common_mode, code, name="latch"):
         self.corner = corner
         self.common_mode = common_mode
         self.edge = 0
@@ -420,7 +420,7 @@ class LatchRig:
             "bcommon common 0 v = (v(outp) + v(outn)) / 2",
             "bdifference difference 0 v = v(outp) - v(outn)",
         ]
-        self.session = Session(corner, "latch", deck(corner, "StrongARM trip points and regeneration", body, None))
+        self.session = Session(corner, name, deck(corner, "StrongARM trip points and regeneration", body, None))
         self.session("save v(outp) v(outn) v(q) v(ck) v(common) v(difference)")
 
     def edge_time(self, index):
@@ -473,13 +473,18 @@ class LatchRig:
         return self.cycle(v)
 
     def resolve_time(self, v):
-        """Clock edge to the SR output, both at vdd / 2, for a cycle at input v."""
+        """Clock edge to the SR output, both at vdd / 2, for a cycle at input v; None when the SR
+        output has not crossed by the time the next cycle's input is applied."""
         before = self.decided
         self.cycle(v)
         if before is None or before == self.decided:
             raise SystemExit(f"{program()}: the resolve cycle at {v * 1e3:.2f} mV did not flip the SR latch")
         start = self.edge_time(self.edge - 1) - 0.2e-9
+        end = self.edge_time(self.edge) - INPUT_LEAD
         half = self.corner.vdd / 2
+        self.session(f"meas tran q_end find v(q) at={end - 1e-12:.6g}")
+        if (self.session.value("q_end") > half) != self.decided:
+            return None
         direction = "rise" if self.decided else "fall"
         self.session(f"meas tran clock_at when v(ck)={half} rise=1 td={start:.6g}")
         self.session(f"meas tran output_at when v(q)={half} {direction}=1 td={start:.6g}")
@@ -494,11 +499,11 @@ def settle_cycles(previous, code):
     return SETTLE_CYCLES.get(flipped, SETTLE_MOST) if flipped else 1
 
 
-def measure_latch(corner, common_mode):
-    """Trip shift of every trim code, code by code upwards, and the latch's timing at code 0."""
-    codes = list(range(-(1 << (TRIM_BITS - 1)), 1 << (TRIM_BITS - 1)))
-    rig = LatchRig(corner, common_mode, codes[0])
-    trips = []
+def sweep_latch(corner, common_mode, codes, name, timed):
+    """Trip points of the codes, code by code upwards, on a rig of its own; with timed, also the
+    resolve times at the first code, which must be 0."""
+    rig = LatchRig(corner, common_mode, codes[0], name)
+    trips, timing = [], None
     try:
         for _ in range(WARM_UP):
             rig.reset()
@@ -518,22 +523,52 @@ def measure_latch(corner, common_mode):
                 trips.append(find_trip(rig.trial, guess))
             except ValueError as reason:
                 raise SystemExit(f"{program()}: trim code {code}: {reason}")
-            if code == 0:
-                zero = trips[-1]
-                rig.reset()
-                rise = rig.resolve_time(zero + RESOLVE_INPUT)
-                fall = rig.resolve_time(zero - RESOLVE_INPUT)
-                small = rig.resolve_time(zero + SMALL_INPUT)
-        cycles = rig.edge
+            if timed and timing is None:
+                if code != 0:
+                    raise SystemExit(f"{program()}: latch timing is taken at code 0, not {code}")
+                timing = latch_timing(rig, trips[-1])
+        return trips, timing, rig.edge
     finally:
         rig.close()
-    trips = np.array(trips)
+
+
+def latch_timing(rig, zero):
+    """Resolve times around the trip point zero: 20 mV each way, then the smallest input of
+    SMALL_INPUTS that resolves within the cycle, which gives the regeneration time constant."""
+    rig.reset()
+    rise = rig.resolve_time(zero + RESOLVE_INPUT)
+    fall = rig.resolve_time(zero - RESOLVE_INPUT)
+    if rise is None or fall is None:
+        raise SystemExit(f"{program()}: {RESOLVE_INPUT * 1e3:g} mV did not resolve within the cycle")
+    # a small input sits closer to the trip point than a cycle's history moves it, so it follows
+    # a reset cycle, as every trial that found the trip point did
+    for small_input in SMALL_INPUTS:
+        rig.reset()
+        small = rig.resolve_time(zero + small_input)
+        if small is not None:
+            break
+    else:
+        raise SystemExit(f"{program()}: no input up to {small_input * 1e3:g} mV resolved within the cycle")
     try:
-        tau = regeneration_tau(small, rise)
+        tau = regeneration_tau(small, rise, small_input)
     except ValueError as reason:
         raise SystemExit(f"{program()}: {reason}")
-    return trips - trips[codes.index(0)], max(rise, fall), tau, {"trip0": trips[codes.index(0)], "rise": rise,
-                                                                 "fall": fall, "small": small, "cycles": cycles}
+    return {"trip0": zero, "rise": rise, "fall": fall, "small": small, "small_input": small_input, "tau": tau}
+
+
+def measure_latch(corner, common_mode):
+    """Trip shift of every trim code and the latch's timing at code 0. The negative codes and the
+    others are swept upwards on two rigs side by side, each from its own warm-up."""
+    codes = list(range(-(1 << (TRIM_BITS - 1)), 1 << (TRIM_BITS - 1)))
+    zero = codes.index(0)
+    with ThreadPoolExecutor(2) as pool:
+        below = pool.submit(sweep_latch, corner, common_mode, codes[:zero], "latch_below", False)
+        above = pool.submit(sweep_latch, corner, common_mode, codes[zero:], "latch", True)
+        trips_below, _, cycles_below = below.result()
+        trips_above, timing, cycles_above = above.result()
+    trips = np.array(trips_below + trips_above)
+    notes = {**timing, "cycles": cycles_below + cycles_above}
+    return trips - timing["trip0"], max(timing["rise"], timing["fall"]), timing["tau"], notes
 
 
 # clock
@@ -669,7 +704,7 @@ def measure_blocks(corner, vcm, clock_delay, out, run=""):
         f"trim: one latch at a latch input common mode of {common_mode:.4f} V, written for all six; "
         f"trip point at code 0 {latch_notes['trip0'] * 1e3:.3f} mV after a 0 decision",
         f"latch: resolve {latch_notes['rise'] * 1e12:.1f} ps rising, {latch_notes['fall'] * 1e12:.1f} ps falling at "
-        f"{RESOLVE_INPUT * 1e3:g} mV; {latch_notes['small'] * 1e12:.1f} ps at {SMALL_INPUT * 1e3:g} mV gives latch_tau",
+        f"{RESOLVE_INPUT * 1e3:g} mV; {latch_notes['small'] * 1e12:.1f} ps at {latch_notes['small_input'] * 1e3:g} mV gives latch_tau",
         f"sample_time: clock delay plus {delay * 1e12:.1f} ps through clk_buf loaded by six latches and the divider",
         "data_latency: eight symbols from a window's first edge to the ck0 edge that launches its ck250 edge "
         "through ck500e, plus that delay rounded to whole symbols",

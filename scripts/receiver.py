@@ -27,8 +27,17 @@ FILL_SYMBOLS = 20
 # this at every corner; from 22 ns the slow corner compared symbol 19, inside the fill
 COMPARE_FROM = 24e-9
 EYE_MAX_DELAY = 8e-9
-RAMP_SPAN = 0.06               # differential volts at the transmitter, each way
-RAMP_TIME = 30e-9
+# The lane has no mismatch, so its latches trip within about 1 mV of zero at the preamp inputs. The
+# ramp spans about 5.5 mV there each way, at about 0.7 mV a decision, and reaches them after the
+# channel's 4.3 ns.
+RAMP_SPAN = 0.03               # differential volts at the transmitter, each way
+RAMP_START = 2e-9
+RAMP_TIME = 15e-9
+RAMP_STOP = RAMP_START + RAMP_TIME + 5e-9
+# Largest time step of the transistor runs; the solver's error control takes smaller ones through
+# the edges. At 10 ps the lane cost 1.6 times as much CPU and its smallest eye came out 1.1 mV
+# larger at typical and 0.9 mV at slow, so 20 ps errs on the small side.
+TRAN_STEP = "20p"
 # A ramp crosses each trip point slowly, so one decision comes with almost no input. Its latch output
 # is read just before the next edge of the same clock: at slow one was still at 0.35 V 0.7 ns after it.
 DECISION_WAIT = 0.95e-9
@@ -82,13 +91,13 @@ def twos_complement(value):
 
 def latch_trip_points(corner, ports, name):
     """Each latch's trip point at the preamp inputs under the given codes, from a slow differential ramp."""
-    body = channel_and_transmitter(corner, tx.ramp_sources(corner.vcm, -RAMP_SPAN, RAMP_SPAN, 2e-9, RAMP_TIME))
-    stop = RAMP_TIME + 3e-9
+    body = channel_and_transmitter(corner, tx.ramp_sources(corner.vcm, -RAMP_SPAN, RAMP_SPAN, RAMP_START, RAMP_TIME))
+    stop = RAMP_STOP
     body += receiver(corner, False)
     body += port_sources(corner, ports)
     names = [node(False, net) for net in ("prep", "pren", "ck0", "ck180")]
     names += [node(False, f"t_{slicer}_{phase}") for slicer, phase in LATCHES]
-    control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(names), f"tran 10p {stop}",
+    control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(names), f"tran {TRAN_STEP} {stop}",
                f"wrdata {name}.txt " + " ".join(names)]
     simulate(corner, name, deck(corner, f"{name}: latch trip points, slow ramp", body, control))
     t, wave = measure.read_wrdata(corner.folder / f"{name}.txt", names)
@@ -201,7 +210,7 @@ def prbs_run(corner, name, ports, symbols):
     for slicer in SLICERS:
         names += [node(True, f"xslice_{slicer}.sump"), node(True, f"xslice_{slicer}.sumn")]
     names += [f"v(data{index})" for index in range(16)] + ["v(ck125)", "i(vdd)"]
-    control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(names), f"tran 10p {stop}",
+    control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(names), f"tran {TRAN_STEP} {stop}",
                f"wrdata {name}.txt " + " ".join(names)]
     simulate(corner, name, deck(corner, f"{name}: PRBS7 through the receiver", body, control))
     t, wave = measure.read_wrdata(corner.folder / f"{name}.txt", names)
