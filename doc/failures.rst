@@ -222,5 +222,11 @@ Logic, model and benches
      - About 13,600 CPU seconds of benches, the lane's 18-minute transistor run among them, and the
        planted trim fault's nine model runs after the rest.
      - The latch's trim table is swept on two rigs side by side, the lane's transistor runs take
-       20 ps as their largest step, its offset ramps are a third shorter, the Verilator builds
-       use four jobs, and the tests and the crossed configuration run at a lower priority.
+       20 ps as their largest step, its offset ramps are a third shorter, and the Verilator
+       builds use four jobs.
+   * - CI then took 32 min 44 s.
+     - The tests and the crossed configuration ran at a lower priority beside the receiver's
+       sign-off and lasted 22 min, and the planted trim fault's nine model runs started only a
+       few at a time until the tests had ended.
+     - Everything runs at the same priority again, so the tests and the crossed configuration
+       end early in the receiver's run.
