@@ -128,7 +128,8 @@ let supply = @vdd[dc]
 * search on each slicer's input, in volts
 let span = 32e-3
 let knee = 0.5e-3
-let resolution = 0.2e-3
+* an interval ends below 0.4 mV, so each residual is its middle to within 0.2 mV
+let resolution = 0.4e-3
 let probes = 24
 
 * Rounds of 1 ns at which the sign bit and then bits 4 to 0 are read. The trim settles

@@ -162,8 +162,9 @@ Step  Name         Work                                                Time-out 
 
 A failure asserts train_fail at once, the failure code and the latch or slicer index go to STATUS, and
 TRAIN_TIME then reads 31250 cycles (250 us), the overall time-out. The step time-outs are about 1.5
-times each step's longest run. In a normal training at 0.6 V the steps take about 1.0, 16, 20.4, 0.3
-and 16.8 us (logic bench, case normal_vcm0p6, model).
+times each step's longest run. In a normal training at 0.6 V the first window of acquisition ends
+at 18.6 us, the first of centring at 38.2 us, and training is done at 55.4 us (logic bench, case
+normal_vcm0p6, model).
 
 .. image:: plots/training_trace.png
 
@@ -211,8 +212,10 @@ table over common mode at the bench's vcm, and a latch decides 1 when
     s(t_edge) + n > offset + (thr(code) - thr(0)) + (trim(code) - trim(0)) / G
 
 with every term referred to the preamp inputs. The threshold DAC and the trim enter code by code
-from their measured tables, with no fit and no assumption of monotonicity. The offset is the latch's
-trip point at codes 0. n is Gaussian with the noise budget's rms, drawn per decision from the latch's
+from their measured tables, with no fit and no assumption of monotonicity. The trim table comes from
+one latch swept on four rigs of sixteen codes side by side; the first code of each rig, and a code
+after a change of four or more bits, read up to 0.4 mV off at typical while slow nodes of the latch
+and its trim settle (runs outside the benches). The offset is the latch's trip point at codes 0. n is Gaussian with the noise budget's rms, drawn per decision from the latch's
 own seeded generator, and each clock edge moves by the budget's rms jitter through the local slope.
 An input too small to resolve within the half period decides at random. The decoder, demultiplexer
 and divider place the decisions on data[15:0] with the latency of the transistor back end.
@@ -241,24 +244,24 @@ Figure (schematic unless marked model)           slow           typical        f
 ================================================ ============== ============== ============== ============================
 PRBS7 symbol errors (127 symbols, 254 bits)      0              0              0              sim lane C
 Smallest eye at the preamp inputs (mV)           64.8           66.5           69.2           sim lane C
-Smallest eye width (UI)                          0.564          0.606          0.646          sim lane C
+Smallest eye width (UI)                          0.562          0.606          0.646          sim lane C
 Model eye at the preamp inputs (mV), model       67.0           70.0           71.4           sim lane C
 Model against transistor eye height (%)          3.4            5.2            3.2            sim lane C
-Sampling margin hi, mid, lo (mV)                 33.7, 40.8,    47.5, 62.4,    52.7, 59.5,    sim lane C
-                                                 35.0           49.0           48.8
-Model sampling margin hi, mid, lo (mV), model    46.8, 44.4,    64.8, 65.6,    56.8, 60.5,    sim lane C
+Sampling margin hi, mid, lo (mV)                 33.7, 41.1,    50.6, 62.4,    52.7, 59.5,    sim lane C
+                                                 35.2           49.3           48.8
+Model sampling margin hi, mid, lo (mV), model    46.8, 46.3,    61.3, 65.6,    56.8, 60.5,    sim lane C
                                                  47.8           64.6           61.1
 Energy per bit (pJ), termination excluded        0.90           1.17           1.43           sim lane C
 Trained trims (hi, mid, lo; even, odd)           0, 0; 0, 0;    0, 1; 0, 1;    0, 1; 0, 1;    sim lane C
                                                  0, 1           0, 1           0, 1
 Latch offsets before trim (mV)                   -0.51 to -0.14 -0.58 to -0.23 -0.63 to -0.29 sim lane C
 Residual offsets under the trained trims (mV)    -0.51 to 1.74  -0.23 to 0.85  -0.29 to 0.73  sim lane C
-Trained thresholds (hi, mid, lo)                 47, 0, -47     57, 0, -57     52, -1, -53    sim lane C
+Trained thresholds (hi, mid, lo)                 47, 1, -47     56, 0, -57     52, -1, -53    sim lane C
 Threshold DAC step near code 0 (mV)              2.35           1.70           1.68           sim lane C (codes -16, 16)
 Threshold DAC reach, last balanced codes (mV)    +361 (104),    +338 (127),    +328 (127),    sim lane C
                                                  -363 (-104)    -346 (-128)    -339 (-128)
 Training time (us), 0.2, 0.6 and 1.0 V, model    55.0           55.0 to 55.4   54.7 to 55.7   sim model C
-Margin at 1e-12 (mV), estimate, model            21.9 to 26.3   27.5 to 28.1   27.0 to 28.3   sim model C
+Margin at 1e-12 (mV), estimate, model            24.4 to 26.3   27.5 to 29.7   27.0 to 28.3   sim model C
 CTLE boost at 1 GHz (dB)                         7.18           6.90           6.54           sim ctle C
 Preamp gain at 1 GHz, 0.2 to 1.0 V (dB)          -1.0 to 0.4    1.3 to 3.3     2.8 to 5.0     sim preamp C
 Preamp gain spread over common mode (dB)         1.42           1.98           2.25           sim preamp C
@@ -274,14 +277,14 @@ budget's sigma (3.9 to 5.3 mV at the preamp inputs); in the lane bench they are 
 
 The lane's transistor runs take 20 ps as their largest time step. Runs of the same lane at 10 ps,
 before its offset ramps were shortened, gave a smallest eye of 65.7 mV at slow, 67.6 mV at typical
-and 70.1 mV at fast, 0.9 to 1.1 mV more, at 1.6 times the CPU time (sim lane C with the step
-changed, outside CI).
+and 70.1 mV at fast, 0.9 to 1.1 mV more, at 1.3 to 1.4 times the CPU time (sim lane C with the
+step changed, outside CI).
 
-The residual offset after trim on the mismatch bench is at most 2.75 mV over 12 fixed-seed
+The residual offset after trim on the mismatch bench is at most 2.70 mV over 12 fixed-seed
 samples at each of 0.2, 0.6 and 1.0 V (``signoff sim signoff/pam4rx.toml offset --corner typical``,
-schematic with the kit's mismatch models), with trims from -30 to +31. The logic bench
-passes every case with no failure, and no output of the logic is unknown after reset in Icarus
-(``signoff sim signoff/pam4rx.toml logic``).
+schematic with the kit's mismatch models), with trims from -30 to +31 and each residual found to
+within 0.2 mV. The logic bench passes every case with no failure, and no output of the logic is
+unknown after reset in Icarus (``signoff sim signoff/pam4rx.toml logic``).
 
 At the crossings of ``signoff/pam4rx_crossed.toml`` (ss at 1.14 V and -40 C; sf and fs at 1.14 V
 and 100 C and at 1.26 V and -40 C) the preamp's gain spread is 1.73 to 2.74 dB and its
@@ -292,7 +295,7 @@ rows: the lowest boost was 6.55 dB (tt, bcs, 1.0 V), the slowest latch 429 ps (s
 bcs, 1.0 V) and 413 ps at ss 1.14 V -40 C. The back-end bench, which holds no preamp, made no wrong
 output at the same six crossings in an earlier run.
 
-The lane bench costs about 2.1 CPU seconds per simulated bit and 1030 to 1260 CPU seconds in
+The lane bench costs 2.3 to 2.4 CPU seconds per simulated bit and 1170 to 1250 CPU seconds in
 all, block measurements and offset runs included (sim lane C).
 
 .. image:: plots/eye_typical.png
@@ -340,7 +343,7 @@ Known limits
   that arrives then (25 ps at ss, 1.14 V, -40 C). A decision that resolves more than about 440 ps
   after its edge can be taken wrongly at slow.
 - The model's one-pole preamp has no overdrive recovery, kickback or clock skew, so its sampling
-  margins run up to 17 mV above the transistors' (hi at typical). Its eye at the preamp inputs is
+  margins run up to 15 mV above the transistors' (lo at typical). Its eye at the preamp inputs is
   within 5.2 % of the transistors' at every corner.
 - In the lane a trim code moves its latch's trip point about 1.8 times as far at the preamp inputs
   as the model's trim table divided by the preamp's DC gain (1.43 against 0.81 mV at typical). The
@@ -351,7 +354,7 @@ Known limits
   codes reach further per code as the input pairs compress. At slow, codes beyond +-104 could not
   be balanced within the measurement's +-0.4 V, so the model holds them at that rail.
 - The trim range is almost used up at 0.2 V. On the offset bench two of the 72 latches at that
-  common mode took the top code, +31, and one of them was left 1.98 mV off.
+  common mode took the top code, +31, and one of them was left 1.91 mV off.
 - The lane runs without mismatch, so its offsets before and after trim show the trim's step and the
   latches' systematic offset only. Mismatch is judged on the offset bench.
 - The eye row of the specification is judged with the slicer extracted; no layout exists yet, so

@@ -224,9 +224,11 @@ Logic, model and benches
      - The latch's trim table is swept on two rigs side by side, the lane's transistor runs take
        20 ps as their largest step, its offset ramps are a third shorter, and the Verilator
        builds use four jobs.
-   * - CI then took 32 min 44 s.
-     - The tests and the crossed configuration ran at a lower priority beside the receiver's
-       sign-off and lasted 22 min, and the planted trim fault's nine model runs started only a
-       few at a time until the tests had ended.
-     - Everything runs at the same priority again, so the tests and the crossed configuration
-       end early in the receiver's run.
+   * - CI then took 32 min 44 s, 8.5 min of it the planted faults.
+     - signoff's fault check ran the trim fault's nine model runs two at a time, and each took
+       about 100 s, most of it the latch's trim table on two rigs.
+     - The trim table is swept on four rigs, and the DAC, clock and noise runs go side by side
+       with it. With the tests and the crossed configuration at normal priority CI took 35 min,
+       their share of the cores coming off the receiver's own runs, so they run at a lower
+       priority again. The offset bench's residual search stops at 0.4 mV intervals instead of
+       0.2 mV, two probes fewer on most latches.

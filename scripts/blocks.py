@@ -57,7 +57,11 @@ TRIP_TRIALS = 24
 SETTLE_CYCLES = {1: 3, 2: 3, 3: 4}
 SETTLE_MOST = 5
 # From the operating point the trip point drifts by 0.17 mV over the first 40 cycles.
-WARM_UP = 30
+# A rig's first code comes WARM_UP cycles after the operating point, while the latch's input
+# segment node still settles with about 16 ns, and reads up to 0.4 mV off at typical; a code
+# after a change of four or more bits, while the trim's nodes settle, up to 0.3 mV.
+WARM_UP = 20
+LATCH_RIGS = 4
 RESET_BELOW = 10e-3            # reset cycles sit this far under the expected trip point
 RESOLVE_INPUT = 20e-3
 SMALL_INPUTS = (2e-3, 5e-3, 10e-3)  # the first that resolves within the cycle gives latch_tau
@@ -557,17 +561,20 @@ def latch_timing(rig, zero):
 
 
 def measure_latch(corner, common_mode):
-    """Trip shift of every trim code and the latch's timing at code 0. The negative codes and the
-    others are swept upwards on two rigs side by side, each from its own warm-up."""
+    """Trip shift of every trim code and the latch's timing at code 0. The codes are swept upwards
+    in LATCH_RIGS runs of consecutive codes side by side, each rig from its own warm-up; the rig
+    that starts at code 0 also takes the timing."""
     codes = list(range(-(1 << (TRIM_BITS - 1)), 1 << (TRIM_BITS - 1)))
-    zero = codes.index(0)
-    with ThreadPoolExecutor(2) as pool:
-        below = pool.submit(sweep_latch, corner, common_mode, codes[:zero], "latch_below", False)
-        above = pool.submit(sweep_latch, corner, common_mode, codes[zero:], "latch", True)
-        trips_below, _, cycles_below = below.result()
-        trips_above, timing, cycles_above = above.result()
-    trips = np.array(trips_below + trips_above)
-    notes = {**timing, "cycles": cycles_below + cycles_above}
+    size = len(codes) // LATCH_RIGS
+    runs = [codes[start:start + size] for start in range(0, len(codes), size)]
+    with ThreadPoolExecutor(len(runs)) as pool:
+        jobs = [pool.submit(sweep_latch, corner, common_mode, run,
+                            "latch" if run[0] == 0 else f"latch_{run[0]:+d}".replace("+", "p").replace("-", "m"),
+                            run[0] == 0) for run in runs]
+        results = [job.result() for job in jobs]
+    trips = np.array([trip for found, _, _ in results for trip in found])
+    timing = next(timed for _, timed, _ in results if timed is not None)
+    notes = {**timing, "cycles": sum(cycles for _, _, cycles in results)}
     return trips - timing["trip0"], max(timing["rise"], timing["fall"]), timing["tau"], notes
 
 
@@ -662,20 +669,22 @@ def measure_blocks(corner, vcm, clock_delay, out, run=""):
         raise SystemExit(f"{program()}: vcm {vcm} V lies outside 0.2 to 1.0 V")
     if not 0 <= clock_delay < CLOCK_PERIOD:
         raise SystemExit(f"{program()}: clock delay {clock_delay} s lies outside one clock period")
-    # the latch and the DAC run at the preamp's output common mode, so the preamp goes first
-    with ThreadPoolExecutor(2) as pool:
+    # The latch, the DAC and the clock run at the preamp's output common mode, so the preamp goes
+    # first; then everything runs side by side, each ngspice run on one thread.
+    with ThreadPoolExecutor(5) as pool:
         preamp_job = pool.submit(measure_preamp, corner, vcm)
         pulse_job = pool.submit(measure_pulse, corner, vcm)
         table, common_mode = preamp_job.result()
         latch_job = pool.submit(measure_latch, corner, common_mode)
-        pulse = pulse_job.result()
-        dac, rails = measure_dac(corner, vcm, common_mode)
-        trims, resolve, tau, latch_notes = latch_job.result()
+        dac_job = pool.submit(measure_dac, corner, vcm, common_mode)
         clock_job = pool.submit(measure_clock, corner, common_mode, clock_delay)
         noise_job = pool.submit(noise_budget.front_end_noise, corner, vcm)
         sample_time, latency, slope, delay = clock_job.result()
+        jitter = noise_budget.clock_jitter(corner, common_mode, slope)
+        pulse = pulse_job.result()
+        dac, rails = dac_job.result()
         noise = noise_job.result()
-    jitter = noise_budget.clock_jitter(corner, common_mode, slope)
+        trims, resolve, tau, latch_notes = latch_job.result()
     gain_at_vcm = float(np.interp(vcm, [row[0] for row in table], [row[1] for row in table]))
     offset = noise_budget.offset_sigma(corner, gain_at_vcm)
 

@@ -35,8 +35,8 @@ RAMP_START = 2e-9
 RAMP_TIME = 15e-9
 RAMP_STOP = RAMP_START + RAMP_TIME + 5e-9
 # Largest time step of the transistor runs; the solver's error control takes smaller ones through
-# the edges. At 10 ps the lane cost 1.6 times as much CPU and its smallest eye came out 1.1 mV
-# larger at typical and 0.9 mV at slow, so 20 ps errs on the small side.
+# the edges. At 10 ps the lane cost 1.3 to 1.6 times as much CPU, and its smallest eye came out
+# 1.1 mV larger at typical and 0.9 mV at slow, so 20 ps errs on the small side.
 TRAN_STEP = "20p"
 # A ramp crosses each trip point slowly, so one decision comes with almost no input. Its latch output
 # is read just before the next edge of the same clock: at slow one was still at 0.35 V 0.7 ns after it.

@@ -12,7 +12,7 @@ LATCHES = ["hi_e", "hi_o", "mid_e", "mid_o", "lo_e", "lo_o"]
 SLICERS = ["hi", "mid", "lo"]
 SUPPLY = 1.2
 LSB = 1.1e-3          # trip shift a code, at the slicer input
-RESOLUTION = 0.2e-3   # the bench's search resolution
+RESOLUTION = 0.4e-3   # the bench's search resolution
 SPAN = 32e-3          # the bench's search range each way
 
 # Each stand-in latch trips at offset + LSB * code, with the code read from its six trim

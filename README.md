@@ -33,13 +33,13 @@ layout is drawn yet, so nothing is extracted) or the model. `sim lane typical` s
 | Figure | Value | Limit | From | Run |
 |---|---|---|---|---|
 | PRBS7 symbol errors (127 symbols, 254 bits) on the trained codes | 0 at typical, slow and fast | 0 | schematic | sim lane C |
-| Smallest eye at the preamp inputs, slow | 64.8 mV, 0.564 UI | at least 50 mV, 0.3 UI | schematic | sim lane slow |
-| Smallest sampling margin at the preamp outputs (hi, mid, lo) | 33.7, 40.8, 35.0 mV slow; 47.5, 62.4, 49.0 mV typical; 52.7, 59.5, 48.8 mV fast | (printed) | schematic | sim lane C |
+| Smallest eye at the preamp inputs, slow | 64.8 mV, 0.562 UI | at least 50 mV, 0.3 UI | schematic | sim lane slow |
+| Smallest sampling margin at the preamp outputs (hi, mid, lo) | 33.7, 41.1, 35.2 mV slow; 50.6, 62.4, 49.3 mV typical; 52.7, 59.5, 48.8 mV fast | (printed) | schematic | sim lane C |
 | Model eye against the transistors | 3.4 % slow, 5.2 % typical, 3.2 % fast | at most 20 % | model and schematic | sim lane C |
 | Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.17 pJ/bit | at most 6 pJ/bit | schematic | sim lane typical |
 | Training time, reset release to done, 0.2 to 1.0 V | 54.7 to 55.7 us at every corner | at most 200 us | model | sim model C |
-| Margin at 1e-12, estimate with 0.74 to 1.17 mV rms noise and 0.22 to 0.42 ps rms jitter | 21.9 to 28.3 mV | at least 0 (stretch) | model | sim model C |
-| Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 2.75 mV | at most 10 mV (6 mV stretch) | schematic with mismatch | sim offset typical |
+| Margin at 1e-12, estimate with 0.74 to 1.17 mV rms noise and 0.22 to 0.42 ps rms jitter | 24.4 to 29.7 mV | at least 0 (stretch) | model | sim model C |
+| Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 2.70 mV | at most 10 mV (6 mV stretch) | schematic with mismatch | sim offset typical |
 | Residual offset of the lane's latches under the trained trims | -0.51 to 1.74 mV | (printed) | schematic | sim lane C |
 | CTLE boost at 1 GHz, loaded by three preamps | 6.54 dB fast, 6.90 dB typical, 7.18 dB slow | at least 6 dB | schematic | sim ctle C |
 | Preamp gain spread over 0.2 to 1.0 V | 2.25 dB at fast (largest) | at most 3 dB at slow and fast | schematic | sim preamp C |
@@ -48,7 +48,7 @@ layout is drawn yet, so nothing is extracted) or the model. `sim lane typical` s
 | Latch resolve time, +-20 mV at the slicer input, slow | 426 ps | at most 500 ps | schematic | sim latch slow |
 | Back end, wrong outputs for Gray and each obs setting | 0 at every corner | 0 (own row) | schematic | sim backend C |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | model and RTL | sim logic typical |
-| Lane simulation cost, 20 ps largest step | 2.0 to 2.5 CPU s per simulated bit | | schematic | sim lane C |
+| Lane simulation cost, 20 ps largest step | 2.3 to 2.4 CPU s per simulated bit | | schematic | sim lane C |
 
 The bench's sampling phase is fixed and was centred at typical with the model's margin scan. The
 typical eye at the preamp inputs, folded over every symbol after the transmitter's 20-symbol fill
