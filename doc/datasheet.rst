@@ -213,8 +213,8 @@ table over common mode at the bench's vcm, and a latch decides 1 when
 
 with every term referred to the preamp inputs. The threshold DAC and the trim enter code by code
 from their measured tables, with no fit and no assumption of monotonicity. The trim table comes from
-one latch swept on four rigs of sixteen codes side by side; the first code of each rig, and a code
-after a change of four or more bits, read up to 0.4 mV off at typical while slow nodes of the latch
+one latch swept on eight rigs of eight codes side by side; the first code of each rig, and a code
+after a change of four or more bits, read up to 0.5 mV off at typical while slow nodes of the latch
 and its trim settle (runs outside the benches). The offset is the latch's trip point at codes 0. n is Gaussian with the noise budget's rms, drawn per decision from the latch's
 own seeded generator, and each clock edge moves by the budget's rms jitter through the local slope.
 An input too small to resolve within the half period decides at random. The decoder, demultiplexer
@@ -260,8 +260,8 @@ Trained thresholds (hi, mid, lo)                 47, 1, -47     56, 0, -57     5
 Threshold DAC step near code 0 (mV)              2.35           1.70           1.68           sim lane C (codes -16, 16)
 Threshold DAC reach, last balanced codes (mV)    +361 (104),    +338 (127),    +328 (127),    sim lane C
                                                  -363 (-104)    -346 (-128)    -339 (-128)
-Training time (us), 0.2, 0.6 and 1.0 V, model    55.0           55.0 to 55.4   54.7 to 55.7   sim model C
-Margin at 1e-12 (mV), estimate, model            24.4 to 26.3   27.5 to 29.7   27.0 to 28.3   sim model C
+Training time (us), 0.2, 0.6 and 1.0 V, model    54.7 to 55.7   55.0 to 55.4   54.7 to 55.7   sim model C
+Margin at 1e-12 (mV), estimate, model            22.0 to 26.3   28.1 to 29.7   27.0 to 28.3   sim model C
 CTLE boost at 1 GHz (dB)                         7.18           6.90           6.54           sim ctle C
 Preamp gain at 1 GHz, 0.2 to 1.0 V (dB)          -1.0 to 0.4    1.3 to 3.3     2.8 to 5.0     sim preamp C
 Preamp gain spread over common mode (dB)         1.42           1.98           2.25           sim preamp C
@@ -295,7 +295,7 @@ rows: the lowest boost was 6.55 dB (tt, bcs, 1.0 V), the slowest latch 429 ps (s
 bcs, 1.0 V) and 413 ps at ss 1.14 V -40 C. The back-end bench, which holds no preamp, made no wrong
 output at the same six crossings in an earlier run.
 
-The lane bench costs 2.3 to 2.4 CPU seconds per simulated bit and 1170 to 1250 CPU seconds in
+The lane bench costs 1.8 to 2.0 CPU seconds per simulated bit and 980 to 1060 CPU seconds in
 all, block measurements and offset runs included (sim lane C).
 
 .. image:: plots/eye_typical.png

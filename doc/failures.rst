@@ -227,8 +227,9 @@ Logic, model and benches
    * - CI then took 32 min 44 s, 8.5 min of it the planted faults.
      - signoff's fault check ran the trim fault's nine model runs two at a time, and each took
        about 100 s, most of it the latch's trim table on two rigs.
-     - The trim table is swept on four rigs, and the DAC, clock and noise runs go side by side
-       with it. With the tests and the crossed configuration at normal priority CI took 35 min,
-       their share of the cores coming off the receiver's own runs, so they run at a lower
-       priority again. The offset bench's residual search stops at 0.4 mV intervals instead of
-       0.2 mV, two probes fewer on most latches.
+     - The trim table is swept on eight rigs, the preamp's operating point is taken alone
+       first, and the DAC, clock, noise and AC runs go side by side with the rigs, so a model
+       run takes about 30 s. With the tests and the crossed configuration at normal priority CI
+       took 35 min, their share of the cores coming off the receiver's own runs, so they run at
+       a lower priority again. The offset bench's residual search stops at 0.4 mV intervals
+       instead of 0.2 mV, two probes fewer on most latches.

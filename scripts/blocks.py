@@ -58,10 +58,10 @@ SETTLE_CYCLES = {1: 3, 2: 3, 3: 4}
 SETTLE_MOST = 5
 # From the operating point the trip point drifts by 0.17 mV over the first 40 cycles.
 # A rig's first code comes WARM_UP cycles after the operating point, while the latch's input
-# segment node still settles with about 16 ns, and reads up to 0.4 mV off at typical; a code
+# segment node still settles with about 16 ns, and reads up to 0.5 mV off at typical; a code
 # after a change of four or more bits, while the trim's nodes settle, up to 0.3 mV.
 WARM_UP = 20
-LATCH_RIGS = 4
+LATCH_RIGS = 8
 RESET_BELOW = 10e-3            # reset cycles sit this far under the expected trip point
 RESOLVE_INPUT = 20e-3
 SMALL_INPUTS = (2e-3, 5e-3, 10e-3)  # the first that resolves within the cycle gives latch_tau
@@ -158,11 +158,11 @@ def slicer_line(inputs, clocks, codes, bias, outputs="qe qeb qo qob"):
     return f"xs {inputs} {clocks} {codes} {outputs} {bias} vdd 0 slicer"
 
 
-def measure_preamp(corner, vcm):
-    """One-pole fits of the preamp at every common mode of the table, loaded by its own slicer
-    with the clocks low, and the latch input common mode at vcm."""
+def preamp_rig(vcm):
+    """The preamp at input common mode vcm through 400 ohm a leg, loaded by its own slicer with the
+    clocks low."""
     zeros = " ".join(["0"] * (2 * TRIM_BITS + THR_BITS))
-    body = [
+    return [
         "vdd vdd 0 {vdd}",
         "iref vdd iref 20u",
         "xbias iref ipre_hi ipre_mid ipre_lo idac_hi idac_mid idac_lo vdd 0 bias",
@@ -174,16 +174,26 @@ def measure_preamp(corner, vcm):
         "rsn srcn inn 400",
         slicer_line("inp inn", "0 0", zeros, "ipre_mid idac_mid"),
     ]
-    control = ["set wr_singlescale", "set wr_vecnames", "op",
-               "let latch_cm = (v(xs.sump) + v(xs.sumn)) / 2", 'echo "latch_cm $&latch_cm"']
+
+
+def latch_common_mode(corner, vcm):
+    """Common mode of the preamp's outputs, the latch inputs, at input common mode vcm."""
+    control = ["op", "let latch_cm = (v(xs.sump) + v(xs.sumn)) / 2", 'echo "latch_cm $&latch_cm"']
+    output = simulate(corner, "preamp_op", deck(corner, "preamp operating point", preamp_rig(vcm), control))
+    found = re.search(r"(?m)^latch_cm (\S+)", output)
+    if not found:
+        raise SystemExit(f"{program()}: the preamp's operating point printed no latch common mode")
+    return float(found.group(1))
+
+
+def measure_preamp(corner, vcm):
+    """One-pole fits of the preamp at every common mode of the table."""
+    control = ["set wr_singlescale", "set wr_vecnames"]
     for index, cm in enumerate(PREAMP_CMS):
         control += [f"alter vcm dc = {cm}", f"ac lin {FIT_POINTS} 1k {FIT_TOP}",
                     "let h = (v(xs.sump) - v(xs.sumn)) / (v(inp) - v(inn))",
                     "let h_re = real(h)", "let h_im = imag(h)", f"wrdata preamp{index}.txt h_re h_im"]
-    output = simulate(corner, "preamp", deck(corner, "preamp AC response over the common mode", body, control))
-    found = re.search(r"(?m)^latch_cm (\S+)", output)
-    if not found:
-        raise SystemExit(f"{program()}: the preamp run printed no latch common mode")
+    simulate(corner, "preamp", deck(corner, "preamp AC response over the common mode", preamp_rig(vcm), control))
     table = []
     for index, cm in enumerate(PREAMP_CMS):
         freqs, wave = measure.read_wrdata(corner.folder / f"preamp{index}.txt", ["h_re", "h_im"], "frequency")
@@ -191,7 +201,7 @@ def measure_preamp(corner, vcm):
             table.append((cm, *one_pole_fit(freqs, wave["h_re"] + 1j * wave["h_im"])))
         except ValueError as reason:
             raise SystemExit(f"{program()}: preamp at {cm} V: {reason}")
-    return table, float(found.group(1))
+    return table
 
 
 # threshold DAC
@@ -669,18 +679,19 @@ def measure_blocks(corner, vcm, clock_delay, out, run=""):
         raise SystemExit(f"{program()}: vcm {vcm} V lies outside 0.2 to 1.0 V")
     if not 0 <= clock_delay < CLOCK_PERIOD:
         raise SystemExit(f"{program()}: clock delay {clock_delay} s lies outside one clock period")
-    # The latch, the DAC and the clock run at the preamp's output common mode, so the preamp goes
-    # first; then everything runs side by side, each ngspice run on one thread.
-    with ThreadPoolExecutor(5) as pool:
+    # The latch, the DAC and the clock run at the preamp's output common mode, so its operating
+    # point goes first; then everything runs side by side, each ngspice run on one thread.
+    with ThreadPoolExecutor(6) as pool:
         preamp_job = pool.submit(measure_preamp, corner, vcm)
         pulse_job = pool.submit(measure_pulse, corner, vcm)
-        table, common_mode = preamp_job.result()
+        common_mode = latch_common_mode(corner, vcm)
         latch_job = pool.submit(measure_latch, corner, common_mode)
         dac_job = pool.submit(measure_dac, corner, vcm, common_mode)
         clock_job = pool.submit(measure_clock, corner, common_mode, clock_delay)
         noise_job = pool.submit(noise_budget.front_end_noise, corner, vcm)
         sample_time, latency, slope, delay = clock_job.result()
         jitter = noise_budget.clock_jitter(corner, common_mode, slope)
+        table = preamp_job.result()
         pulse = pulse_job.result()
         dac, rails = dac_job.result()
         noise = noise_job.result()

@@ -38,7 +38,7 @@ layout is drawn yet, so nothing is extracted) or the model. `sim lane typical` s
 | Model eye against the transistors | 3.4 % slow, 5.2 % typical, 3.2 % fast | at most 20 % | model and schematic | sim lane C |
 | Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.17 pJ/bit | at most 6 pJ/bit | schematic | sim lane typical |
 | Training time, reset release to done, 0.2 to 1.0 V | 54.7 to 55.7 us at every corner | at most 200 us | model | sim model C |
-| Margin at 1e-12, estimate with 0.74 to 1.17 mV rms noise and 0.22 to 0.42 ps rms jitter | 24.4 to 29.7 mV | at least 0 (stretch) | model | sim model C |
+| Margin at 1e-12, estimate with 0.74 to 1.17 mV rms noise and 0.22 to 0.42 ps rms jitter | 22.0 to 29.7 mV | at least 0 (stretch) | model | sim model C |
 | Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 2.70 mV | at most 10 mV (6 mV stretch) | schematic with mismatch | sim offset typical |
 | Residual offset of the lane's latches under the trained trims | -0.51 to 1.74 mV | (printed) | schematic | sim lane C |
 | CTLE boost at 1 GHz, loaded by three preamps | 6.54 dB fast, 6.90 dB typical, 7.18 dB slow | at least 6 dB | schematic | sim ctle C |
@@ -48,7 +48,7 @@ layout is drawn yet, so nothing is extracted) or the model. `sim lane typical` s
 | Latch resolve time, +-20 mV at the slicer input, slow | 426 ps | at most 500 ps | schematic | sim latch slow |
 | Back end, wrong outputs for Gray and each obs setting | 0 at every corner | 0 (own row) | schematic | sim backend C |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | model and RTL | sim logic typical |
-| Lane simulation cost, 20 ps largest step | 2.3 to 2.4 CPU s per simulated bit | | schematic | sim lane C |
+| Lane simulation cost, 20 ps largest step | 1.8 to 2.0 CPU s per simulated bit | | schematic | sim lane C |
 
 The bench's sampling phase is fixed and was centred at typical with the model's margin scan. The
 typical eye at the preamp inputs, folded over every symbol after the transmitter's 20-symbol fill
