@@ -232,4 +232,4 @@ Logic, model and benches
        run takes about 30 s. With the tests and the crossed configuration at normal priority CI
        took 35 min, their share of the cores coming off the receiver's own runs, so they run at
        a lower priority again. The offset bench's residual search stops at 0.4 mV intervals
-       instead of 0.2 mV, two probes fewer on most latches.
+       instead of 0.2 mV, two probes fewer on most latches. CI then took 25 min 15 s.
