@@ -213,9 +213,9 @@ table over common mode at the bench's vcm, and a latch decides 1 when
 
 with every term referred to the preamp inputs. The threshold DAC and the trim enter code by code
 from their measured tables, with no fit and no assumption of monotonicity. The trim table comes from
-one latch swept on eight rigs of eight codes side by side; the first code of each rig, and a code
-after a change of four or more bits, read up to 0.5 mV off at typical while slow nodes of the latch
-and its trim settle (runs outside the benches). The offset is the latch's trip point at codes 0. n is Gaussian with the noise budget's rms, drawn per decision from the latch's
+one latch swept on eight rigs of eight codes side by side. The first code of each rig comes while
+the latch's slow input node still settles, and at typical it read up to 0.47 mV from the same code
+in a sweep that reached it from the codes below (runs outside the benches). The offset is the latch's trip point at codes 0. n is Gaussian with the noise budget's rms, drawn per decision from the latch's
 own seeded generator, and each clock edge moves by the budget's rms jitter through the local slope.
 An input too small to resolve within the half period decides at random. The decoder, demultiplexer
 and divider place the decisions on data[15:0] with the latency of the transistor back end.
@@ -321,8 +321,8 @@ Pulse peak at the preamp inputs, level +1 (mV)   60.6          55.0          49.
 Preamp DC gain at the lane's common mode         1.34          1.81          1.74
 Preamp pole (GHz)                                1.19          1.31          1.57
 Trim step at the latch input (mV)                1.57          1.47          1.35
-Trim range at the latch input (mV)               -49.9 to 49.1 -46.7 to 45.9 -43.0 to 42.3
-Latch resolve at 20 mV (ps), regeneration tau    402, 48.8     274, 32.1     192, 22.1
+Trim range at the latch input (mV)               -49.6 to 49.1 -46.4 to 45.9 -42.8 to 42.3
+Latch resolve at 20 mV (ps), regeneration tau    402, 48.7     274, 32.0     193, 22.1
 First ck0 edge after symbol 0 leaves (ps)        281           248           225
 Noise at the preamp inputs (mV rms)              1.14          0.86          0.84
 Jitter (ps rms)                                  0.42          0.31          0.22

@@ -56,17 +56,17 @@ TRIP_TRIALS = 24
 # to 0, where five came within 0.01 mV of ten. One flipped bit needs three.
 SETTLE_CYCLES = {1: 3, 2: 3, 3: 4}
 SETTLE_MOST = 5
-# From the operating point the trip point drifts by 0.17 mV over the first 40 cycles.
 # A rig's first code comes WARM_UP cycles after the operating point, while the latch's input
-# segment node still settles with about 16 ns, and reads up to 0.5 mV off at typical; a code
-# after a change of four or more bits, while the trim's nodes settle, up to 0.3 mV.
+# segment node still settles with about 16 ns; at typical it read up to 0.47 mV from the same code
+# in a sweep that reached it from the codes below.
 WARM_UP = 20
 LATCH_RIGS = 8
 RESET_BELOW = 10e-3            # reset cycles sit this far under the expected trip point
 RESOLVE_INPUT = 20e-3
 SMALL_INPUTS = (2e-3, 5e-3, 10e-3)  # the first that resolves within the cycle gives latch_tau
-# The largest time step is the lane's 10 ps. The trip point of a full-scale trim code still moves
-# with it, by 0.45 mV from 10 ps to 2.5 ps, so the table is the lane's and not a converged one.
+# Largest time step of the latch rig. The trip point of a full-scale trim code still moves with
+# it, by 0.45 mV from 10 ps to 2.5 ps, so the table is not a converged one; the lane's transistor
+# runs now take 20 ps (receiver.py), so it is not the lane's step either.
 LATCH_STEP = "10p"
 LATCH_TSTEP = "5p"
 

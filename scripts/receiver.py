@@ -27,9 +27,9 @@ FILL_SYMBOLS = 20
 # this at every corner; from 22 ns the slow corner compared symbol 19, inside the fill
 COMPARE_FROM = 24e-9
 EYE_MAX_DELAY = 8e-9
-# The lane has no mismatch, so its latches trip within about 1 mV of zero at the preamp inputs. The
-# ramp spans about 5.5 mV there each way, at about 0.7 mV a decision, and reaches them after the
-# channel's 4.3 ns.
+# The lane has no mismatch, so its latches trip within about 2 mV of zero at the preamp inputs,
+# before and after trim. The ramp spans about 5.5 mV there each way, at about 0.7 mV a decision,
+# and reaches them after the channel's 4.3 ns.
 RAMP_SPAN = 0.03               # differential volts at the transmitter, each way
 RAMP_START = 2e-9
 RAMP_TIME = 15e-9
