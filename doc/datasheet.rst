@@ -215,8 +215,9 @@ with every term referred to the preamp inputs. The threshold DAC and the trim en
 from their measured tables, with no fit and no assumption of monotonicity. The trim table comes from
 one latch swept on eight rigs of eight codes side by side. The first code of each rig comes while
 the latch's slow input node still settles, and at typical it read up to 0.47 mV from the same code
-in a sweep that reached it from the codes below (runs outside the benches). The offset is the latch's trip point at codes 0. n is Gaussian with the noise budget's rms, drawn per decision from the latch's
-own seeded generator, and each clock edge moves by the budget's rms jitter through the local slope.
+in a sweep that reached it from the codes below (runs outside the benches). The offset is the
+latch's trip point at codes 0. n is Gaussian with the noise budget's rms, drawn per decision from
+the latch's own seeded generator, and each clock edge moves by the budget's rms jitter through the local slope.
 An input too small to resolve within the half period decides at random. The decoder, demultiplexer
 and divider place the decisions on data[15:0] with the latency of the transistor back end.
 
