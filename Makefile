@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/pam4rx.toml
 CORNER ?= typical
 
-.PHONY: setup lane test build channel stimulus budget bench signoff model-cases clean
+.PHONY: setup lane test build channel stimulus budget bench signoff model-cases clean slicer-gds slicer-netlist layout-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -15,7 +15,29 @@ lane: setup build
 test: setup build
 	$(PYTHON) -m pytest -q tests
 
-build: channel stimulus model-sim logic
+build: channel stimulus model-sim logic slicer-netlist
+
+# slicer layout, drawn by its KLayout script from the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUT_SCRIPTS := $(wildcard layout/*.py)
+
+slicer-gds: build/gds/slicer.gds
+
+build/gds/slicer.gds: $(LAYOUT_SCRIPTS)
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/slicer.py -rd out=$@
+
+# Magic's extraction of the slicer, with its fingers joined into multi-finger transistors for the
+# receiver's benches
+slicer-netlist: build/extracted/slicer_merged.spice
+
+build/extracted/slicer_merged.spice: build/gds/slicer.gds scripts/merge_fingers.py $(wildcard ip/*.sp)
+	signoff extract signoff/slicer.toml slicer
+	$(PYTHON) scripts/merge_fingers.py build/extracted/slicer.spice $@
+
+# picture of the drawn slicer for the datasheet
+layout-plot: build/gds/slicer.gds
+	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=$< -rd png=doc/plots/slicer_layout.png
 
 channel: bench/channel.sp
 

@@ -5,8 +5,13 @@ Latch resolve time, clock edge to SR output, for +-20 mV at the slicer input
 .include ip/sr_latch.sp
 .include ip/bias.sp
 .include ip/slicer.sp
+.include ip/therm2gray.sp
 
 vdd vdd 0 {vdd}
+
+* KLU factors the extracted slicer's coupling capacitors two to three times faster than the
+* default solver
+.options klu
 
 * bias from the 20 uA reference
 iref vdd iref 20u
@@ -30,9 +35,11 @@ rinn srcn inn 400
 xslice inp inn ck0 ck180 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + qe qeb qo qob ipre_mid idac_mid vdd 0 slicer
 
-* loads
-cqe qe 0 3f $ wire-load estimate, decoder input and route
-cqo qo 0 3f $ wire-load estimate, decoder input and route
+* Loads: each phase's decoder, on its heaviest input (thi), and the route to it
+xdece qe 0 0 0 0 dece_msb dece_lsb vdd 0 therm2gray
+xdeco qo 0 0 0 0 deco_msb deco_lsb vdd 0 therm2gray
+cqe qe 0 3f $ wire-load estimate, route to the decoder
+cqo qo 0 3f $ wire-load estimate, route to the decoder
 
 .tran 5p 10.6n
 

@@ -5,7 +5,6 @@ Residual input-referred offset of the six latches after trim, with mismatch
 .include ip/sr_latch.sp
 .include ip/therm2gray.sp
 .include ip/bias.sp
-.include ip/slicer.sp
 
 vdd vdd 0 {vdd}
 
@@ -89,26 +88,36 @@ vtrim_lo_o5 trim_lo_o5 0 dc 0
 .param ic_mid_o = {0.57 * vdd}
 .param ic_lo_e = {0.57 * vdd}
 .param ic_lo_o = {0.57 * vdd}
-.ic v(xhi.xsae.inmid) = {ic_hi_e}
-.ic v(xhi.xsao.inmid) = {ic_hi_o}
-.ic v(xmid.xsae.inmid) = {ic_mid_e}
-.ic v(xmid.xsao.inmid) = {ic_mid_o}
-.ic v(xlo.xsae.inmid) = {ic_lo_e}
-.ic v(xlo.xsao.inmid) = {ic_lo_o}
+.ic v(xsae_hi.inmid) = {ic_hi_e}
+.ic v(xsao_hi.inmid) = {ic_hi_o}
+.ic v(xsae_mid.inmid) = {ic_mid_e}
+.ic v(xsao_mid.inmid) = {ic_mid_o}
+.ic v(xsae_lo.inmid) = {ic_lo_e}
+.ic v(xsao_lo.inmid) = {ic_lo_o}
 
-* slicers at threshold code 0
-xhi in_hi_p in_hi_n ck0 ck180
-+ trim_hi_e0 trim_hi_e1 trim_hi_e2 trim_hi_e3 trim_hi_e4 trim_hi_e5
-+ trim_hi_o0 trim_hi_o1 trim_hi_o2 trim_hi_o3 trim_hi_o4 trim_hi_o5
-+ 0 0 0 0 0 0 0 0 t_hi_e t_hi_eb t_hi_o t_hi_ob ipre_hi idac_hi vdd 0 slicer
-xmid in_mid_p in_mid_n ck0 ck180
-+ trim_mid_e0 trim_mid_e1 trim_mid_e2 trim_mid_e3 trim_mid_e4 trim_mid_e5
-+ trim_mid_o0 trim_mid_o1 trim_mid_o2 trim_mid_o3 trim_mid_o4 trim_mid_o5
-+ 0 0 0 0 0 0 0 0 t_mid_e t_mid_eb t_mid_o t_mid_ob ipre_mid idac_mid vdd 0 slicer
-xlo in_lo_p in_lo_n ck0 ck180
-+ trim_lo_e0 trim_lo_e1 trim_lo_e2 trim_lo_e3 trim_lo_e4 trim_lo_e5
-+ trim_lo_o0 trim_lo_o1 trim_lo_o2 trim_lo_o3 trim_lo_o4 trim_lo_o5
-+ 0 0 0 0 0 0 0 0 t_lo_e t_lo_eb t_lo_o t_lo_ob ipre_lo idac_lo vdd 0 slicer
+* Slicers at threshold code 0, each its preamp, DAC and two latches. They are built here from
+* the blocks, not from the drawn slicer, because 36 runs of three extracted slicers would take
+* several CPU hours; the offset is a matter of the blocks' mismatch and trims.
+xpre_hi in_hi_p in_hi_n sum_hi_p sum_hi_n ipre_hi vdd 0 preamp
+xthr_hi sum_hi_p sum_hi_n 0 0 0 0 0 0 0 0 idac_hi vdd 0 thr_dac
+xsae_hi sum_hi_p sum_hi_n ck0 sa_hi_ep sa_hi_en trim_hi_e0 trim_hi_e1 trim_hi_e2 trim_hi_e3 trim_hi_e4 trim_hi_e5 vdd 0 sa_latch
+xsre_hi sa_hi_en sa_hi_ep t_hi_e t_hi_eb vdd 0 sr_latch
+xsao_hi sum_hi_p sum_hi_n ck180 sa_hi_op sa_hi_on trim_hi_o0 trim_hi_o1 trim_hi_o2 trim_hi_o3 trim_hi_o4 trim_hi_o5 vdd 0 sa_latch
+xsro_hi sa_hi_on sa_hi_op t_hi_o t_hi_ob vdd 0 sr_latch
+
+xpre_mid in_mid_p in_mid_n sum_mid_p sum_mid_n ipre_mid vdd 0 preamp
+xthr_mid sum_mid_p sum_mid_n 0 0 0 0 0 0 0 0 idac_mid vdd 0 thr_dac
+xsae_mid sum_mid_p sum_mid_n ck0 sa_mid_ep sa_mid_en trim_mid_e0 trim_mid_e1 trim_mid_e2 trim_mid_e3 trim_mid_e4 trim_mid_e5 vdd 0 sa_latch
+xsre_mid sa_mid_en sa_mid_ep t_mid_e t_mid_eb vdd 0 sr_latch
+xsao_mid sum_mid_p sum_mid_n ck180 sa_mid_op sa_mid_on trim_mid_o0 trim_mid_o1 trim_mid_o2 trim_mid_o3 trim_mid_o4 trim_mid_o5 vdd 0 sa_latch
+xsro_mid sa_mid_on sa_mid_op t_mid_o t_mid_ob vdd 0 sr_latch
+
+xpre_lo in_lo_p in_lo_n sum_lo_p sum_lo_n ipre_lo vdd 0 preamp
+xthr_lo sum_lo_p sum_lo_n 0 0 0 0 0 0 0 0 idac_lo vdd 0 thr_dac
+xsae_lo sum_lo_p sum_lo_n ck0 sa_lo_ep sa_lo_en trim_lo_e0 trim_lo_e1 trim_lo_e2 trim_lo_e3 trim_lo_e4 trim_lo_e5 vdd 0 sa_latch
+xsre_lo sa_lo_en sa_lo_ep t_lo_e t_lo_eb vdd 0 sr_latch
+xsao_lo sum_lo_p sum_lo_n ck180 sa_lo_op sa_lo_on trim_lo_o0 trim_lo_o1 trim_lo_o2 trim_lo_o3 trim_lo_o4 trim_lo_o5 vdd 0 sa_latch
+xsro_lo sa_lo_on sa_lo_op t_lo_o t_lo_ob vdd 0 sr_latch
 
 * decoders in Gray mode, loaded as the demultiplexer loads them
 xdece t_hi_e t_mid_e t_lo_e 0 0 msb_e lsb_e vdd 0 therm2gray
@@ -121,8 +130,8 @@ clsbo lsb_o 0 6f $ wire-load estimate
 .control
 set names = ( hi_e hi_o mid_e mid_o lo_e lo_o )
 set slicers = ( hi mid lo )
-set nodes = ( xhi.xsae xhi.xsao xmid.xsae xmid.xsao xlo.xsae xlo.xsao )
-set parents = ( xhi xhi xmid xmid xlo xlo )
+set nodes = ( xsae_hi xsao_hi xsae_mid xsao_mid xsae_lo xsao_lo )
+set parents = ( hi hi mid mid lo lo )
 let supply = @vdd[dc]
 
 * search on each slicer's input, in volts
@@ -153,8 +162,8 @@ let searching = vector(3) * 0 + 1
 * Starting point of the segment nodes. Running, the mean of each over a clock period
 * equals that of its latch inputs, and a start away from it decays with about 16 ns,
 * so a short run from the guess moves each start by the error it shows.
-save v(xhi.xsae.inmid) v(xhi.xsao.inmid) v(xmid.xsae.inmid) v(xmid.xsao.inmid) v(xlo.xsae.inmid) v(xlo.xsao.inmid)
-save v(xhi.sump) v(xhi.sumn) v(xmid.sump) v(xmid.sumn) v(xlo.sump) v(xlo.sumn)
+save v(xsae_hi.inmid) v(xsao_hi.inmid) v(xsae_mid.inmid) v(xsao_mid.inmid) v(xsae_lo.inmid) v(xsao_lo.inmid)
+save v(sum_hi_p) v(sum_hi_n) v(sum_mid_p) v(sum_mid_n) v(sum_lo_p) v(sum_lo_n)
 tran 50p 2.25n
 linearize
 let latch = 0
@@ -164,7 +173,7 @@ while latch < 6
   set parent = $parents[$&position]
   set name = $names[$&position]
   let held = mean(v({$node}.inmid)[25,44])
-  let inputs = mean(v({$parent}.sump)[25,44] + v({$parent}.sumn)[25,44]) / 2
+  let inputs = mean(v(sum_{$parent}_p)[25,44] + v(sum_{$parent}_n)[25,44]) / 2
   let start = v({$node}.inmid)[0] + (inputs - held) * exp(1.7 / 16)
   alterparam ic_{$name} = $&start
   let latch = latch + 1

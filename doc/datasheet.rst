@@ -102,6 +102,59 @@ No single-ended output stage. The paper's current-mirror output stage (mp8, mp9,
 converts to one CMOS output. The latches take the preamp's differential outputs directly, so the
 stage is dropped, and with it its delay and power.
 
+Layout
+------
+
+One slicer is drawn, as ``ip/slicer.sp`` defines it: the preamp, the threshold DAC, both
+StrongARM latches with their trims and both SR latches. ``layout/slicer.py`` places the four
+blocks and wires them, and each block has its own script beside it (``layout/preamp.py`` and so
+on), all placing the kit's PCells from ``SG13_dev`` and drawing every wire by hand. ``make
+slicer-gds`` writes ``build/gds/slicer.gds``, which is never committed.
+
+The preamp sits in the middle with the DAC below it. The even latch and its SR latch are placed
+to the right and the odd pair is the same cells mirrored to the left, so both latches see the
+same wiring from the preamp's outputs. The two sum lines run on Metal4 under the preamp from one
+latch's inputs to the other's, and the preamp and DAC outputs drop onto them at the centre. Each
+clock arrives on Metal4 from its own side, over the SR latch. The blocks keep to Metal1 to
+Metal3, and the slicer's supply rails and straps use Metal4 and Metal5, except where the trim's
+MIM capacitors need Metal5 and TopMetal1 inside the latch.
+
+=============== =============== ========== ============ ===========================================
+Block           Size (um)       Area (um2) Wiring (fF)  Matching
+=============== =============== ========== ============ ===========================================
+preamp          55.2 x 53.8     2,967      324          PMOS pair common-centroid, NMOS pair
+                                                        interdigitated, both with dummies; loads
+                                                        and mirrors in mirrored pairs
+thr_dac         48.5 x 59.0     2,864      468          279 units in 18 rows, common-centroid by
+                                                        rows, dummy rows and fingers all round
+sa_latch        37.7 x 182.4    6,867      541          the two halves mirror images, input and
+                                                        steering pairs side by side, ladders
+                                                        mirrored, attenuator bars interleaved
+sr_latch        5.3 x 3.4       18         4.8          the two halves mirror images
+slicer          152.7 x 182.4   27,848     1,922        (the whole, with its own wiring)
+=============== =============== ========== ============ ===========================================
+
+Areas and wiring are the figures of ``signoff run signoff/slicer.toml`` (``slicer.area_um2`` and
+``slicer.wiring_fF``) and of the same check on each block alone. Wiring counts every extracted
+capacitor, supplies included. The trim's two ladders and its 50 attenuator bars take most of each
+latch's height.
+
+.. image:: plots/slicer_layout.png
+
+The drawn slicer (``make layout-plot``). The preamp is at the top centre and the DAC's unit array
+below it. The tall blocks at either side are the latches, with their cores at the outer ends of
+the central band next to the SR latches, and the MIM capacitors below.
+
+The first extraction showed how little it takes to offset a StrongARM. Both latches tripped at
++12 mV at the slicer input, where the schematic trips within 1 mV, and the even latch no longer
+resolved a 20 mV step in the latch bench. Nothing was wrong in the wiring: the integrating nodes
+intp and intn differed by 0.26 fF (7 %), and the clock coupled 0.04 fF more to one of them.
+Scaling these capacitors by hand in the extracted netlist showed that each per cent of imbalance
+on the latch's outputs is worth about 1 mV at its input. The core was redrawn as two mirror
+halves, the SR latch's inputs were moved apart (their coupling fell from 0.67 to 0.08 fF) and the
+slicer's supply tongues were kept clear of them. The residual systematic offset is listed under
+the known limits, and the trims take it out like any other offset.
+
 Logic
 -----
 

@@ -233,3 +233,64 @@ Logic, model and benches
        took 35 min, their share of the cores coming off the receiver's own runs, so they run at
        a lower priority again. The offset bench's residual search stops at 0.4 mV intervals
        instead of 0.2 mV, two probes fewer on most latches. CI then took 25 min 15 s.
+
+Slicer layout
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Metal1 area errors on the SR latch's inner stack nodes.
+     - The PCell's bare contact strip (0.3 by 0.16 um) is under the 0.09 um2 minimum.
+     - Each strip widened to 0.31 um.
+   * - Magic's extraction of the threshold DAC hung instead of failing.
+     - Bit 7's gate pads sat 0.04 um from the vdd n-tap. The extraction recorded an infinite
+       coupling capacitance, and ext2spice looped on it.
+     - The switch row moved up to clear the spacing. DRC is run before LVS while drawing.
+   * - LVS of the preamp found outp and outn shorted.
+     - A cascode drain riser overlapped the vboost riser by 15 nm, tying outp to vboost and through
+       it to outn.
+     - The gain-boost gates are joined across the centre on Metal1, with one vboost riser on the
+       centre line.
+   * - LVS of the preamp put xmp24's drain and gate on tailp.
+     - The tailp via stack sat on the tail tap row, and its pad landed on the vref track.
+     - tailp lands on a source strip of xmp10.
+   * - LVS of the StrongARM dropped xcmc as a shorted capacitor.
+     - Its top-plate route on Metal3 crossed the bottom-plate stack's Metal3 pad.
+     - The vss plate feed moved to Metal2, clear of the stacks.
+   * - pSD spacing errors between PMOS PCells placed side by side.
+     - Each PCell draws its own pSD, and at 0.6 um apart the gaps are 0.24 um, under 0.31 um.
+     - One pSD box covers each bank, or the PCells sit 0.7 um apart.
+   * - Via3 and Via4 width errors at the preamp's vss spine.
+     - The spine's centre is off the 5 nm grid, and each cut's two edges were snapped apart.
+     - ``sg13.cuts`` snaps a cut's corner and adds its size.
+   * - Metal3 notch beside the SR latch's vdd box.
+     - The slicer's tongue from the box to the rail stopped 0.05 um short of a via pad that sits
+       on the box's edge.
+     - The tongue is as wide as the box.
+   * - On the first extraction both latches tripped at +12 mV at the slicer input, and the even
+       latch did not resolve its 20 mV step at slow at all.
+     - Capacitive imbalance in the StrongARM: 3.94 against 3.68 fF on intp and intn, 0.04 fF more
+       clock coupling to intn, and 0.67 fF between sb and rb in the SR latch. Each per cent of
+       imbalance on the outputs moves the trip point by about 1 mV.
+     - The core redrawn as two mirror halves, the SR latch's inputs moved apart and its supply
+       tongues kept clear of them. The trip point came to +4 to +8 mV, taken out by the trims.
+   * - The lane stopped at its first offset ramp: no latch flipped.
+     - The ramp spanned 5.5 mV each way at the preamp inputs, sized for the schematic's latches,
+       which trip within 2 mV of zero.
+     - The ramp spans 15 mV each way over 30 ns, about 1 mV a decision.
+   * - The extracted slicer's latch bench ran 12 times slower than the schematic's.
+     - Magic gives every finger its own device (810 transistors against 259), and 2,146 coupling
+       capacitors fill the matrix.
+     - The lane and latch decks use KLU, which factors that matrix 2.4 times faster. The offset
+       bench builds its slicers from the blocks, because the specification judges offset on the
+       blocks' mismatch and 36 runs of three extracted slicers would take hours.
+   * - With the decoder as its load the latch bench read 471 ps at slow on the schematic, 45 ps
+       more than with a 3 fF estimate.
+     - The SR latch's NMOS stack pulls q down while the StrongARM's winning output is still near
+       0.7 V, through the decoder's 2 fF gate.
+     - The SR latch's NMOS go from 0.3 to 0.6 um, 430 ps on the schematic.

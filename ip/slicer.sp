@@ -8,8 +8,6 @@
 * preamp and threshold
 xpre inp inn sump sumn ipre vdd vss preamp
 xthr sump sumn th0 th1 th2 th3 th4 th5 th6 th7 idac vdd vss thr_dac
-csump sump vss 5f $ wire-load estimate, preamp to two latches and the DAC
-csumn sumn vss 5f $ wire-load estimate
 
 * even phase
 xsae sump sumn ck0 evenp evenn te0 te1 te2 te3 te4 te5 vdd vss sa_latch

@@ -24,6 +24,7 @@ RESET_RELEASE = 2.0e-9
 # CPU seconds of every ngspice run so far, by run name
 CPU = {}
 
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 TROUBLE = re.compile(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted")
 
 
@@ -163,9 +164,17 @@ def node(whole, name):
     return f"v(xafe.xfront.{name})" if whole else f"v(xfront.{name})"
 
 
+def defined(path):
+    """Names of the subcircuits that a netlist defines."""
+    return {match.group(1).lower() for match in SUBCKT.finditer(Path(path).read_text(errors="replace"))}
+
+
 def deck(corner, title, body, control):
+    # A drawn parent comes extracted in the netlist, and its schematic must not follow it.
+    drawn = defined(corner.netlist)
+    parents = [name for name in PARENTS if not defined(ROOT / name) <= drawn]
     includes = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
-    includes += [f'.include "{ROOT / name}"' for name in PARENTS + ["bench/channel.sp"]]
+    includes += [f'.include "{ROOT / name}"' for name in parents + ["bench/channel.sp"]]
     lines = [f"* {title}", *includes, *body]
     if control is not None:
         lines += [".control", *control, ".endc"]

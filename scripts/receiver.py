@@ -27,17 +27,20 @@ FILL_SYMBOLS = 20
 # this at every corner; from 22 ns the slow corner compared symbol 19, inside the fill
 COMPARE_FROM = 24e-9
 EYE_MAX_DELAY = 8e-9
-# The lane has no mismatch, so its latches trip within about 2 mV of zero at the preamp inputs,
-# before and after trim. The ramp spans about 5.5 mV there each way, at about 0.7 mV a decision,
-# and reaches them after the channel's 4.3 ns.
-RAMP_SPAN = 0.03               # differential volts at the transmitter, each way
+# The lane has no mismatch, but the extracted latches trip 4 to 8 mV from zero at the preamp
+# inputs before trim, from their layout's small imbalances. The ramp spans about 15 mV there each
+# way, at about 1 mV a decision, and reaches them after the channel's 4.3 ns.
+RAMP_SPAN = 0.08               # differential volts at the transmitter, each way
 RAMP_START = 2e-9
-RAMP_TIME = 15e-9
+RAMP_TIME = 30e-9
 RAMP_STOP = RAMP_START + RAMP_TIME + 5e-9
 # Largest time step of the transistor runs; the solver's error control takes smaller ones through
 # the edges. At 10 ps the lane cost 1.3 to 1.6 times as much CPU, and its smallest eye came out
 # 1.1 mV larger at typical and 0.9 mV at slow, so 20 ps errs on the small side.
 TRAN_STEP = "20p"
+# The extracted slicers' coupling capacitors fill the matrix, and KLU factors it two to three
+# times faster than the default solver; the lane runs no .noise, where KLU fails.
+SOLVER = ".options klu"
 # A ramp crosses each trip point slowly, so one decision comes with almost no input. Its latch output
 # is read just before the next edge of the same clock: at slow one was still at 0.35 V 0.7 ns after it.
 DECISION_WAIT = 0.95e-9
@@ -94,7 +97,7 @@ def latch_trip_points(corner, ports, name):
     body = channel_and_transmitter(corner, tx.ramp_sources(corner.vcm, -RAMP_SPAN, RAMP_SPAN, RAMP_START, RAMP_TIME))
     stop = RAMP_STOP
     body += receiver(corner, False)
-    body += port_sources(corner, ports)
+    body += port_sources(corner, ports) + [SOLVER]
     names = [node(False, net) for net in ("prep", "pren", "ck0", "ck180")]
     names += [node(False, f"t_{slicer}_{phase}") for slicer, phase in LATCHES]
     control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(names), f"tran {TRAN_STEP} {stop}",
@@ -205,7 +208,7 @@ def prbs_run(corner, name, ports, symbols):
     stop = symbols * pam4.UI
     body = channel_and_transmitter(corner, sources)
     body += receiver(corner, True)
-    body += port_sources(corner, ports)
+    body += port_sources(corner, ports) + [SOLVER]
     names = [node(True, "prep"), node(True, "pren"), node(True, "ck0"), node(True, "ck180")]
     for slicer in SLICERS:
         names += [node(True, f"xslice_{slicer}.sump"), node(True, f"xslice_{slicer}.sumn")]

@@ -27,13 +27,6 @@ bcode code vss v = u(v(t0) - 0.6) + 2 * u(v(t1) - 0.6) + 4 * u(v(t2) - 0.6) + 8 
 bq q vss v = stuck >= 0 ? stuck : 0.6 * (1 + tanh((v(inp) - v(inn) - offset - {lsb} * v(code)) / 1n))
 .ends standin_latch
 
-.subckt standin_slicer inp inn te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 qe qo vdd vss
-+ offset_e=0 offset_o=0 stuck_e=-1 stuck_o=-1
-bsump sump vss v = 0.68 + (v(inp) - v(inn)) / 2
-bsumn sumn vss v = 0.68 - (v(inp) - v(inn)) / 2
-xsae sump sumn te0 te1 te2 te3 te4 te5 qe vdd vss standin_latch offset={offset_e} stuck={stuck_e}
-xsao sump sumn to0 to1 to2 to3 to4 to5 qo vdd vss standin_latch offset={offset_o} stuck={stuck_o}
-.ends standin_slicer
 """
 
 
@@ -58,12 +51,14 @@ def standin_deck(offsets, stuck=None, drop=None):
     for latch in LATCHES:
         lines += [f"vtrim_{latch}{bit} trim_{latch}{bit} 0 dc 0" for bit in range(6)]
     for slicer in SLICERS:
-        even, odd = f"{slicer}_e", f"{slicer}_o"
-        trims = [f"trim_{latch}{bit}" for latch in (even, odd) for bit in range(6)]
-        outputs = [f"t_{latch}" if latch != drop else f"unread_{latch}" for latch in (even, odd)]
-        lines.append(f"x{slicer} in_{slicer}_p in_{slicer}_n {' '.join(trims)} {' '.join(outputs)} vdd 0 standin_slicer"
-                     f" offset_e={offsets[even]} offset_o={offsets[odd]}"
-                     f" stuck_e={stuck.get(even, -1)} stuck_o={stuck.get(odd, -1)}")
+        lines += [f"bsum_{slicer}_p sum_{slicer}_p 0 v = 0.68 + (v(in_{slicer}_p) - v(in_{slicer}_n)) / 2",
+                  f"bsum_{slicer}_n sum_{slicer}_n 0 v = 0.68 - (v(in_{slicer}_p) - v(in_{slicer}_n)) / 2"]
+        for phase in ("e", "o"):
+            latch = f"{slicer}_{phase}"
+            trims = " ".join(f"trim_{latch}{bit}" for bit in range(6))
+            output = f"t_{latch}" if latch != drop else f"unread_{latch}"
+            lines.append(f"xsa{phase}_{slicer} sum_{slicer}_p sum_{slicer}_n {trims} {output} vdd 0 standin_latch"
+                         f" offset={offsets[latch]} stuck={stuck.get(latch, -1)}")
     return "\n".join(lines + starts + [control, ".end", ""])
 
 

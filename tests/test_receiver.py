@@ -1,10 +1,12 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import decks  # noqa: E402
 import pam4  # noqa: E402
 import receiver  # noqa: E402
 
@@ -250,3 +252,34 @@ def test_dac_reach_refuses_a_short_or_dead_table():
         receiver.dac_reach(np.zeros(255))
     with pytest.raises(ValueError):
         receiver.dac_reach(np.full(256, 0.4))
+
+
+# deck includes
+
+def deck_includes(tmp_path, netlist_text):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(netlist_text)
+    header = tmp_path / "header.sp"
+    header.write_text("* header\n")
+    corner = SimpleNamespace(header=header, netlist=netlist)
+    text = decks.deck(corner, "includes", [], None)
+    return [line.split('"')[1] for line in text.splitlines() if line.startswith(".include")]
+
+
+def test_deck_takes_the_slicer_from_its_schematic_when_it_is_not_drawn(tmp_path):
+    includes = deck_includes(tmp_path, ".subckt preamp inp inn outp outn ibias vdd vss\n.ends preamp\n")
+    assert str(decks.ROOT / "ip/slicer.sp") in includes
+    assert str(decks.ROOT / "ip/pam4rx_front.sp") in includes
+
+
+def test_deck_leaves_out_the_schematic_of_an_extracted_slicer(tmp_path):
+    includes = deck_includes(tmp_path, "* extracted\n.SUBCKT slicer inp inn\nx1 a b c d sg13_lv_nmos\n.ends\n")
+    assert str(decks.ROOT / "ip/slicer.sp") not in includes
+    assert str(decks.ROOT / "ip/pam4rx_front.sp") in includes
+    assert includes[:2] == [str(tmp_path / "header.sp"), str(tmp_path / "cells.sp")]
+
+
+def test_deck_refuses_a_missing_netlist(tmp_path):
+    corner = SimpleNamespace(header=tmp_path / "header.sp", netlist=tmp_path / "none.sp")
+    with pytest.raises(FileNotFoundError):
+        decks.deck(corner, "includes", [], None)

@@ -59,7 +59,7 @@ typical eye at the preamp inputs, folded over every symbol after the transmitter
 ## Getting started
 
 On a fresh machine of this kind (Debian with the IHP SG13G2 kit in `$PDK_ROOT`, and ngspice,
-Verilator, Icarus Verilog and `signoff` on the path), these two commands do all set-up:
+KLayout, Verilator, Icarus Verilog and `signoff` on the path), these two commands do all set-up:
 
 ```
 make lane     # installs the Python packages, builds the logic and model, runs the lane at typical
@@ -85,6 +85,7 @@ configuration in `signoff/`.
 |---|---|
 | `signoff/pam4rx.toml` | the specification's locked rows (`signoff/pam4rx.limits.toml`, a copy of the lock), and the project's own rows on preamp peaking and the back end |
 | `signoff/pam4rx_crossed.toml` | the preamp's common-mode flatness and peaking at crossings of process, supply and temperature outside the locked corners |
+| `signoff/slicer.toml` | the drawn slicer alone: DRC, LVS and extraction of `layout/slicer.py`, its resolve time on the extraction (`signoff/slicer.limits.toml`, a copy of the lock), and a planted missing via that LVS must refuse |
 
 ## Layout of the repository
 
@@ -92,6 +93,7 @@ configuration in `signoff/`.
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit for each leaf block, and the parents `slicer`, `demux14`, `pam4rx_front` and `pam4rx_afe` |
 | `bench/` | ngspice decks of the block benches, the generated channel ladder and back-end stimulus, and the logic's testbenches |
+| `layout/` | the slicer's KLayout scripts, one for each block and `slicer.py` for the whole, with the kit's PCells and hand-drawn wires; `make slicer-gds` writes `build/gds/slicer.gds` |
 | `rtl/` | the control logic, one SystemVerilog module a file, top `pam4rx_ctrl` |
 | `model/` | the real-number model of the receiver and the training harness |
 | `scripts/` | the channel generator, bench transmitter, budgets, block measurements for the model, the model and lane bench, the logic bench, back-end stimulus and count, and measurements |
