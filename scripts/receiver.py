@@ -27,12 +27,12 @@ FILL_SYMBOLS = 20
 # this at every corner; from 22 ns the slow corner compared symbol 19, inside the fill
 COMPARE_FROM = 24e-9
 EYE_MAX_DELAY = 8e-9
-# The lane has no mismatch, but the extracted latches trip 4 to 8 mV from zero at the preamp
-# inputs before trim, from their layout's small imbalances. The ramp spans about 15 mV there each
+# The lane has no mismatch, but the extracted latches trip 3 to 6 mV from zero at the preamp
+# inputs before trim, from their layout's small imbalances. The ramp spans about 10 mV there each
 # way, at about 1 mV a decision, and reaches them after the channel's 4.3 ns.
-RAMP_SPAN = 0.08               # differential volts at the transmitter, each way
+RAMP_SPAN = 0.055              # differential volts at the transmitter, each way
 RAMP_START = 2e-9
-RAMP_TIME = 30e-9
+RAMP_TIME = 20e-9
 RAMP_STOP = RAMP_START + RAMP_TIME + 5e-9
 # Largest time step of the transistor runs; the solver's error control takes smaller ones through
 # the edges. At 10 ps the lane cost 1.3 to 1.6 times as much CPU, and its smallest eye came out
