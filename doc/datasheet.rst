@@ -7,8 +7,8 @@ the input common mode can sit anywhere from 0.2 to 1.0 V. A 100 ohm termination 
 centre tap and a passive CTLE pass the common mode through untouched, and three rail-to-rail
 slicers decide each symbol at half rate against thresholds set by their own DACs.
 
-Every figure on this page comes from ngspice on the schematic (no layout is drawn yet) unless it is
-marked as the model's, and each names the run that made it.
+Every figure on this page comes from ngspice, on the schematic or with the drawn slicer extracted
+as each says, or from the model where it is marked, and each names the run that made it.
 
 Pins
 ----
@@ -127,7 +127,7 @@ preamp          55.2 x 53.8     2,967      324          PMOS pair common-centroi
                                                         and mirrors in mirrored pairs
 thr_dac         48.5 x 59.0     2,864      468          279 units in 18 rows, common-centroid by
                                                         rows, dummy rows and fingers all round
-sa_latch        37.7 x 182.4    6,867      541          the two halves mirror images, input and
+sa_latch        37.7 x 182.4    6,867      540          the two halves mirror images, input and
                                                         steering pairs side by side, ladders
                                                         mirrored, attenuator bars interleaved
 sr_latch        5.3 x 3.4       18         4.8          the two halves mirror images
@@ -135,8 +135,8 @@ slicer          152.7 x 182.4   27,848     1,922        (the whole, with its own
 =============== =============== ========== ============ ===========================================
 
 Areas and wiring are the figures of ``signoff run signoff/slicer.toml`` (``slicer.area_um2`` and
-``slicer.wiring_fF``) and of the same check on each block alone. Wiring counts every extracted
-capacitor, supplies included. The trim's two ladders and its 50 attenuator bars take most of each
+``slicer.wiring_fF``), and for each block those of the same checks on the block alone, run while
+it was drawn and not in CI. Wiring counts every extracted capacitor, supplies included. The trim's two ladders and its 50 attenuator bars take most of each
 latch's height.
 
 .. image:: plots/slicer_layout.png
@@ -287,46 +287,89 @@ input pair referred through the preamp.
 Results
 -------
 
-``sim X C`` stands for ``signoff sim signoff/pam4rx.toml X --corner C``. Transistor figures are from
-ngspice on the schematic, since no layout is drawn yet. The lane's common mode is 0.6 V at typical,
-0.2 V at slow and 1.0 V at fast. Its bench clock is fixed at one phase, centred at typical by the
-model's margin scan, and the lane runs on the port bits that the logic wrote after training on the
-model at that corner, against the latch offsets measured on the lane's own front end.
+``sim X C`` stands for ``signoff sim signoff/pam4rx.toml X --corner C``, and CI for the same
+bench in ``signoff run signoff/pam4rx.toml`` on the clean clone of the last commit. Every bench
+that holds the slicer simulates its extraction (``build/extracted/slicer_merged.spice``, Magic's
+netlist with the fingers joined), with the other blocks as schematic: the lane's three slicers,
+the latch bench and the slicer's own bench. The CTLE, preamp, back-end and offset benches hold
+blocks but no slicer, so their figures are the schematic's. The lane's common mode is 0.6 V at
+typical, 0.2 V at slow and 1.0 V at fast. Its bench clock is fixed at one phase, centred at
+typical by the model's margin scan, and the lane runs on the port bits that the logic wrote after
+training on the model at that corner, against the latch offsets measured on the lane's own front
+end.
 
 ================================================ ============== ============== ============== ============================
-Figure (schematic unless marked model)           slow           typical        fast           Run
+Figure (source)                                  slow           typical        fast           Run
 ================================================ ============== ============== ============== ============================
-PRBS7 symbol errors (127 symbols, 254 bits)      0              0              0              sim lane C
-Smallest eye at the preamp inputs (mV)           64.8           66.5           69.2           sim lane C
-Smallest eye width (UI)                          0.562          0.606          0.646          sim lane C
-Model eye at the preamp inputs (mV), model       67.0           70.0           71.4           sim lane C
-Model against transistor eye height (%)          3.4            5.2            3.2            sim lane C
-Sampling margin hi, mid, lo (mV)                 33.7, 41.1,    50.6, 62.4,    52.7, 59.5,    sim lane C
-                                                 35.2           49.3           48.8
-Model sampling margin hi, mid, lo (mV), model    46.8, 46.3,    61.3, 65.6,    56.8, 60.5,    sim lane C
-                                                 47.8           64.6           61.1
-Energy per bit (pJ), termination excluded        0.90           1.17           1.43           sim lane C
-Trained trims (hi, mid, lo; even, odd)           0, 0; 0, 0;    0, 1; 0, 1;    0, 1; 0, 1;    sim lane C
-                                                 0, 1           0, 1           0, 1
-Latch offsets before trim (mV)                   -0.51 to -0.14 -0.58 to -0.23 -0.63 to -0.29 sim lane C
-Residual offsets under the trained trims (mV)    -0.51 to 1.74  -0.23 to 0.85  -0.29 to 0.73  sim lane C
-Trained thresholds (hi, mid, lo)                 47, 1, -47     56, 0, -57     52, -1, -53    sim lane C
-Threshold DAC step near code 0 (mV)              2.35           1.70           1.68           sim lane C (codes -16, 16)
-Threshold DAC reach, last balanced codes (mV)    +361 (104),    +338 (127),    +328 (127),    sim lane C
+PRBS7 symbol errors, 127 symbols (extracted)     0              0              0              CI, lane
+Smallest eye at the preamp inputs (mV, extr.)    65.3           66.8           69.3           CI, lane
+Smallest eye width (UI, extracted)               0.564          0.606          0.644          CI, lane
+Model eye at the preamp inputs (mV), model       67.0           70.0           71.4           CI, lane
+Model against transistor eye height (%)          2.6            4.7            3.0            CI, lane
+Sampling margin hi, mid, lo (mV, extracted)      14.9, 27.5,    21.2, 42.5,    35.9, 49.1,    CI, lane
+                                                 21.2           31.3           35.9
+Model sampling margin hi, mid, lo (mV), model    31.6, 33.5,    49.9, 48.8,    54.4, 58.0,    CI, lane
+                                                 33.4           50.7           58.0
+Energy per bit (pJ), termination excluded, extr. 0.92           1.19           1.46           CI, lane
+Trained trims (hi, mid, lo; even, odd)           -4, -4; -4,    -5, -4; -5,    -4, -5; -4,    CI, lane
+                                                 -4; -5, -4     -4; -5, -4     -5; -4, -5
+Latch offsets before trim (mV, extracted)        4.95 to 5.47   3.58 to 4.08   3.77 to 4.24   CI, lane
+Residual offsets under the trained trims (mV)    -0.78 to 0.78  -0.88 to -0.38 -0.47 to 0.00  CI, lane
+Trained thresholds (hi, mid, lo)                 43, 0, -44     54, -1, -55    50, -1, -52    CI, lane
+Threshold DAC step near code 0 (mV, schematic)   2.35           1.70           1.68           sim lane C (codes -16, 16)
+Threshold DAC reach, last balanced codes (mV)    +361 (104),    +338 (127),    +328 (127),    CI, lane
                                                  -363 (-104)    -346 (-128)    -339 (-128)
-Training time (us), 0.2, 0.6 and 1.0 V, model    54.7 to 55.7   55.0 to 55.4   54.7 to 55.7   sim model C
-Margin at 1e-12 (mV), estimate, model            22.0 to 26.3   28.1 to 29.7   27.0 to 28.3   sim model C
-CTLE boost at 1 GHz (dB)                         7.18           6.90           6.54           sim ctle C
-Preamp gain at 1 GHz, 0.2 to 1.0 V (dB)          -1.0 to 0.4    1.3 to 3.3     2.8 to 5.0     sim preamp C
-Preamp gain spread over common mode (dB)         1.42           1.98           2.25           sim preamp C
-Preamp peaking up to 4 GHz (dB)                  0              0              0              sim preamp C
-Latch resolve, +-20 mV at the slicer input (ps)  421 to 426     283            195            sim latch C
-Back end, wrong outputs                          0              0              0              sim backend C
+Training time (us), 0.2, 0.6 and 1.0 V, model    54.4 to 55.4   55.0 to 55.4   55.0           CI, model
+Margin at 1e-12 (mV), estimate, model            12.6 to 16.3   19.0 to 21.2   25.0 to 27.7   CI, model
+CTLE boost at 1 GHz (dB, schematic)              7.18           6.90           6.54           CI, ctle
+Preamp gain at 1 GHz, 0.2 to 1.0 V (dB, sch.)    -1.0 to 0.4    1.3 to 3.3     2.8 to 5.0     sim preamp C
+Preamp gain spread over common mode (dB, sch.)   1.42           1.98           2.25           CI, preamp
+Preamp peaking up to 4 GHz (dB, schematic)       0              0              0              CI, preamp
+Latch resolve, +-20 mV, 0.2, 1.0 V (ps, extr.)   444, 449       (not run)      (not run)      CI, latch
+Slicer alone, the same (ps, Magic's extraction)  455, 461       308, 308       213, 213       CI of signoff/slicer.toml
+Back end, wrong outputs (schematic)              0              0              0              CI, backend
 ================================================ ============== ============== ============== ============================
+
+Magic's own netlist, with every finger a transistor, and the merged one differ a little. On the
+latch bench at slow the merged netlist resolves 11 to 12 ps sooner, and a typical lane on Magic's
+netlist (outside CI) made no symbol error either, with sampling margins of 16.3, 37.7 and 24.6 mV,
+5 to 7 mV under the merged netlist's, at 4.4 CPU seconds a simulated bit against 2.2. The kit's
+transistor model divides a device's fringe capacitance among its fingers, which a netlist of
+single fingers cannot do, so the merged netlist is the closer of the two to the PCell as drawn.
+
+Schematic against extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same benches on the same design, once with the slicer as schematic (``--schematic``, outside
+CI, with offset ramps of 30 ns) and once extracted (CI).
+
+====================================== ============ ============ ============= ============ ============= ============
+Figure                                 slow, sch.   slow, extr.  typ., sch.    typ., extr.  fast, sch.    fast, extr.
+====================================== ============ ============ ============= ============ ============= ============
+PRBS7 symbol errors                    0            0            0             0            0             0
+Smallest eye at the preamp inputs (mV) 64.8         65.3         66.5          66.8         69.2          69.3
+Smallest eye width (UI)                0.562        0.564        0.606         0.606        0.646         0.644
+Smallest sampling margin, hi (mV)      36.7         14.9         49.7          21.2         50.6          35.9
+Smallest sampling margin, mid (mV)     44.0         27.5         60.0          42.5         56.6          49.1
+Smallest sampling margin, lo (mV)      39.2         21.2         45.1          31.3         45.3          35.9
+Latch offsets before trim (mV)         0.16 to 1.18 4.95 to 5.47 -0.47 to 0.02 3.58 to 4.08 -0.55 to 0.37 3.77 to 4.24
+Energy per bit (pJ)                    0.91         0.92         1.16          1.19         1.43          1.46
+Slicer alone, latch resolve (ps)       424 to 430   455 to 461   289           308          202           213
+Lane bench CPU (s)                     1161         1290         1148          1312         1259          1441
+====================================== ============ ============ ============= ============ ============= ============
+
+The eye at the preamp inputs hardly moves, since the slicer's input capacitance is about the
+schematic's. The sampling margins at the preamp outputs fall by 8 to 28 mV. The extracted preamp
+drives 21 to 22 fF of wiring on each output where the schematic had an estimate of 5 fF, and its
+folding and boost nodes carry 10 to 14 fF each, so its outputs settle later while the bench's
+sampling phase stays where the model put it. The latch takes 11 to 31 ps longer, from the output
+and integrating nodes' wiring.
 
 The model's margin at 1e-12 assumes 1.14 to 1.17 mV rms of noise and 0.42 ps rms of jitter at
 slow, 0.86 to 0.97 mV and 0.31 ps at typical, and 0.74 to 0.87 mV and 0.22 ps at fast, all from the
-noise budget of the same run. Offsets in the model bench are drawn from a fixed seed with the
+noise budget of the same run. It fell by about 8 mV at slow when the SR latch's NMOS were widened
+to 0.6 um, because their gates load the StrongARM's outputs and the regeneration time constant
+grew from 48.7 to 52.4 ps. Offsets in the model bench are drawn from a fixed seed with the
 budget's sigma (3.9 to 5.3 mV at the preamp inputs); in the lane bench they are the lane's own.
 
 The lane's transistor runs take 20 ps as their largest time step. Runs of the same lane at 10 ps,
@@ -334,10 +377,9 @@ before its offset ramps were shortened, gave a smallest eye of 65.7 mV at slow, 
 and 70.1 mV at fast, 0.9 to 1.1 mV more, at 1.3 to 1.4 times the CPU time (sim lane C with the
 step changed, outside CI).
 
-The residual offset after trim on the mismatch bench is at most 2.70 mV over 12 fixed-seed
-samples at each of 0.2, 0.6 and 1.0 V (``signoff sim signoff/pam4rx.toml offset --corner typical``,
-schematic with the kit's mismatch models), with trims from -30 to +31 and each residual found to
-within 0.2 mV. The logic bench passes every case with no failure, and no output of the logic is
+The residual offset after trim on the mismatch bench is at most 2.23 mV over 12 fixed-seed
+samples at each of 0.2, 0.6 and 1.0 V (CI, offset, on the schematic blocks with the kit's mismatch
+models), each residual found to within 0.2 mV. The logic bench passes every case with no failure, and no output of the logic is
 unknown after reset in Icarus (``signoff sim signoff/pam4rx.toml logic``).
 
 At the crossings of ``signoff/pam4rx_crossed.toml`` (ss at 1.14 V and -40 C; sf and fs at 1.14 V
@@ -349,13 +391,13 @@ rows: the lowest boost was 6.55 dB (tt, bcs, 1.0 V), the slowest latch 429 ps (s
 bcs, 1.0 V) and 413 ps at ss 1.14 V -40 C. The back-end bench, which holds no preamp, made no wrong
 output at the same six crossings in an earlier run.
 
-The lane bench costs 1.8 to 2.0 CPU seconds per simulated bit and 980 to 1060 CPU seconds in
-all, block measurements and offset runs included (sim lane C).
+The lane bench costs 2.2 to 2.4 CPU seconds per simulated bit and 1290 to 1440 CPU seconds in
+all, block measurements and offset runs included (CI, lane, extracted slicers).
 
 .. image:: plots/eye_typical.png
 
-The typical eye at the preamp inputs, folded over every symbol after the transmitter's fill (sim
-lane typical).
+The typical eye at the preamp inputs, folded over every symbol after the transmitter's fill, with
+the slicers extracted (CI, lane, typical).
 
 .. image:: plots/margin_scan.png
 
@@ -366,7 +408,7 @@ The model's margin against sampling phase at typical and 0.6 V, at the trained c
 Model parameters by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the lane bench's own block runs at each corner's common mode (sim lane C).
+From the lane bench's own block runs at each corner's common mode, on the schematic blocks (CI, lane).
 
 ================================================ ============= ============= =============
 Parameter                                        slow          typical       fast
@@ -376,7 +418,7 @@ Preamp DC gain at the lane's common mode         1.34          1.81          1.7
 Preamp pole (GHz)                                1.19          1.31          1.57
 Trim step at the latch input (mV)                1.57          1.47          1.35
 Trim range at the latch input (mV)               -49.6 to 49.1 -46.4 to 45.9 -42.8 to 42.3
-Latch resolve at 20 mV (ps), regeneration tau    402, 48.7     274, 32.0     193, 22.1
+Latch resolve at 20 mV (ps), regeneration tau    385, 52.4     264, 34.1     186, 23.2
 First ck0 edge after symbol 0 leaves (ps)        281           248           225
 Noise at the preamp inputs (mV rms)              1.14          0.86          0.84
 Jitter (ps rms)                                  0.42          0.31          0.22
@@ -391,28 +433,47 @@ Known limits
   below the architecture's 6 to 12 dB, and below unity at slow. The flat resistive load gives up
   gain for a response without peaking, and the positive-feedback pair of the published circuit is
   dropped. The lane still decides every symbol at every corner, and its smallest sampling margin
-  is 33.7 mV, on the hi slicer at slow.
-- The latch resolves 20 mV at the slicer input in 426 ps at slow, inside the 500 ps row, but the
-  back end's first demultiplexer stage takes the decoder's lsb only about 30 ps after a decision
-  that arrives then (25 ps at ss, 1.14 V, -40 C). A decision that resolves more than about 440 ps
-  after its edge can be taken wrongly at slow.
-- The model's one-pole preamp has no overdrive recovery, kickback or clock skew, so its sampling
-  margins run up to 15 mV above the transistors' (lo at typical). Its eye at the preamp inputs is
-  within 5.2 % of the transistors' at every corner.
+  is 14.9 mV with the slicer extracted, on the hi slicer at slow.
+- The extracted latch resolves 20 mV at the slicer input in 449 ps at slow (461 ps on Magic's own
+  netlist), inside the 500 ps row. The back end's first demultiplexer stage was timed against the
+  schematic's 426 ps, with about 30 ps to spare (25 ps at ss, 1.14 V, -40 C), so at slow a
+  decision later than about 440 ps after its edge, as a 20 mV one now is, can be taken wrongly.
+  The extracted lane made no error at slow in 127 symbols, and the back end has not been retimed.
+- The model's one-pole preamp has no overdrive recovery, kickback or clock skew, and its
+  parameters come from the schematic blocks. Its sampling margins run up to 29 mV above the
+  extracted lane's (hi at typical) and up to 17 mV above the schematic lane's. Its eye at the
+  preamp inputs is within 4.7 % of the transistors' at every corner.
+- With the slicer extracted the sampling margins at the preamp outputs are 8 to 28 mV under the
+  schematic's. Each preamp output drives 21 to 22 fF of wiring, the two latches' 20 um input
+  routes among it, and the bench's sampling phase was centred on the model, so it samples the
+  slower outputs early.
 - In the lane a trim code moves its latch's trip point about 1.8 times as far at the preamp inputs
   as the model's trim table divided by the preamp's DC gain (1.43 against 0.81 mV at typical). The
   table is measured on a latch alone, driven from ideal sources; in the lane the latch sits behind
   the preamp's 2.7 kohm outputs, and the difference has not been traced further. A trained trim
-  can therefore overshoot, as on the lo odd latch at slow, which is left 1.74 mV off.
+  can therefore overshoot by a code or so; the largest residual in the extracted lanes is
+  0.88 mV.
+- The extracted latches trip 3.6 to 5.5 mV from zero at the preamp inputs before trim, where the
+  schematic's trip within 1.2 mV. The StrongARM's outputs still differ by 0.08 fF in their 2.5 fF
+  to the supplies and by 0.03 fF in their couplings to the integrating nodes, and each per cent
+  of output imbalance is worth about 1 mV. The trims take it out at -4 or -5, four or five codes
+  of the range.
+- The StrongARM's input pair and steering pair are drawn side by side, not common-centroid. The
+  interleaved pair put intp and intn on wiring 7 % apart, which gave +12 mV of systematic offset,
+  far more than a process gradient can give over the 2.7 um between the halves' centroids.
+- The offset bench builds its three slicers from the schematic blocks, since 36 runs of three
+  extracted slicers would take hours, so the residual offset row is the schematic's. The lane
+  measures the extracted latches' offsets and residuals at every corner.
 - The threshold DAC's transfer is not linear. The step near code 0 is 1.7 to 2.4 mV, and wider
   codes reach further per code as the input pairs compress. At slow, codes beyond +-104 could not
   be balanced within the measurement's +-0.4 V, so the model holds them at that rail.
-- The trim range is almost used up at 0.2 V. On the offset bench two of the 72 latches at that
-  common mode took the top code, +31, and one of them was left 1.91 mV off.
+- The trim range is almost used up. On the offset bench (schematic blocks) the trims run from -30
+  to +31 over the 216 latch samples, and two took the top code. The extracted latches' systematic
+  offset takes four or five codes more at the negative end, so the three samples at -28 to -30
+  would need -33 to -35 on the drawn slicer and stop at -32, about 4 mV short, which is still
+  inside the 10 mV row.
 - The lane runs without mismatch, so its offsets before and after trim show the trim's step and the
   latches' systematic offset only. Mismatch is judged on the offset bench.
-- The eye row of the specification is judged with the slicer extracted; no layout exists yet, so
-  the slow eye above is the schematic's.
 - The channel is a 74 cm board trace with its package (``doc/channel.rst``), and the eye is
   measured for PRBS7 only. The peak-distortion bound for any pattern at slow is 48.6 mV in the
   budget (``doc/budget.rst``, from equations, not simulation).

@@ -21,40 +21,55 @@ common mode may sit anywhere from 0.2 to 1.0 V.
 SystemVerilog logic on the 125 MHz word clock makes the 32-bit word, calibrates every latch's offset
 with the far end idle and centres each threshold in its error-free window. It trains on a
 real-number model whose parameters come from transistor runs of the blocks at the same corner, and
-the transistor lane then runs on exactly the port bits that the logic wrote. The slicer's layout and
-the logic's place and route are not built yet; `signoff/pending` lists them.
+the transistor lane then runs on exactly the port bits that the logic wrote. One slicer is drawn by
+KLayout scripts from the kit's PCells, and every bench that holds the slicer simulates its
+extraction, the lane's three slicers included. The logic's place and route is not built yet, and
+`signoff/pending` lists it.
 
 ## Results
 
-Each figure names the run that made it and says where it comes from: the schematic in ngspice (no
-layout is drawn yet, so nothing is extracted) or the model. `sim lane typical` stands for
-`signoff sim signoff/pam4rx.toml lane --corner typical`, and so on.
+Each figure names the run that made it and says where it comes from: ngspice on the schematic,
+ngspice on the drawn slicer's extraction (with the rest of the receiver as schematic), or the model.
+`sim lane typical` stands for `signoff sim signoff/pam4rx.toml lane --corner typical`, and so on.
 
 | Figure | Value | Limit | From | Run |
 |---|---|---|---|---|
-| PRBS7 symbol errors (127 symbols, 254 bits) on the trained codes | 0 at typical, slow and fast | 0 | schematic | sim lane C |
-| Smallest eye at the preamp inputs, slow | 64.8 mV, 0.562 UI | at least 50 mV, 0.3 UI | schematic | sim lane slow |
-| Smallest sampling margin at the preamp outputs (hi, mid, lo) | 33.7, 41.1, 35.2 mV slow; 50.6, 62.4, 49.3 mV typical; 52.7, 59.5, 48.8 mV fast | (printed) | schematic | sim lane C |
-| Model eye against the transistors | 3.4 % slow, 5.2 % typical, 3.2 % fast | at most 20 % | model and schematic | sim lane C |
-| Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.17 pJ/bit | at most 6 pJ/bit | schematic | sim lane typical |
-| Training time, reset release to done, 0.2 to 1.0 V | 54.7 to 55.7 us at every corner | at most 200 us | model | sim model C |
-| Margin at 1e-12, estimate with 0.74 to 1.17 mV rms noise and 0.22 to 0.42 ps rms jitter | 22.0 to 29.7 mV | at least 0 (stretch) | model | sim model C |
-| Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 2.70 mV | at most 10 mV (6 mV stretch) | schematic with mismatch | sim offset typical |
-| Residual offset of the lane's latches under the trained trims | -0.51 to 1.74 mV | (printed) | schematic | sim lane C |
-| CTLE boost at 1 GHz, loaded by three preamps | 6.54 dB fast, 6.90 dB typical, 7.18 dB slow | at least 6 dB | schematic | sim ctle C |
-| Preamp gain spread over 0.2 to 1.0 V | 2.25 dB at fast (largest) | at most 3 dB at slow and fast | schematic | sim preamp C |
-| Preamp peaking up to 4 GHz, every common mode | 0 dB at every corner and crossing | at most 1 dB (own row) | schematic | sim preamp C |
+| PRBS7 symbol errors (127 symbols, 254 bits) on the trained codes | 0 at typical, slow and fast | 0 | slicers extracted | CI, lane |
+| Smallest eye at the preamp inputs, slow | 65.3 mV, 0.564 UI (schematic 64.8 mV, 0.562 UI) | at least 50 mV, 0.3 UI | slicers extracted | CI, lane |
+| Smallest sampling margin at the preamp outputs (hi, mid, lo) | 14.9, 27.5, 21.2 mV slow; 21.2, 42.5, 31.3 mV typical; 35.9, 49.1, 35.9 mV fast | (printed) | slicers extracted | CI, lane |
+| Model eye against the transistors | 2.6 % slow, 4.7 % typical, 3.0 % fast | at most 20 % | model and extracted | CI, lane |
+| Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.19 pJ/bit | at most 6 pJ/bit | slicers extracted | CI, lane |
+| Latch resolve time, +-20 mV at the slicer input, slow, 0.2 and 1.0 V | 444, 449 ps (schematic 424, 430 ps) | at most 500 ps | slicer extracted | CI, latch |
+| The same on the slicer alone, every corner | 455 to 461 ps slow, 308 ps typical, 213 ps fast | at most 500 ps | Magic's extraction | CI, `signoff/slicer.toml` |
+| Slicer layout: DRC, LVS, planted missing via | clean, match, caught by LVS | | layout | CI, `signoff/slicer.toml` |
+| Slicer area, wiring capacitance | 152.7 x 182.4 um (27,848 um2), 1,922 fF | | layout | CI, `signoff/slicer.toml` |
+| Training time, reset release to done, 0.2 to 1.0 V | 54.4 to 55.4 us at every corner | at most 200 us | model | CI, model |
+| Margin at 1e-12, estimate with 0.74 to 1.17 mV rms noise and 0.22 to 0.42 ps rms jitter | 12.6 to 27.7 mV | at least 0 (stretch) | model | CI, model |
+| Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 2.23 mV | at most 10 mV (6 mV stretch) | schematic blocks with mismatch | CI, offset |
+| Offsets of the lane's latches before trim, and residuals under the trained trims | 3.58 to 5.47 mV, -0.88 to 0.78 mV | (printed) | slicers extracted | CI, lane |
+| CTLE boost at 1 GHz, loaded by three preamps | 6.54 dB fast, 6.90 dB typical, 7.18 dB slow | at least 6 dB | schematic | CI, ctle |
+| Preamp gain spread over 0.2 to 1.0 V | 2.25 dB at fast (largest) | at most 3 dB at slow and fast | schematic | CI, preamp |
+| Preamp peaking up to 4 GHz, every common mode | 0 dB at every corner and crossing | at most 1 dB (own row) | schematic | CI, preamp |
 | Preamp gain spread at crossed corners | 1.73 to 2.74 dB | at most 3 dB (own row) | schematic | `signoff sim signoff/pam4rx_crossed.toml preamp` |
-| Latch resolve time, +-20 mV at the slicer input, slow | 426 ps | at most 500 ps | schematic | sim latch slow |
-| Back end, wrong outputs for Gray and each obs setting | 0 at every corner | 0 (own row) | schematic | sim backend C |
-| Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | model and RTL | sim logic typical |
-| Lane simulation cost, 20 ps largest step | 1.8 to 2.0 CPU s per simulated bit | | schematic | sim lane C |
+| Back end, wrong outputs for Gray and each obs setting | 0 at every corner | 0 (own row) | schematic | CI, backend |
+| Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | model and RTL | CI, logic |
+| Lane simulation cost, 20 ps largest step | 2.2 to 2.4 CPU s per simulated bit | | slicers extracted | CI, lane |
+
+CI stands for the bench's run in `.ci/run` on a clean clone (`signoff run` on each configuration).
+The datasheet (`doc/datasheet.rst`) sets the schematic and extracted figures side by side and lists
+the known limits, among them the extracted latches' systematic offset of 4 to 5 mV before trim and
+the back end's timing against the extracted latch at slow.
 
 The bench's sampling phase is fixed and was centred at typical with the model's margin scan. The
-typical eye at the preamp inputs, folded over every symbol after the transmitter's 20-symbol fill
-(sim lane typical):
+typical eye at the preamp inputs, folded over every symbol after the transmitter's 20-symbol fill,
+with the three slicers extracted (CI, lane, typical):
 
 ![Typical eye at the preamp inputs](doc/plots/eye_typical.png)
+
+The drawn slicer (`make layout-plot`): preamp at the top centre over the DAC's unit array, and a
+StrongARM latch with its trim ladders and SR latch on each side.
+
+![Slicer layout](doc/plots/slicer_layout.png)
 
 ## Getting started
 
