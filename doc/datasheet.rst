@@ -319,8 +319,8 @@ Trained thresholds (hi, mid, lo)                 43, 0, -44     54, -1, -55    5
 Threshold DAC step near code 0 (mV, schematic)   2.35           1.70           1.68           sim lane C (codes -16, 16)
 Threshold DAC reach, last balanced codes (mV)    +361 (104),    +338 (127),    +328 (127),    CI, lane
                                                  -363 (-104)    -346 (-128)    -339 (-128)
-Training time (us), 0.2, 0.6 and 1.0 V, model    54.4 to 55.4   55.0 to 55.4   55.0           CI, model
-Margin at 1e-12 (mV), estimate, model            12.6 to 16.3   19.0 to 21.2   25.0 to 27.7   CI, model
+Training time (us), 0.2, 0.6 and 1.0 V, model    55.0 to 55.4   55.0 to 55.4   54.7 to 55.4   CI, model
+Margin at 1e-12 (mV), estimate, model            21.9 to 23.9   24.9 to 25.8   24.8 to 27.2   CI, model
 CTLE boost at 1 GHz (dB, schematic)              7.18           6.90           6.54           CI, ctle
 Preamp gain at 1 GHz, 0.2 to 1.0 V (dB, sch.)    -1.0 to 0.4    1.3 to 3.3     2.8 to 5.0     sim preamp C
 Preamp gain spread over common mode (dB, sch.)   1.42           1.98           2.25           CI, preamp
@@ -355,7 +355,7 @@ Smallest sampling margin, lo (mV)      39.2         21.2         45.1          3
 Latch offsets before trim (mV)         0.16 to 1.18 4.95 to 5.47 -0.47 to 0.02 3.58 to 4.08 -0.55 to 0.37 3.77 to 4.24
 Energy per bit (pJ)                    0.91         0.92         1.16          1.19         1.43          1.46
 Slicer alone, latch resolve (ps)       424 to 430   455 to 461   289           308          202           213
-Lane bench CPU (s)                     1161         1290         1148          1312         1259          1441
+Lane bench CPU (s)                     1161         1319         1148          1347         1259          1442
 ====================================== ============ ============ ============= ============ ============= ============
 
 The eye at the preamp inputs hardly moves, since the slicer's input capacitance is about the
@@ -365,12 +365,14 @@ folding and boost nodes carry 10 to 14 fF each, so its outputs settle later whil
 sampling phase stays where the model put it. The latch takes 11 to 31 ps longer, from the output
 and integrating nodes' wiring.
 
-The model's margin at 1e-12 assumes 1.14 to 1.17 mV rms of noise and 0.42 ps rms of jitter at
-slow, 0.86 to 0.97 mV and 0.31 ps at typical, and 0.74 to 0.87 mV and 0.22 ps at fast, all from the
-noise budget of the same run. It fell by about 8 mV at slow when the SR latch's NMOS were widened
-to 0.6 um, because their gates load the StrongARM's outputs and the regeneration time constant
-grew from 48.7 to 52.4 ps. Offsets in the model bench are drawn from a fixed seed with the
-budget's sigma (3.9 to 5.3 mV at the preamp inputs); in the lane bench they are the lane's own.
+The model's margin at 1e-12 assumes 1.14 to 1.17 mV rms of noise and 0.42 ps rms of jitter at slow,
+0.86 to 0.97 mV and 0.31 ps at typical, and 0.74 to 0.87 mV and 0.22 ps at fast, all from the noise
+budget of the same run. The model bench measures its blocks with the slicer as schematic, as the
+preamp's load and in the DAC's rig. With the extracted slicer in those rigs, as in the lane's own
+block runs, the margin came out 12.6 to 16.3 mV at slow, 19.0 to 21.2 mV at typical and 25.0 to 27.7
+mV at fast (CI run of commit c260385), because the extracted preamp's pole is lower. Offsets in the
+model bench are drawn from a fixed seed with the budget's sigma (3.9 to 5.3 mV at the preamp
+inputs); in the lane bench they are the lane's own.
 
 The lane's transistor runs take 20 ps as their largest time step. Runs of the same lane at 10 ps,
 before its offset ramps were shortened, gave a smallest eye of 65.7 mV at slow, 67.6 mV at typical
@@ -391,7 +393,7 @@ rows: the lowest boost was 6.55 dB (tt, bcs, 1.0 V), the slowest latch 429 ps (s
 bcs, 1.0 V) and 413 ps at ss 1.14 V -40 C. The back-end bench, which holds no preamp, made no wrong
 output at the same six crossings in an earlier run.
 
-The lane bench costs 2.2 to 2.4 CPU seconds per simulated bit and 1290 to 1440 CPU seconds in
+The lane bench costs 2.2 to 2.4 CPU seconds per simulated bit and 1320 to 1440 CPU seconds in
 all, block measurements and offset runs included (CI, lane, extracted slicers).
 
 .. image:: plots/eye_typical.png
@@ -408,14 +410,16 @@ The model's margin against sampling phase at typical and 0.6 V, at the trained c
 Model parameters by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the lane bench's own block runs at each corner's common mode, on the schematic blocks (CI, lane).
+From the lane bench's own block runs at each corner's common mode (CI, lane). The preamp and pulse
+rigs hold the extracted slicer as the preamp's load; the latch rigs hold the schematic StrongARM
+and SR latch.
 
 ================================================ ============= ============= =============
 Parameter                                        slow          typical       fast
 ================================================ ============= ============= =============
 Pulse peak at the preamp inputs, level +1 (mV)   60.6          55.0          49.4
 Preamp DC gain at the lane's common mode         1.34          1.81          1.74
-Preamp pole (GHz)                                1.19          1.31          1.57
+Preamp pole (GHz), extracted slicer as its load  0.93          1.05          1.24
 Trim step at the latch input (mV)                1.57          1.47          1.35
 Trim range at the latch input (mV)               -49.6 to 49.1 -46.4 to 45.9 -42.8 to 42.3
 Latch resolve at 20 mV (ps), regeneration tau    385, 52.4     264, 34.1     186, 23.2
@@ -439,9 +443,9 @@ Known limits
   schematic's 426 ps, with about 30 ps to spare (25 ps at ss, 1.14 V, -40 C), so at slow a
   decision later than about 440 ps after its edge, as a 20 mV one now is, can be taken wrongly.
   The extracted lane made no error at slow in 127 symbols, and the back end has not been retimed.
-- The model's one-pole preamp has no overdrive recovery, kickback or clock skew, and its
-  parameters come from the schematic blocks. Its sampling margins run up to 29 mV above the
-  extracted lane's (hi at typical) and up to 17 mV above the schematic lane's. Its eye at the
+- The model's one-pole preamp has no overdrive recovery, kickback or clock skew. Its sampling
+  margins run up to 29 mV above the extracted lane's (hi at typical) and up to 17 mV above the
+  schematic lane's. Its eye at the
   preamp inputs is within 4.7 % of the transistors' at every corner.
 - With the slicer extracted the sampling margins at the preamp outputs are 8 to 28 mV under the
   schematic's. Each preamp output drives 21 to 22 fF of wiring, the two latches' 20 um input
@@ -461,6 +465,12 @@ Known limits
 - The StrongARM's input pair and steering pair are drawn side by side, not common-centroid. The
   interleaved pair put intp and intn on wiring 7 % apart, which gave +12 mV of systematic offset,
   far more than a process gradient can give over the 2.7 um between the halves' centroids.
+- The model bench, which judges training time and the margin at 1e-12, holds no slicer, so its
+  preamp and DAC rigs load the preamp with the schematic slicer. The lane bench's own block runs
+  hold the extracted slicer, and there the margin at 1e-12 is 12.6 mV at slow where the model
+  bench gives 21.9 mV. The model bench leaves the slicer out because the planted trim fault
+  changes the StrongARM's schematic alone, and signoff refuses an extraction that no longer
+  matches its schematic.
 - The offset bench builds its three slicers from the schematic blocks, since 36 runs of three
   extracted slicers would take hours, so the residual offset row is the schematic's. The lane
   measures the extracted latches' offsets and residuals at every corner.

@@ -294,3 +294,13 @@ Slicer layout
      - The SR latch's NMOS stack pulls q down while the StrongARM's winning output is still near
        0.7 V, through the decoder's 2 fF gate.
      - The SR latch's NMOS go from 0.3 to 0.6 um, 430 ps on the schematic.
+   * - The planted trim fault gave an error in CI, not a failure.
+     - The model bench listed the slicer among its cells, and with the patch applied to the
+       StrongARM's schematic alone, signoff found the slicer's extraction no longer an extraction
+       of its schematic.
+     - The model bench lists only the blocks it measures. On a patched copy the fault now fails
+       training_time at 250 us.
+   * - CI took 32 min 48 s on 8 cores, over its 30 min.
+     - The lanes on the extracted slicers cost 1320 to 1440 CPU seconds each, against 1150 to
+       1260 on the schematic, and they set the length of the receiver's run.
+     - Not mended. The lane bench is listed first so that it starts first.

@@ -43,8 +43,8 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | The same on the slicer alone, every corner | 455 to 461 ps slow, 308 ps typical, 213 ps fast | at most 500 ps | Magic's extraction | CI, `signoff/slicer.toml` |
 | Slicer layout: DRC, LVS, planted missing via | clean, match, caught by LVS | | layout | CI, `signoff/slicer.toml` |
 | Slicer area, wiring capacitance | 152.7 x 182.4 um (27,848 um2), 1,922 fF | | layout | CI, `signoff/slicer.toml` |
-| Training time, reset release to done, 0.2 to 1.0 V | 54.4 to 55.4 us at every corner | at most 200 us | model | CI, model |
-| Margin at 1e-12, estimate with 0.74 to 1.17 mV rms noise and 0.22 to 0.42 ps rms jitter | 12.6 to 27.7 mV | at least 0 (stretch) | model | CI, model |
+| Training time, reset release to done, 0.2 to 1.0 V | 54.7 to 55.4 us at every corner | at most 200 us | model | CI, model |
+| Margin at 1e-12, estimate with 0.74 to 1.17 mV rms noise and 0.22 to 0.42 ps rms jitter | 21.9 to 27.2 mV | at least 0 (stretch) | model on schematic blocks | CI, model |
 | Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 2.23 mV | at most 10 mV (6 mV stretch) | schematic blocks with mismatch | CI, offset |
 | Offsets of the lane's latches before trim, and residuals under the trained trims | 3.58 to 5.47 mV, -0.88 to 0.78 mV | (printed) | slicers extracted | CI, lane |
 | CTLE boost at 1 GHz, loaded by three preamps | 6.54 dB fast, 6.90 dB typical, 7.18 dB slow | at least 6 dB | schematic | CI, ctle |
