@@ -38,8 +38,8 @@ RAMP_STOP = RAMP_START + RAMP_TIME + 5e-9
 # the edges. At 10 ps the lane cost 1.3 to 1.6 times as much CPU, and its smallest eye came out
 # 1.1 mV larger at typical and 0.9 mV at slow, so 20 ps errs on the small side.
 TRAN_STEP = "20p"
-# The extracted slicers' coupling capacitors fill the matrix, and KLU factors it two to three
-# times faster than the default solver; the lane runs no .noise, where KLU fails.
+# The extracted slicers' coupling capacitors fill the matrix. On the latch bench KLU took 22 s
+# where the default solver took 55 s; the lane runs no .noise, where KLU fails.
 SOLVER = ".options klu"
 # A ramp crosses each trip point slowly, so one decision comes with almost no input. Its latch output
 # is read just before the next edge of the same clock: at slow one was still at 0.35 V 0.7 ns after it.
