@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/pam4rx.toml
 CORNER ?= typical
 
-.PHONY: setup lane test build channel stimulus budget bench signoff model-cases clean slicer-gds slicer-netlist layout-plot
+.PHONY: setup lane test build channel stimulus budget bench signoff model-cases clean slicer-gds slicer-netlist layout-plot flow
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -38,6 +38,10 @@ build/extracted/slicer_merged.spice: build/gds/slicer.gds scripts/merge_fingers.
 # picture of the drawn slicer for the datasheet
 layout-plot: build/gds/slicer.gds
 	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=$< -rd png=doc/plots/slicer_layout.png
+
+# the logic through the kit's stock OpenROAD flow, timed at the slow and fast corners (build/flow)
+flow:
+	$(PYTHON) flow/run.py
 
 channel: bench/channel.sp
 

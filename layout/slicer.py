@@ -51,7 +51,6 @@ def draw(layout):
     dac_x = -dac_box.center().x
     dac_y = pre_box.bottom - DAC_GAP - dac_box.top
     sg13.place(cell, dac_cell, dac_x, dac_y)
-    pre = moved(pya.DCplxTrans(1, 0, False, 0, 0), pre)
     dac = moved(pya.DCplxTrans(1, 0, False, dac_x, dac_y), dac)
 
     # The odd phase is the even phase mirrored about the preamp's centre line, so both latches

@@ -77,7 +77,7 @@ On a fresh machine of this kind (Debian with the IHP SG13G2 kit in `$PDK_ROOT`, 
 KLayout, Verilator, Icarus Verilog and `signoff` on the path), these two commands do all set-up:
 
 ```
-make lane     # installs the Python packages, builds the logic and model, runs the lane at typical
+make lane     # installs the Python packages, builds the logic and model, draws and extracts the slicer, runs the lane at typical
 make test     # installs the Python packages, then runs the tests
 ```
 
