@@ -39,13 +39,20 @@ while step < points
   alter vcm dc = vcm_now
   let mv = vcm_now * 1000
   set mv = "$&mv"
-  op
+  * One sweep a step, whose operating point also gives the tails. Its 30 MHz step is
+  * the largest that puts 1 GHz (point 33) and 4 GHz on a grid from 10 MHz.
+  ac lin 134 10meg 4g
+  let top = length(frequency) - 1
+  if abs(frequency[0] - 1e7) > 1 or abs(frequency[top] - 4e9) > 1 or abs(frequency[33] - 1e9) > 1
+    echo "ERROR: the sweep does not run from 10 MHz to 4 GHz through 1 GHz"
+    quit 1
+  end
   let ip_ua = abs(@n.xpre.xmp1.nsg13_lv_pmos[ids]) * 1e6
   let in_ua = abs(@n.xpre.xmn1.nsg13_lv_nmos[ids]) * 1e6
   echo "tail_p_ua_at_$mv = $&ip_ua"
   echo "tail_n_ua_at_$mv = $&in_ua"
-  ac lin 1 1e9 1e9
-  let g = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  let g = h[33]
   let signed = mag(g)
   if real(g) < 0
     let signed = -mag(g)
@@ -54,13 +61,7 @@ while step < points
   echo "gain_at_$mv = $&signed"
 
   * peaking from 10 MHz to 4 GHz
-  ac dec 20 10meg 4g
-  let top = length(frequency) - 1
-  if abs(frequency[0] - 1e7) > 1 or abs(frequency[top] - 4e9) > 1
-    echo "ERROR: the sweep does not run from 10 MHz to 4 GHz"
-    quit 1
-  end
-  let response = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let response = mag(h)
   if response[0] <= 0
     echo "ERROR: no output at 10 MHz"
     quit 1

@@ -15,6 +15,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 
 # The stand-in's L and C put f0 at 2 GHz with sqrt(L/C) = 0.2516 ohm, so Q = 0.2516 / R.
 SQRT_L_OVER_C = math.sqrt(0.633e-9 / 10e-12)
+F0 = 1 / (2 * math.pi * math.sqrt(0.633e-9 * 10e-12))
 
 
 def peak_db(q):
@@ -22,6 +23,12 @@ def peak_db(q):
     if q <= 1 / math.sqrt(2):
         return 0.0
     return 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q)))
+
+
+def response(f, q, drive=1.0):
+    """Differential gain of the stand-in at f."""
+    x = f / F0
+    return drive / complex(1 - x * x, x / q)
 
 
 def run_bench(tmp_path, r_damp, q_slope=0.0, drive=1.0):
@@ -58,6 +65,16 @@ def test_flat_response_has_no_peaking(tmp_path):
     values = figures(output)
     assert values["peaking_db"] == pytest.approx(0.0, abs=0.01)
     assert len([name for name in values if name.startswith("peaking_db_at_")]) == 33
+
+
+@pytest.mark.parametrize("drive", [1.0, -1.0])
+def test_gain_is_read_at_1_ghz_with_its_sign(tmp_path, drive):
+    # 970 MHz, the point before, is 1.2 % higher at this Q
+    code, output = run_bench(tmp_path, SQRT_L_OVER_C / 0.5, drive=drive)
+    assert code == 0, output[-2000:]
+    values = figures(output)
+    wanted = response(1e9, 0.5, drive)
+    assert values["gain_at_600"] == pytest.approx(math.copysign(abs(wanted), wanted.real), rel=2e-3)
 
 
 @pytest.mark.parametrize("q_slope, worst_mv", [(0.5, 200), (-0.5, 1000)])
