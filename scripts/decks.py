@@ -24,6 +24,24 @@ RESET_RELEASE = 2.0e-9
 # CPU seconds of every ngspice run so far, by run name
 CPU = {}
 
+# Energy groups, by the instance whose ground pin carries the group's current; None is metered
+# inside or, for the pads, termination and CTLE, not at all. The ground pin is metered because
+# the threshold DACs sink their current out of the preamp outputs, so at vdd it would be booked
+# to the preamps.
+GROUND = "vss"
+DEMULTIPLEXERS = [f"xdmx_{stream}" for stream in ("em", "el", "om", "ol")]
+METERED = {
+    "pam4rx_afe": {"xfront": None, "xdiv": "divider"} | {name: "decoders_demultiplexers" for name in DEMULTIPLEXERS},
+    "pam4rx_front": {"xbias": "bias", "xclk": "clock_buffers", "xdec_e": "decoders_demultiplexers",
+                     "xdec_o": "decoders_demultiplexers"} | {f"xslice_{slicer}": None for slicer in SLICERS}
+                    | {name: None for name in ("xpadp", "xpadn", "xterm", "xctle")},
+    "slicer": {"xpre": "preamps", "xthr": "dacs", "xsae": "latches", "xsre": "latches", "xsao": "latches",
+               "xsro": "latches"},
+}
+ENERGY_GROUPS = ("preamps", "latches", "dacs", "bias", "clock_buffers", "decoders_demultiplexers", "divider")
+METERED_SLICER = "slicer_metered"
+NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "m": 4}
+
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 TROUBLE = re.compile(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted")
 
@@ -169,16 +187,180 @@ def defined(path):
     return {match.group(1).lower() for match in SUBCKT.finditer(Path(path).read_text(errors="replace"))}
 
 
-def deck(corner, title, body, control):
+def deck(corner, title, body, control, metered=False):
     # A drawn parent comes extracted in the netlist, and its schematic must not follow it.
     drawn = defined(corner.netlist)
     parents = [name for name in PARENTS if not defined(ROOT / name) <= drawn]
+    if metered:
+        parents = [name for name in parents if name not in ("ip/pam4rx_front.sp", "ip/pam4rx_afe.sp")]
     includes = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
     includes += [f'.include "{ROOT / name}"' for name in parents + ["bench/channel.sp"]]
-    lines = [f"* {title}", *includes, *body]
+    lines = [f"* {title}", *includes]
+    if metered:
+        lines += ["* receiver with a 0 V meter on the ground pin of each energy group", metered_receiver(corner)]
+    lines += body
     if control is not None:
         lines += [".control", *control, ".endc"]
     return "\n".join(lines + [".end", ""])
+
+
+# ground meters
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(text, name):
+    """Header and body lines of the one definition of name in text, continuations joined."""
+    lines = joined_lines(text)
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{name}\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} definitions of {name}, not one")
+    for end in range(starts[0] + 1, len(lines)):
+        if re.match(r"\s*\.subckt\b", lines[end], re.IGNORECASE):
+            raise ValueError(f"{name} holds a subcircuit definition")
+        if re.match(r"\s*\.ends\b", lines[end], re.IGNORECASE):
+            return lines[starts[0]], lines[starts[0] + 1:end]
+    raise ValueError(f"{name} has no .ends")
+
+
+def element(line):
+    """Words of an element line, the index of its first node and one past its last; None for any other line."""
+    words = line.split("$")[0].split()
+    if not words or words[0][0] in "*.":
+        return None
+    letter = words[0][0].lower()
+    if letter == "x":
+        parameters = [index for index, word in enumerate(words) if "=" in word]
+        end = (parameters[0] if parameters else len(words)) - 1
+    elif letter in NODE_COUNTS:
+        end = 1 + NODE_COUNTS[letter]
+    else:
+        raise ValueError(f"{words[0]}: no rule for the nodes of this kind of element")
+    if end < 2 or end > len(words):
+        raise ValueError(f"{words[0]}: too few words for its nodes")
+    return words, 1, end
+
+
+def net_groups(text, name, groups):
+    """Group of each net of a schematic, or None for a net that several groups share."""
+    _, body = subcircuit(text, name)
+    touched = {}
+    for line in body:
+        parsed = element(line)
+        if parsed is None:
+            continue
+        words, first, end = parsed
+        for net in words[first:end]:
+            touched.setdefault(net.lower(), set()).add(groups.get(words[0].lower()))
+    return {net: found.pop() if len(found) == 1 else None for net, found in touched.items()}
+
+
+def ground_groups(body, groups, known, supplies=("vdd", GROUND, "0")):
+    """Group of every element on the ground net but the capacitors, by its instance name or else
+    by the nets it touches. An extracted netlist is flat, but its nets keep the name of the
+    instance they were drawn in (xpre_foldp), and an unnamed net takes the group of the devices
+    on it. Capacitors keep the common ground, as their mean current over whole clock periods is nil."""
+    devices = []
+    for line in body:
+        parsed = element(line)
+        if parsed is not None and parsed[0][0][0].lower() != "c":
+            words, first, end = parsed
+            devices.append((words[0].lower(), [net.lower() for net in words[first:end]]))
+    labels = {net: group for net, group in known.items() if group}
+    blocked = {net for net, group in known.items() if group is None} | set(supplies)
+    for _, nets in devices:
+        for net in nets:
+            for instance, group in groups.items():
+                if group and net.startswith(f"{instance}_"):
+                    labels.setdefault(net, group)
+
+    def found(instance, nets):
+        if instance in groups:
+            return {groups[instance]} - {None}
+        return {labels[net] for net in nets if net in labels and net not in blocked}
+
+    # spread the groups over the unnamed nets
+    changed = True
+    while changed:
+        changed = False
+        for instance, nets in devices:
+            group = found(instance, nets)
+            if len(group) != 1:
+                continue
+            for net in nets:
+                if net not in labels and net not in blocked:
+                    labels[net] = next(iter(group))
+                    changed = True
+
+    assigned = {}
+    for instance, nets in devices:
+        # dummies with every pin on the ground carry nothing
+        if GROUND not in nets or set(nets) == {GROUND} or groups.get(instance, "") is None:
+            continue
+        group = found(instance, nets)
+        if len(group) != 1:
+            raise ValueError(f"{instance} on {' '.join(nets)} belongs to {sorted(group) or 'no group'}")
+        assigned[instance] = group.pop()
+    missing = set(groups.values()) - set(assigned.values()) - {None}
+    if missing:
+        raise ValueError(f"no element of {', '.join(sorted(missing))} is on {GROUND}")
+    return assigned
+
+
+def meter_grounds(text, name, groups, known=None, rename=None, models=None):
+    """Subcircuit name with the ground pin of each group's elements on a net of its own, joined
+    to the ground through a 0 V source vmeter_<group>."""
+    header, body = subcircuit(text, name)
+    assigned = ground_groups(body, groups, known or {})
+    words = header.split()
+    words[1] = rename or name
+    lines = [" ".join(words)]
+    for line in body:
+        parsed = element(line)
+        if parsed is None:
+            lines.append(line)
+            continue
+        words, first, end = parsed
+        group = assigned.get(words[0].lower())
+        if group:
+            words[first:end] = [f"{GROUND}_{group}" if net.lower() == GROUND else net for net in words[first:end]]
+        if models and words[0][0].lower() == "x":
+            words[end] = models.get(words[end].lower(), words[end])
+        lines.append(" ".join(words))
+    lines += [f"vmeter_{group} {GROUND}_{group} {GROUND} 0" for group in dict.fromkeys(assigned.values())]
+    return "\n".join(lines + [f".ends {rename or name}"])
+
+
+def metered_receiver(corner):
+    """pam4rx_afe and pam4rx_front with their blocks' ground pins metered, holding the slicer
+    (the netlist's where it is drawn) metered the same way as slicer_metered."""
+    schematic = (ROOT / "ip/slicer.sp").read_text()
+    drawn = corner.netlist.read_text() if "slicer" in defined(corner.netlist) else schematic
+    known = net_groups(schematic, "slicer", METERED["slicer"])
+    return "\n".join([
+        meter_grounds(drawn, "slicer", METERED["slicer"], known, rename=METERED_SLICER),
+        meter_grounds((ROOT / "ip/pam4rx_front.sp").read_text(), "pam4rx_front", METERED["pam4rx_front"],
+                      models={"slicer": METERED_SLICER}),
+        meter_grounds((ROOT / "ip/pam4rx_afe.sp").read_text(), "pam4rx_afe", METERED["pam4rx_afe"]),
+    ])
+
+
+def meters():
+    """The lane's meter currents by energy group, as ngspice names them."""
+    paths = {"pam4rx_afe": ["xafe"], "pam4rx_front": ["xafe.xfront"],
+             "slicer": [f"xafe.xfront.xslice_{slicer}" for slicer in SLICERS]}
+    found = {group: [] for group in ENERGY_GROUPS}
+    for name, groups in METERED.items():
+        for group in dict.fromkeys(group for group in groups.values() if group):
+            found[group] += [f"i(v.{path}.vmeter_{group})" for path in paths[name]]
+    return found
 
 
 def simulate(corner, name, text):

@@ -287,6 +287,29 @@ def energy_pj_per_bit(t, current, vdd, start, stop, bit_rate=pam4.BIT_RATE):
     return vdd * mean_current / bit_rate * 1e12
 
 
+def energy_by_group(t, currents, groups, vdd, start, stop, total, tolerance=0.03, bit_rate=pam4.BIT_RATE):
+    """Energy per bit of each group from the sum of its meters' currents, in pJ. The groups
+    together must come within tolerance of total, the whole receiver's figure, or a block's
+    current went unmetered."""
+    if not groups:
+        raise ValueError("no groups to measure")
+    if not (np.isfinite(total) and total > 0):
+        raise ValueError(f"total energy {total} is not a positive number")
+    energies = {}
+    for group, names in groups.items():
+        if not names:
+            raise ValueError(f"group {group} has no meter")
+        missing = [name for name in names if name not in currents]
+        if missing:
+            raise ValueError(f"group {group}: no waveform for {missing[0]}")
+        current = np.sum([np.asarray(currents[name], dtype=float) for name in names], axis=0)
+        energies[group] = energy_pj_per_bit(t, current, vdd, start, stop, bit_rate)
+    grouped = sum(energies.values())
+    if abs(grouped - total) > tolerance * total:
+        raise ValueError(f"the groups add up to {grouped:.3f} pJ, not the total of {total:.3f} pJ")
+    return energies
+
+
 def plot_eye(path, t, v, result, title):
     """PNG of the folded eye with its three thresholds."""
     from matplotlib.figure import Figure

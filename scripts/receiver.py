@@ -14,7 +14,7 @@ import measure  # noqa: E402
 import pam4  # noqa: E402
 import tx  # noqa: E402
 from decks import (CLOCK_DELAY, CPU, LATCHES, ROOT, SLICERS, Corner, channel_and_transmitter,  # noqa: E402
-                   deck, node, receiver, rising_edges, simulate)
+                   deck, meters, node, receiver, rising_edges, simulate)
 
 PORTS = {f"trim_{slicer}_{phase}": 6 for slicer, phase in LATCHES} | {f"thr_{slicer}": 8 for slicer in SLICERS}
 TRAINER = ROOT / "build" / "model" / "Vtrain_top"
@@ -213,9 +213,10 @@ def prbs_run(corner, name, ports, symbols):
     for slicer in SLICERS:
         names += [node(True, f"xslice_{slicer}.sump"), node(True, f"xslice_{slicer}.sumn")]
     names += [f"v(data{index})" for index in range(16)] + ["v(ck125)", "i(vdd)"]
+    names += [meter for group in meters().values() for meter in group]
     control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(names), f"tran {TRAN_STEP} {stop}",
                f"wrdata {name}.txt " + " ".join(names)]
-    simulate(corner, name, deck(corner, f"{name}: PRBS7 through the receiver", body, control))
+    simulate(corner, name, deck(corner, f"{name}: PRBS7 through the receiver", body, control, metered=True))
     t, wave = measure.read_wrdata(corner.folder / f"{name}.txt", names)
     return t, wave, sent, CPU[name]
 
@@ -322,6 +323,10 @@ def lane_bench(corner, parameters, offsets):
         raise SystemExit(f"receiver: the first compared symbol left the transmitter as symbol {first}, inside the fill")
     start, stop = word_edges[0], word_edges[0] + 16 * 4e-9
     energy = measure.energy_pj_per_bit(t, -wave["i(vdd)"], corner.vdd, start, stop)
+    try:
+        groups = measure.energy_by_group(t, wave, meters(), corner.vdd, start, stop, energy)
+    except ValueError as trouble:
+        raise SystemExit(f"receiver: energy by block: {trouble}")
 
     latch_edges = np.sort(np.concatenate([rising_edges(t, wave[node(True, clock)], corner.vdd / 2) for clock in ("ck0", "ck180")]))
     latch_edges = latch_edges[latch_edges < t[-1]]
@@ -341,6 +346,8 @@ def lane_bench(corner, parameters, offsets):
     print(f"model_eye_height_mv = {figures['model_eye_height_mv']:.2f}")
     print(f"model_eye_width_ui = {figures['model_eye_width_ui']:.3f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
+    for group, value in groups.items():
+        print(f"energy_{group}_pj_per_bit = {value:.3f}")
     for slicer in SLICERS:
         print(f"sampling_margin_{slicer}_mv = {margins[slicer] * 1e3:.2f}")
         print(f"model_sampling_margin_{slicer}_mv = {figures[f'model_sampling_margin_{slicer}_mv']:.2f}")

@@ -440,3 +440,50 @@ def test_wrdata_reads_a_dc_sweep_by_its_scale():
         measure.read_wrdata(CASES / "wrdata_dc.txt", ["v(a)", "v(b)"])
     with pytest.raises(ValueError):
         measure.read_wrdata(CASES / "wrdata_rc.txt", NAMES, "v-sweep")
+
+
+# energy by block
+
+def group_currents():
+    t = np.array([0, 10e-9])
+    currents = {"i(a1)": np.full(2, 0.5e-3), "i(a2)": np.full(2, 0.5e-3), "i(b)": np.full(2, 2e-3)}
+    return t, currents, {"first": ["i(a1)", "i(a2)"], "second": ["i(b)"]}
+
+
+def test_energy_by_group_sums_each_groups_meters():
+    t, currents, groups = group_currents()
+    energies = measure.energy_by_group(t, currents, groups, 1.2, 1e-9, 9e-9, 0.9)
+    assert energies["first"] == pytest.approx(0.3, rel=1e-9)
+    assert energies["second"] == pytest.approx(0.6, rel=1e-9)
+    swapped = measure.energy_by_group(t, currents, {"first": ["i(b)"], "second": ["i(a1)", "i(a2)"]},
+                                      1.2, 1e-9, 9e-9, 0.9)
+    assert swapped["first"] == pytest.approx(0.6, rel=1e-9)
+
+
+def test_energy_by_group_catches_a_factor_of_two():
+    t, currents, groups = group_currents()
+    currents["i(b)"] = currents["i(b)"] * 2
+    with pytest.raises(ValueError, match="add up"):
+        measure.energy_by_group(t, currents, groups, 1.2, 1e-9, 9e-9, 0.9)
+    with pytest.raises(ValueError, match="add up"):
+        measure.energy_by_group(t, group_currents()[1], {"first": ["i(a1)"], "second": ["i(b)"]},
+                                1.2, 1e-9, 9e-9, 0.9)
+
+
+def _broken_groups():
+    t, currents, groups = group_currents()
+    return {
+        "missing meter": (currents, groups | {"second": ["i(c)"]}, 0.9),
+        "empty group": (currents, groups | {"third": []}, 0.9),
+        "no groups": (currents, {}, 0.9),
+        "sign flipped": (currents | {"i(b)": -currents["i(b)"]}, groups, 0.9),
+        "not a number": (currents | {"i(a1)": np.array([0.5e-3, np.nan])}, groups, 0.9),
+        "no total": (currents, groups, np.nan),
+    }
+
+
+@pytest.mark.parametrize("case", sorted(_broken_groups()))
+def test_energy_by_group_refuses(case):
+    currents, groups, total = _broken_groups()[case]
+    with pytest.raises(ValueError):
+        measure.energy_by_group(np.array([0, 10e-9]), currents, groups, 1.2, 1e-9, 9e-9, total)

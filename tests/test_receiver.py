@@ -1,3 +1,5 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -283,3 +285,99 @@ def test_deck_refuses_a_missing_netlist(tmp_path):
     corner = SimpleNamespace(header=tmp_path / "header.sp", netlist=tmp_path / "none.sp")
     with pytest.raises(FileNotFoundError):
         decks.deck(corner, "includes", [], None)
+
+
+# ground meters
+
+PAIR = """
+.subckt source out vdd vss
+rup vdd out 2k
+rdown out vss 8k
+.ends source
+.subckt sink in vdd vss
+rdown in vss 4k
+.ends sink
+.subckt pair vdd vss
+xsource middle vdd vss source
+xsink middle vdd vss sink
+cwire middle vss 1f
+.ends pair
+"""
+
+
+def test_meters_book_a_current_to_the_block_that_sinks_it(tmp_path):
+    metered = decks.meter_grounds(PAIR, "pair", {"xsource": "source", "xsink": "sink"})
+    assert "cwire middle vss 1f" in metered
+    deck = "\n".join(["* ground meters", PAIR, metered.replace(".subckt pair", ".subckt pair_metered"),
+                      "vdd vdd 0 1.2", "xpair vdd 0 pair_metered", ".control", "op",
+                      "print i(v.xpair.vmeter_source) i(v.xpair.vmeter_sink) i(vdd)", ".endc", ".end", ""])
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "pair.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=tmp_path, capture_output=True, text=True)
+    printed = {name: float(value) for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", done.stdout)}
+    middle = 1.2 * (1 / 2e3) / (1 / 2e3 + 1 / 8e3 + 1 / 4e3)
+    assert printed["i(v.xpair.vmeter_source)"] == pytest.approx(middle / 8e3, rel=1e-6)
+    assert printed["i(v.xpair.vmeter_sink)"] == pytest.approx(middle / 4e3, rel=1e-6)
+    assert -printed["i(vdd)"] == pytest.approx(middle / 8e3 + middle / 4e3, rel=1e-6)
+
+
+def slicer_groups():
+    known = decks.net_groups((decks.ROOT / "ip/slicer.sp").read_text(), "slicer", decks.METERED["slicer"])
+    return decks.METERED["slicer"], known
+
+
+FLAT = [
+    "X1 xpre_tail inp vss vss sg13_lv_nmos w=1u l=1u",
+    "X2 net_1 xthr_vcas vss vss sg13_lv_nmos w=1u l=1u",
+    "X3 net_1 net_2 vss rhigh l=1u w=1u",
+    "X4 sump ck0 xsae_tail vss sg13_lv_nmos w=1u l=1u",
+    "X5 vss vss vss vss sg13_lv_nmos w=1u l=1u",
+    "X6 xpre_out xpre_bias vdd vdd sg13_lv_pmos w=1u l=1u",
+    "C1 sump vss 1f",
+]
+
+
+def test_a_flat_netlist_is_grouped_by_its_net_names():
+    groups, known = slicer_groups()
+    assert known["sump"] is None and known["ck0"] == "latches" and known["th3"] == "dacs"
+    assigned = decks.ground_groups(FLAT, groups, known)
+    assert assigned == {"x1": "preamps", "x2": "dacs", "x3": "dacs", "x4": "latches"}
+
+
+@pytest.mark.parametrize("body", [
+    FLAT + ["X7 sump sumn vss vss sg13_lv_nmos w=1u l=1u"],
+    FLAT + ["X7 xpre_a xthr_b vss vss sg13_lv_nmos w=1u l=1u"],
+    [line for line in FLAT if not line.startswith("X4 ")],
+    FLAT + ["E1 a vss b vss 1"],
+], ids=["shared nets alone", "two groups", "a group with nothing on ground", "unknown element"])
+def test_a_flat_netlist_refuses_a_device_it_cannot_group(body):
+    groups, known = slicer_groups()
+    with pytest.raises(ValueError):
+        decks.ground_groups(body, groups, known)
+
+
+def test_meters_cover_every_group_once():
+    found = decks.meters()
+    assert list(found) == list(decks.ENERGY_GROUPS)
+    every = [name for names in found.values() for name in names]
+    assert len(every) == len(set(every))
+    for group in ("preamps", "latches", "dacs"):
+        assert found[group] == [f"i(v.xafe.xfront.xslice_{slicer}.vmeter_{group})" for slicer in decks.SLICERS]
+    assert len(found["decoders_demultiplexers"]) == 2
+
+
+def test_metered_deck_holds_the_receiver_with_its_grounds_split(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt preamp inp inn outp outn ibias vdd vss\n.ends preamp\n")
+    header = tmp_path / "header.sp"
+    header.write_text("* header\n")
+    text = decks.deck(SimpleNamespace(header=header, netlist=netlist), "metered", [], None, metered=True)
+    includes = [line.split('"')[1] for line in text.splitlines() if line.startswith(".include")]
+    assert str(decks.ROOT / "ip/pam4rx_front.sp") not in includes
+    assert str(decks.ROOT / "ip/slicer.sp") in includes
+    lines = text.splitlines()
+    assert "xbias iref ipre_hi ipre_mid ipre_lo idac_hi idac_mid idac_lo vdd vss_bias bias" in lines
+    assert "xthr sump sumn th0 th1 th2 th3 th4 th5 th6 th7 idac vdd vss_dacs thr_dac" in lines
+    assert sum(line.startswith("xslice_") and line.endswith(" vdd vss slicer_metered") for line in lines) == 3
+    for group in ("preamps", "latches", "dacs", "bias", "clock_buffers", "divider"):
+        assert f"vmeter_{group} vss_{group} vss 0" in lines
