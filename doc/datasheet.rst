@@ -337,6 +337,45 @@ netlist (outside CI) made no symbol error either, with sampling margins of 16.3,
 transistor model divides a device's fringe capacitance among its fingers, which a netlist of
 single fingers cannot do, so the merged netlist is the closer of the two to the PCell as drawn.
 
+Energy by block
+~~~~~~~~~~~~~~~
+
+The lane bench divides its energy per bit among the groups of the power budget, in the same PRBS
+run and over the same 16 words as the total. Each group's current is read by a 0 V source on its
+ground pin, which the bench places in its own copies of ``pam4rx_afe``, ``pam4rx_front`` and the
+slicer, so the netlists in ``ip/`` and the extraction are simulated as they stand. We meter the
+ground pins rather than vdd because the threshold DACs sink their current out of the preamp
+outputs, and at vdd it would be counted as the preamps'. The extracted slicer is flat, so each of
+its devices is put in a group by the names of its nets (``xpre_foldp`` belongs to the preamp), and
+an unnamed net takes the group of the devices on it. The pads, termination and CTLE are not
+metered. The groups add up to the total within 0.01 %, and the bench fails if they are more than
+3 % apart.
+
+The figures come from the typical lane with the slicer extracted (``sim lane typical`` on commit
+c22ce1f, outside CI), at 4 Gb/s. The targets are the architecture's. Slow and fast have not been
+run with the meters yet.
+
+=========================== =========================================== ====== ===== ===============
+Group                       Blocks                                      pJ/bit mW    Target (mW)
+=========================== =========================================== ====== ===== ===============
+Preamps                     three preamps                               0.617  2.47  6
+Latches                     six StrongARM latches with their trims, six 0.145  0.58  1
+                            SR latches
+Threshold DACs              three DACs                                  0.167  0.67  0.8
+Bias                        bias block and the 20 uA reference          0.027  0.11  0.5
+Clock buffers               clock buffer (clk_buf)                      0.120  0.48  3
+Decoders, demultiplexers    two decoders, four demultiplexers           0.060  0.24  2
+Divider                     divider                                     0.058  0.23  0.5
+All                                                                     1.194  4.78  14 (3.5 pJ/bit)
+=========================== =========================================== ====== ===== ===============
+
+Every group is under its target, and the receiver draws about a third of the budget's 14 mW. The
+preamps take half of the total. The other figures of the same run match the last CI run within
+0.1 mV (smallest eye 66.86 against 66.84 mV, hi sampling margin 21.22 against 21.17 mV), with the
+same symbols, trims and thresholds. The lane's transistor run took 8 % more CPU time with the
+meters (2.30 against 2.13 s a simulated bit, in as many time steps), while the bench's other runs
+took the same time as in CI.
+
 Schematic against extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

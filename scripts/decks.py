@@ -24,10 +24,9 @@ RESET_RELEASE = 2.0e-9
 # CPU seconds of every ngspice run so far, by run name
 CPU = {}
 
-# Energy groups, by the instance whose ground pin carries the group's current; None is metered
-# inside or, for the pads, termination and CTLE, not at all. The ground pin is metered because
-# the threshold DACs sink their current out of the preamp outputs, so at vdd it would be booked
-# to the preamps.
+# Energy groups by instance. None is metered further down, or for the pads, termination and CTLE
+# not at all. The ground pins are metered rather than vdd because the threshold DACs sink their
+# current out of the preamp outputs, and at vdd it would be booked to the preamps.
 GROUND = "vss"
 DEMULTIPLEXERS = [f"xdmx_{stream}" for stream in ("em", "el", "om", "ol")]
 METERED = {
