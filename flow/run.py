@@ -17,10 +17,10 @@ CORNERS = {
 
 # One corner loaded at a time, with the design's own constraints, derate included.
 TIMING = """\
-read_db {odb}
-read_liberty {liberty}
-read_sdc {sdc}
-read_spef {spef}
+read_db @odb@
+read_liberty @liberty@
+read_sdc @sdc@
+read_spef @spef@
 set_propagated_clock [all_clocks]
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
@@ -39,6 +39,15 @@ puts "figure die_height_um [expr {double([$die dy]) / $micron}]"
 
 class FlowError(Exception):
     pass
+
+
+def timing_script(**paths):
+    text = TIMING
+    for name, path in paths.items():
+        text = text.replace(f"@{name}@", str(path))
+    if "@" in text:
+        raise FlowError("the timing script has a path left unset")
+    return text
 
 
 def router_violations(log_text):
@@ -80,7 +89,7 @@ def timing_figures(text):
         if match[1] in figures:
             raise FlowError(f"{match[1]} printed twice")
         figures[match[1]] = float(match[2])
-    area = re.search(r"^Design area (\d+(?:\.\d+)?) u\^2 (\d+(?:\.\d+)?)% utilization\.", text, re.M)
+    area = re.search(r"^Design area (\d+(?:\.\d+)?) um\^2 (\d+(?:\.\d+)?)% utilization\.", text, re.M)
     if not area:
         raise FlowError("no design area line")
     figures["cell_area_um2"] = float(area[1])
@@ -133,7 +142,7 @@ def main():
     by_corner = {}
     for corner, liberty in CORNERS.items():
         script = work / f"timing_{corner}.tcl"
-        script.write_text(TIMING.format(odb=results / "6_final.odb", spef=results / "6_final.spef",
+        script.write_text(timing_script(odb=results / "6_final.odb", spef=results / "6_final.spef",
                                         sdc=ROOT / "flow/constraint.sdc",
                                         liberty=f"{flow_home}/platforms/{PLATFORM}/lib/{liberty}"))
         log = work / f"timing_{corner}.log"

@@ -68,7 +68,7 @@ begin check_setup
 end check_setup
 worst slack max 1.2345
 worst slack min -0.0500
-Design area 81438 u^2 44% utilization.
+Design area 81438 um^2 44% utilization.
 figure die_width_um 430.5
 figure die_height_um 428.0
 """
@@ -96,7 +96,7 @@ def test_check_setup_warnings_are_counted():
 
 
 @pytest.mark.parametrize("line", ["worst slack max 1.2345\n", "worst slack min -0.0500\n",
-                                  "Design area 81438 u^2 44% utilization.\n", "figure die_height_um 428.0\n",
+                                  "Design area 81438 um^2 44% utilization.\n", "figure die_height_um 428.0\n",
                                   "begin check_setup\n"])
 def test_missing_line_fails(line):
     with pytest.raises(flow.FlowError):
