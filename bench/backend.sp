@@ -63,6 +63,9 @@ tran 20p 26n
 set wr_singlescale
 set wr_vecnames
 wrdata backend.txt v(vdd) v(ck125) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15)
+
+* first-stage timing, from the decoder outputs and the ck500 pins
+wrdata first_stage.txt v(vdd) v(msb_e) v(lsb_e) v(msb_o) v(lsb_o) v(ck500e) v(ck500eb) v(ck500o) v(ck500ob)
 .endc
 
 .end

@@ -58,8 +58,10 @@ sr_latch        NAND SR latch, holding each decision for one clock period.
 clk_buf         Inverter chains with cross-coupled inverters between the 0 and 180 degree rails.
 therm2gray      msb = t_mid and lsb = t_lo xor t_hi, with the obs select.
 dff, demux14    Static master-slave flip-flops; 1:2 at 500 MHz, then 1:2 at 250 MHz per stream.
+                The first stage samples 710 to 950 ps after the latch edge of its stream.
 divider         Divides by 2, 4 and 8 with an asynchronous reset; the half-rate toggle is built
-                once for each clock phase.
+                once for each clock phase. Each ck500 pin follows it through three inverters,
+                two of them small delay stages that the quarter-rate toggle does not wait for.
 bias            Mirrors the 20 uA reference into each preamp (20 uA drawn) and each DAC (10 uA
                 pushed).
 =============== ============================================================================
@@ -327,7 +329,8 @@ Preamp gain spread over common mode (dB, sch.)   1.42           1.98           2
 Preamp peaking up to 4 GHz (dB, schematic)       0              0              0              CI, preamp
 Latch resolve, +-20 mV, 0.2, 1.0 V (ps, extr.)   444, 449       (not run)      (not run)      CI, latch
 Slicer alone, the same (ps, Magic's extraction)  455, 461       308, 308       213, 213       CI of signoff/slicer.toml
-Back end, wrong outputs (schematic)              0              0              0              CI, backend
+Back end, wrong outputs (schematic)              0              0              0              sim backend C
+First demultiplexer stage setup, hold (ps, sch.) 155.7, 401     122.3, 481     94.4, 533      sim backend C
 ================================================ ============== ============== ============== ============================
 
 Magic's own netlist, with every finger a transistor, and the merged one differ a little. On the
@@ -438,11 +441,21 @@ Known limits
   gain for a response without peaking, and the positive-feedback pair of the published circuit is
   dropped. The lane still decides every symbol at every corner, and its smallest sampling margin
   is 14.9 mV with the slicer extracted, on the hi slicer at slow.
-- The extracted latch resolves 20 mV at the slicer input in 449 ps at slow (461 ps on Magic's own
-  netlist), inside the 500 ps row. The back end's first demultiplexer stage was timed against the
-  schematic's 426 ps, with about 30 ps to spare (25 ps at ss, 1.14 V, -40 C), so at slow a
-  decision later than about 440 ps after its edge, as a 20 mV one now is, can be taken wrongly.
-  The extracted lane made no error at slow in 127 symbols, and the back end has not been retimed.
+- The back end is simulated as schematic behind stand-ins for the StrongARM outputs, not behind
+  the extracted slicer. The stand-ins decide as late as the latch_resolve row allows on every
+  symbol next to a slicer's threshold, so that the SR latch output crosses 500 ps after its clock
+  pin at slow, which covers the extracted latch's 449 ps (461 ps on Magic's own netlist). On the
+  other symbols they decide as early as the extracted slicer does at fast with 300 mV at its
+  input, 150 ps after the clock pin. Both timings hold at every corner, so fast has the least
+  setup. The first demultiplexer stage has at least 155.7, 122.3 and 94.4 ps of setup at slow,
+  typical and fast, and at least 401, 481 and 533 ps of hold (sim backend C). Its flip-flop
+  needs at most 9 ps of setup and 14 ps of hold at slow, and 4 and 7 ps at fast (one flip-flop
+  with 30 ps edges, outside the benches). At ss, 1.14 V and -40 C the same deck gave 124.8 ps of
+  setup, 424.5 ps of hold and no wrong output, outside signoff, which runs the back end at the
+  three corners only. Before the ck500 pins were delayed, the same stimulus left -12.9, 8.7 and
+  14.5 ps of setup at slow, typical and fast, with 3, 3 and 1 wrong outputs (sim backend slow,
+  and the same deck outside signoff). The lane at slow made no symbol error on the delayed
+  divider (sim lane slow, extracted slicers).
 - The model's one-pole preamp has no overdrive recovery, kickback or clock skew. Its sampling
   margins run up to 29 mV above the extracted lane's (hi at typical) and up to 17 mV above the
   schematic lane's. Its eye at the

@@ -169,6 +169,16 @@ Clocks and back end
      - The stand-in divider released the odd half-rate clock in the wrong phase.
      - The transistor divider defines the phases after reset, and the lane compares the word
        order exactly.
+   * - With decisions as late as the latch_resolve row allows (500 ps at slow), the back end made
+       3 wrong outputs at slow, and lsb reached the first demultiplexer stage 13 ps after its
+       ck500 edge.
+     - The stage was timed against the schematic latch's 426 ps, and the bench's StrongARM
+       stand-ins put the SR latch outputs near 375 ps at slow, so neither the row's limit nor
+       the extracted latch's 449 to 461 ps was ever tried.
+     - Two small 0.2 um inverters on each ck500 pin move the sample about 170 ps later at slow
+       and 90 ps at fast, and the quarter-rate toggle is clocked ahead of them, so ck250 and the
+       data latency do not move. The stimulus now decides late next to each threshold and early
+       (a 300 mV input at fast) elsewhere, and the bench prints the first stage's setup and hold.
 
 Logic, model and benches
 ------------------------

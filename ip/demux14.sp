@@ -2,8 +2,10 @@
 
 .subckt demux14 d ck500 ck500b ck250 ck250b q0 q1 q2 q3 vdd vss
 
-* ck500 must rise 600 to 800 ps after the latch edge of the stream, so the even streams
-* take ck500e and ck500eb and the odd streams ck500o and ck500ob.
+* ck500 must rise after a decision at the latch's 500 ps limit has passed the decoder, 790 ps
+* after the latch edge of the stream at slow, and before the next decision can follow, 1240 ps
+* after it at fast. The even streams take ck500e and ck500eb and the odd streams ck500o and
+* ck500ob.
 
 * 1:2 at 500 MHz
 xfirst d ck500 first vdd vss dff

@@ -6,12 +6,12 @@
 xrbn rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ static gates only, no timing
 xrbp rstb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the nmos
 
-* The half-rate toggle is built once for each polarity, so every ck500 pin is three
-* stages (pass gate, nand or nor, inverter) from its rail edge. Those three stages set where
-* the first demultiplexer stage samples, 630 to 770 ps after the latch edge of its stream.
+* The half-rate toggle is built once for each polarity, so every ck500 pin is the same five
+* stages (pass gate, nand or nor, three inverters) from its rail edge. Those stages set where
+* the first demultiplexer stage samples, 710 to 950 ps after the latch edge of its stream.
 
 * half-rate master, open while ck0 is low
-xamtn sqb ck180 am1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ 0.6 um put the fast corner 20 ps from the 600 ps limit
+xamtn sqb ck180 am1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ sized with the output inverters for the sampling point
 xamtp sqb ck0 am1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ as the nmos for a full-swing am1
 xbmtn sq ck180 bm1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ twin of the am1 gate
 xbmtp sq ck0 bm1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ twin of the am1 gate
@@ -47,36 +47,56 @@ xbskn sq ck180 bs1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, holds bs1 fr
 xbskp sq ck0 bs1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, holds bs1 from the other polarity
 
 * half-rate outputs
-xen ck500e mqb vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ 1.6 um put the fast corner 16 ps from the 600 ps limit
-xep ck500e mqb vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ twice the nmos
-xebn ck500eb mq vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ as xen
-xebp ck500eb mq vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ twice the nmos
-xon ck500o sq vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ as xen
-xop ck500o sq vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ twice the nmos
-xobn ck500ob sqb vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ as xen
-xobp ck500ob sqb vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ twice the nmos
+* Each ck500 pin is driven through two extra inverters, small and 0.2 um long, which move the
+* first demultiplexer stage's sample past a decision that takes the latch its full 500 ps at
+* slow. The quarter-rate toggle is clocked from the first inverter, ahead of that delay, so ck250
+* and the data latency stay where they were.
+xen ck500e_pre mqb vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1 $ also clocks the quarter-rate toggle, so twice xon
+xep ck500e_pre mqb vdd vdd sg13_lv_pmos w=1.2u l=0.2u ng=1 $ twice the nmos
+xemn ck500e_mid ck500e_pre vss vss sg13_lv_nmos w=0.2u l=0.2u ng=1 $ delay stage, small and long
+xemp ck500e_mid ck500e_pre vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 $ twice the nmos
+xeon ck500e ck500e_mid vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ two demultiplexers and the route
+xeop ck500e ck500e_mid vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ twice the nmos
+xebn ck500eb_pre mq vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1 $ as xen
+xebp ck500eb_pre mq vdd vdd sg13_lv_pmos w=1.2u l=0.2u ng=1 $ twice the nmos
+xebmn ck500eb_mid ck500eb_pre vss vss sg13_lv_nmos w=0.2u l=0.2u ng=1 $ as xemn
+xebmp ck500eb_mid ck500eb_pre vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 $ twice the nmos
+xebon ck500eb ck500eb_mid vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ as xeon
+xebop ck500eb ck500eb_mid vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ twice the nmos
+xon ck500o_pre sq vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 $ first inverter
+xop ck500o_pre sq vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 $ twice the nmos
+xomn ck500o_mid ck500o_pre vss vss sg13_lv_nmos w=0.2u l=0.2u ng=1 $ as xemn
+xomp ck500o_mid ck500o_pre vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 $ twice the nmos
+xoon ck500o ck500o_mid vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ as xeon
+xoop ck500o ck500o_mid vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ twice the nmos
+xobn ck500ob_pre sqb vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 $ as xon
+xobp ck500ob_pre sqb vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 $ twice the nmos
+xobmn ck500ob_mid ck500ob_pre vss vss sg13_lv_nmos w=0.2u l=0.2u ng=1 $ as xemn
+xobmp ck500ob_mid ck500ob_pre vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 $ twice the nmos
+xobon ck500ob ck500ob_mid vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ as xeon
+xobop ck500ob ck500ob_mid vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ twice the nmos
 
-* quarter-rate toggle on the ck500e rising edge
-xqmtn qsf ck500eb qm1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ ck250 keeps over 580 ps from any first-stage change, so small
-xqmtp qsf ck500e qm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as the nmos
+* quarter-rate toggle on the ck500e_pre rising edge
+xqmtn qsf ck500eb_pre qm1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ ck250 keeps over 580 ps from any first-stage change, so small
+xqmtp qsf ck500e_pre qm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as the nmos
 xqmap qmq qm1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ nand with rstb, qmq is high in reset
 xqmbp qmq rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ nand with rstb
 xqman qmq qm1 qmx vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ doubled for the two-high stack
 xqmbn qmx rstb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ doubled for the two-high stack
 xqmfn qmf qmq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ feedback only
 xqmfp qmf qmq vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the nmos
-xqmkn qmf ck500e qm1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, only holds qm1
-xqmkp qmf ck500eb qm1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, only holds qm1
-xqstn qmq ck500e qs1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the master gate
-xqstp qmq ck500eb qs1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as the master gate
+xqmkn qmf ck500e_pre qm1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, only holds qm1
+xqmkp qmf ck500eb_pre qm1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, only holds qm1
+xqstn qmq ck500e_pre qs1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the master gate
+xqstp qmq ck500eb_pre qs1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as the master gate
 xqsap qsy rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ nor with rst, qsq is low in reset; doubled for the stack
 xqsbp qsq qs1 qsy vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ doubled for the two-high stack
 xqsan qsq qs1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor with rst
 xqsbn qsq rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nor with rst
 xqsfn qsf qsq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ feeds the master and the ck250b buffer
 xqsfp qsf qsq vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the nmos
-xqskn qsf ck500eb qs1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, only holds qs1
-xqskp qsf ck500e qs1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, only holds qs1
+xqskn qsf ck500eb_pre qs1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, only holds qs1
+xqskp qsf ck500e_pre qs1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, only holds qs1
 
 * quarter-rate outputs
 xqo1n qo qsq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ fanout of three into the output stage
@@ -121,8 +141,8 @@ xwo4n ck125 w3 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ the logic's clock root a
 xwo4p ck125 w3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 $ twice the nmos
 
 * divided clock wire-load estimates
-cwe ck500e vss 25f $ wire-load estimate, two demultiplexers and the quarter-rate stage
-cweb ck500eb vss 25f $ wire-load estimate, two demultiplexers and the quarter-rate stage
+cwe ck500e vss 25f $ wire-load estimate, two demultiplexers
+cweb ck500eb vss 25f $ wire-load estimate, two demultiplexers
 cwo ck500o vss 25f $ wire-load estimate, two demultiplexers
 cwob ck500ob vss 25f $ wire-load estimate, two demultiplexers
 cwq ck250 vss 40f $ wire-load estimate, four demultiplexers and the word-rate stage

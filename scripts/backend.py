@@ -1,4 +1,4 @@
-"""Back-end bench: PRBS7 stimulus for bench/backend.sp and the count of its wrong outputs."""
+"""Back-end bench: PRBS7 stimulus for bench/backend.sp, the count of its wrong outputs and the first stage's timing."""
 
 import argparse
 import os
@@ -13,6 +13,7 @@ import pam4  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 STIMULUS = ROOT / "bench" / "backend_stimulus.sp"
 WAVES = "backend.txt"
+STAGE_WAVES = "first_stage.txt"
 
 # bench clock, edge j of ckp at FIRST_EDGE + j * PERIOD; the odd latches take the ckn edges between
 PERIOD = 1e-9
@@ -32,16 +33,18 @@ RESET_RELEASE = FIRST_EDGE + RESET_EDGE * PERIOD + 0.8e-9
 FIRST_SYMBOL = 2 * (RESET_EDGE + 1)
 FIRST_CROSSING = 2
 
-# StrongARM outputs as the latch bench shows them at slow with 20 mV of input: the falling side
-# crosses vdd/2 127 ps after the latch's clock pin with 160 ps edges (20 to 80 %), and both are back
-# at vdd/2 601 ps after it with 83 ps edges. The clock buffer adds 141 ps at slow. These times hold
-# at every corner, which launches the decisions late everywhere else. 8 kohm is the 0.6 um precharge
-# device at mid-swing at slow.
-CLOCK_BUFFER = 141e-12
-LINE_FALL = CLOCK_BUFFER + 127e-12
-LINE_FALL_RAMP = 160e-12 / 0.6
-LINE_RISE = CLOCK_BUFFER + 601e-12
-LINE_RISE_RAMP = 83e-12 / 0.6
+# StrongARM outputs. A slicer decides late on a symbol next to its threshold and early on the
+# others. The late decision is the latch bench's 20 mV shape at slow (160 ps falling and 83 ps
+# rising edges, 20 to 80 %, back at vdd/2 601 ps after the latch's clock pin), with the fall moved
+# to 251 ps so that the SR latch output here crosses vdd/2 500 ps after the clock pin at slow, the
+# latch_resolve row's limit. The early one is the extracted slicer at fast with 300 mV at its
+# input: the falling side crosses vdd/2 75 ps after the clock pin with a 35 ps edge and is back at
+# 559 ps with a 51 ps edge, which puts the SR latch output here at about 150 ps at fast. Each
+# follows the clock buffer's delay at its own corner (141 ps at slow, 80 ps at fast), and both hold
+# at every corner. 8 kohm is the 0.6 um precharge device at mid-swing at slow.
+LATE = {"fall": 141e-12 + 251e-12, "fall_ramp": 160e-12 / 0.6, "rise": 141e-12 + 601e-12, "rise_ramp": 83e-12 / 0.6}
+EARLY = {"fall": 80e-12 + 75e-12, "fall_ramp": 35e-12 / 0.6, "rise": 80e-12 + 559e-12, "rise_ramp": 51e-12 / 0.6}
+THRESHOLDS = {"hi": 2, "mid": 0, "lo": -2}
 LINE_RESISTANCE = "8k"
 
 # logic outputs (obs, rst) as the standard cells' sg13g2_dfrbp_1 drives them
@@ -60,6 +63,11 @@ STOP = 26e-9
 
 # a sampled output counts as right only within 10 % of its own rail
 RAIL_FRACTION = 0.1
+
+# first demultiplexer stage: decoder outputs and the clocks that sample them, by phase
+STAGE_CLOCKS = {"e": ("ck500e", "ck500eb"), "o": ("ck500o", "ck500ob")}
+STAGE_NAMES = ["v(vdd)"] + [f"v({bit}_{phase})" for phase in STAGE_CLOCKS for bit in ("msb", "lsb")] + [
+    f"v({clock})" for clocks in STAGE_CLOCKS.values() for clock in clocks]
 
 
 def edge_time(index):
@@ -118,16 +126,23 @@ def pwl(name, node, points, resistance):
     return lines
 
 
-def line_points(decisions, offset, low_when):
+def decision_shape(level, slicer):
+    """The late shape for a level next to the slicer's threshold, the early one for the others."""
+    return LATE if abs(level - THRESHOLDS[slicer]) == 1 else EARLY
+
+
+def line_points(levels, slicer, offset, low_when):
     """A StrongARM output that falls when its decision equals low_when and precharges after."""
+    column = 2 - SLICERS.index(slicer)
     points = [(0.0, "{vdd}")]
-    for index, decision in enumerate(decisions):
-        if decision != low_when:
+    for index, level in enumerate(levels):
+        if pam4.thermometer(level)[column] != low_when:
             continue
-        fall = edge_time(index) + offset + LINE_FALL
-        rise = edge_time(index) + offset + LINE_RISE
-        points += [(fall - LINE_FALL_RAMP / 2, "{vdd}"), (fall + LINE_FALL_RAMP / 2, "0"),
-                   (rise - LINE_RISE_RAMP / 2, "0"), (rise + LINE_RISE_RAMP / 2, "{vdd}")]
+        shape = decision_shape(level, slicer)
+        fall = edge_time(index) + offset + shape["fall"]
+        rise = edge_time(index) + offset + shape["rise"]
+        points += [(fall - shape["fall_ramp"] / 2, "{vdd}"), (fall + shape["fall_ramp"] / 2, "0"),
+                   (rise - shape["rise_ramp"] / 2, "0"), (rise + shape["rise_ramp"] / 2, "{vdd}")]
     return points
 
 
@@ -162,19 +177,18 @@ def stimulus_text():
                 level = setting[bit]
         lines += pwl(f"obs{bit}", f"obs{bit}", points, LOGIC_RESISTANCE)
     for phase, offset in (("e", 0.0), ("o", PERIOD / 2)):
-        for slicer_index, slicer in enumerate(SLICERS):
-            decisions = [pam4.thermometer(level)[2 - slicer_index] for level in symbols[0 if phase == "e" else 1::2]]
+        levels = symbols[0 if phase == "e" else 1::2]
+        for slicer in SLICERS:
             lines += ["", f"* StrongARM outputs, slicer {slicer}, {'even' if phase == 'e' else 'odd'} phase"]
-            lines += pwl(f"sb_{slicer}_{phase}", f"sb_{slicer}_{phase}", line_points(decisions, offset, 1), LINE_RESISTANCE)
-            lines += pwl(f"rb_{slicer}_{phase}", f"rb_{slicer}_{phase}", line_points(decisions, offset, 0), LINE_RESISTANCE)
+            lines += pwl(f"sb_{slicer}_{phase}", f"sb_{slicer}_{phase}", line_points(levels, slicer, offset, 1), LINE_RESISTANCE)
+            lines += pwl(f"rb_{slicer}_{phase}", f"rb_{slicer}_{phase}", line_points(levels, slicer, offset, 0), LINE_RESISTANCE)
     return "\n".join(lines) + "\n"
 
 
 # measurement
 
-def read_waves(path):
-    """Time, supply, ck125 and data[15:0] from the deck's wrdata file, which must be whole."""
-    names = ["v(vdd)", "v(ck125)"] + [f"v(data{bit})" for bit in range(DATA)]
+def read_table(path, names):
+    """Time and the named columns of a wrdata file, which must be whole."""
     try:
         with open(path) as stream:
             header = stream.readline().split()
@@ -187,7 +201,19 @@ def read_waves(path):
         raise ValueError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
     if not np.isfinite(table).all() or np.any(np.diff(table[:, 0]) <= 0):
         raise ValueError(f"{path}: time is not increasing or a value is not a number")
-    return table[:, 0], table[:, 1], table[:, 2], table[:, 3:].T
+    return table[:, 0], table[:, 1:].T
+
+
+def read_waves(path):
+    """Time, supply, ck125 and data[15:0] from the deck's wrdata file."""
+    time, columns = read_table(path, ["v(vdd)", "v(ck125)"] + [f"v(data{bit})" for bit in range(DATA)])
+    return time, columns[0], columns[1], columns[2:]
+
+
+def read_stage(path):
+    """Time, supply and the first stage's inputs and clocks by name."""
+    time, columns = read_table(path, STAGE_NAMES)
+    return time, columns[0], {name[2:-1]: wave for name, wave in zip(STAGE_NAMES[1:], columns[1:])}
 
 
 def crossings(time, wave, level):
@@ -215,6 +241,49 @@ def count_wrong(time, supply, clock, data, expected):
     return wrong
 
 
+def decision_index(times, offset):
+    """The latest decision of a phase launched before each time, counted from the start of the
+    early StrongARM fall, which nothing on the decoder outputs can precede."""
+    launch = FIRST_EDGE + offset + EARLY["fall"] - EARLY["fall_ramp"] / 2
+    return np.floor((np.asarray(times) - launch) / PERIOD).astype(int)
+
+
+def stage_timing(time, supply, waves):
+    """Smallest setup and hold time at the first demultiplexer stage, in seconds.
+
+    Setup runs from the last change of msb or lsb that a decision makes to the rising ck500 edge
+    that samples that decision, hold from that edge to the first change the next decision makes.
+    The divider's first edges after reset and, for lsb, edges within a clock period of an obs
+    change are left out."""
+    rail = float(np.median(supply))
+    if not rail > 0:
+        raise ValueError(f"supply reads {rail} V")
+    changes_of_obs = np.array([change for change, _ in obs_changes()])
+    setup, hold = [], []
+    for phase, offset in (("e", 0.0), ("o", PERIOD / 2)):
+        for bit in ("msb", "lsb"):
+            changes = crossings(time, waves[f"{bit}_{phase}"], rail / 2)
+            owners = decision_index(changes, offset)
+            for clock in STAGE_CLOCKS[phase]:
+                # rising edges after reset
+                wave = waves[clock]
+                edges = crossings(time, wave, rail / 2)
+                edges = edges[np.interp(edges - 1e-12, time, wave) < rail / 2]
+                edges = edges[edges > RESET_RELEASE + PERIOD]
+                if bit == "lsb":
+                    edges = edges[np.all(np.abs(edges[:, None] - changes_of_obs) > PERIOD, axis=1)]
+                for edge, sampled in zip(edges, decision_index(edges, offset)):
+                    own = changes[owners == sampled]
+                    following = changes[owners == sampled + 1]
+                    if own.size:
+                        setup.append(edge - own.max())
+                    if following.size:
+                        hold.append(following.min() - edge)
+    if not setup or not hold:
+        raise ValueError("no change of msb or lsb around a rising ck500 edge")
+    return min(setup), min(hold)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stimulus", action="store_true", help=f"write {STIMULUS.relative_to(ROOT)}")
@@ -229,12 +298,15 @@ def main():
         return 1
     try:
         wrong = count_wrong(*read_waves(Path(folder) / WAVES), expected_outputs())
+        setup, hold = stage_timing(*read_stage(Path(folder) / STAGE_WAVES))
     except ValueError as error:
         print(f"backend: {error}", file=sys.stderr)
         return 1
     for name, count in wrong.items():
         print(f"wrong_{name} = {count}")
     print(f"wrong_outputs = {sum(wrong.values())}")
+    print(f"first_stage_setup_ps = {setup * 1e12:.1f}")
+    print(f"first_stage_hold_ps = {hold * 1e12:.1f}")
     return 0
 
 

@@ -141,21 +141,123 @@ def test_garbled_files_fail(expected, tmp_path):
         backend.read_waves(backwards)
 
 
-def test_post_fails_without_its_file(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("present", [(), (backend.WAVES,), (backend.STAGE_WAVES,)])
+def test_post_fails_without_its_files(expected, present, tmp_path, monkeypatch, capsys):
+    if backend.WAVES in present:
+        write(tmp_path / backend.WAVES, *waves(ideal_words(expected)))
+    if backend.STAGE_WAVES in present:
+        write_stage(tmp_path / backend.STAGE_WAVES, *stage_waves())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(sys, "argv", ["backend.py"])
     assert backend.main() != 0
     assert "wrong_outputs" not in capsys.readouterr().out
 
 
-def test_post_prints_every_count(expected, tmp_path, monkeypatch, capsys):
+def test_post_prints_every_figure(expected, tmp_path, monkeypatch, capsys):
     write(tmp_path / backend.WAVES, *waves(ideal_words(expected)))
+    write_stage(tmp_path / backend.STAGE_WAVES, *stage_waves())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(sys, "argv", ["backend.py"])
     assert backend.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed == {"wrong_gray": "0", "wrong_obs_hi": "0", "wrong_obs_lo": "0", "wrong_obs_zero": "0",
-                       "wrong_outputs": "0"}
+                       "wrong_outputs": "0", "first_stage_setup_ps": "200.0", "first_stage_hold_ps": "800.0"}
+
+
+# first-stage timing
+
+RAMP = 20e-12
+SAMPLE = 0.9e-9
+CHANGE = 0.7e-9
+
+
+def stage_waves(changes=None, high=0.6e-9):
+    """A first stage whose every decision flips each input CHANGE after its edge and is sampled
+    SAMPLE after it, ck500 high for high; changes moves the change of (input, decision)."""
+    changes = changes or {}
+    time = np.arange(0.0, backend.STOP, 1e-12)
+    count = int(backend.STOP / backend.PERIOD)
+    columns = {}
+    for phase, offset in (("e", 0.0), ("o", backend.PERIOD / 2)):
+        for parity, clock in enumerate(backend.STAGE_CLOCKS[phase]):
+            points = [(0.0, 0.0)]
+            for index in range(1 - parity, count, 2):
+                rise = backend.edge_time(index) + offset + SAMPLE
+                points += [(rise - RAMP / 2, 0.0), (rise + RAMP / 2, SUPPLY),
+                           (rise + high - RAMP / 2, SUPPLY), (rise + high + RAMP / 2, 0.0)]
+            columns[clock] = np.interp(time, *zip(*points))
+        for bit in ("msb", "lsb"):
+            points = [(0.0, 0.0)]
+            for index in range(count):
+                change = backend.edge_time(index) + offset + changes.get((f"{bit}_{phase}", index), CHANGE)
+                before, after = (0.0, SUPPLY) if index % 2 == 0 else (SUPPLY, 0.0)
+                points += [(change - RAMP / 2, before), (change + RAMP / 2, after)]
+            columns[f"{bit}_{phase}"] = np.interp(time, *zip(*points))
+    return time, np.full(time.size, SUPPLY), columns
+
+
+def write_stage(path, time, supply, columns, names=None):
+    names = names or backend.STAGE_NAMES
+    return write(path, time, supply, columns[names[1][2:-1]], [columns[name[2:-1]] for name in names[2:]], names)
+
+
+def test_stage_known_answer():
+    setup, hold = backend.stage_timing(*stage_waves())
+    assert setup == pytest.approx(SAMPLE - CHANGE, abs=1e-12)
+    assert hold == pytest.approx(backend.PERIOD + CHANGE - SAMPLE, abs=1e-12)
+
+
+def test_stage_reads_back_its_file(tmp_path):
+    path = write_stage(tmp_path / backend.STAGE_WAVES, *stage_waves({("lsb_o", 3): 0.85e-9}))
+    setup, _ = backend.stage_timing(*backend.read_stage(path))
+    assert setup == pytest.approx(50e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("late", [0.85e-9, 0.82e-9])
+def test_stage_takes_the_worst_setup_in_either_order(late):
+    other = 0.85e-9 + 0.82e-9 - late
+    setup, _ = backend.stage_timing(*stage_waves({("msb_e", 4): late, ("lsb_o", 3): other}))
+    assert setup == pytest.approx(50e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("early", [0.35e-9, 0.45e-9])
+def test_stage_takes_the_worst_hold_in_either_order(early):
+    other = 0.35e-9 + 0.45e-9 - early
+    _, hold = backend.stage_timing(*stage_waves({("msb_o", 10): early, ("lsb_e", 13): other}))
+    assert hold == pytest.approx(backend.PERIOD + 0.35e-9 - SAMPLE, abs=1e-12)
+
+
+def test_stage_change_after_its_edge_is_negative_setup():
+    setup, _ = backend.stage_timing(*stage_waves({("msb_e", 6): 0.95e-9}))
+    assert setup == pytest.approx(-50e-12, abs=1e-12)
+
+
+def test_stage_leaves_lsb_out_beside_an_obs_change():
+    # the edge that samples decision 6 comes 0.8 ns after the first obs change
+    setup, _ = backend.stage_timing(*stage_waves({("lsb_e", 6): 0.95e-9}))
+    assert setup == pytest.approx(SAMPLE - CHANGE, abs=1e-12)
+
+
+def test_stage_uses_the_rising_edge():
+    setup, hold = backend.stage_timing(*stage_waves(high=1.4e-9))
+    assert (setup, hold) == (pytest.approx(SAMPLE - CHANGE, abs=1e-12), pytest.approx(backend.PERIOD + CHANGE - SAMPLE, abs=1e-12))
+
+
+def test_stage_without_changes_fails():
+    time, supply, columns = stage_waves()
+    for phase in backend.STAGE_CLOCKS:
+        for bit in ("msb", "lsb"):
+            columns[f"{bit}_{phase}"] = np.zeros(time.size)
+    with pytest.raises(ValueError):
+        backend.stage_timing(time, supply, columns)
+
+
+def test_stage_file_with_a_missing_column_fails(tmp_path):
+    names = backend.STAGE_NAMES[:-1]
+    with pytest.raises(ValueError):
+        backend.read_stage(write_stage(tmp_path / "short.txt", *stage_waves(), names))
+    with pytest.raises(ValueError):
+        backend.read_stage(tmp_path / "absent.txt")
 
 
 # stimulus
@@ -172,7 +274,7 @@ def decisions(text, slicer, phase, count):
     offset = 0.0 if phase == "e" else backend.PERIOD / 2
     out = []
     for index in range(count):
-        t = backend.edge_time(index) + offset + backend.LINE_FALL + backend.LINE_FALL_RAMP
+        t = backend.edge_time(index) + offset + backend.LATE["fall"] + backend.LATE["fall_ramp"] / 2 + 10e-12
         levels = []
         for line in ("sb", "rb"):
             points = pwl_points(text, f"{line}_{slicer}_{phase}")
@@ -201,6 +303,22 @@ def test_stimulus_starts_where_stated():
     _, symbols = backend.stream()
     assert backend.START == 108
     assert symbols[0] == pam4.GRAY_LEVEL[(bits[89], bits[90])]
+
+
+@pytest.mark.parametrize("slicer, late, early", [("hi", (3, 1), (-1, -3)), ("mid", (1, -1), (3, -3)),
+                                                  ("lo", (-1, -3), (3, 1))])
+def test_decisions_next_to_the_threshold_are_late(slicer, late, early):
+    assert all(backend.decision_shape(level, slicer) is backend.LATE for level in late)
+    assert all(backend.decision_shape(level, slicer) is backend.EARLY for level in early)
+
+
+def test_late_line_falls_where_stated():
+    _, symbols = backend.stream()
+    index = next(k for k, level in enumerate(symbols[::2]) if level == 1)
+    points = pwl_points(backend.stimulus_text(), "sb_mid_e")
+    fall = backend.edge_time(index) + backend.LATE["fall"] - backend.LATE["fall_ramp"] / 2
+    assert any(abs(t - fall) < 1e-13 and high for t, high in points)
+    assert backend.LATE["fall"] - backend.EARLY["fall"] > 200e-12
 
 
 def test_obs_changes_inside_the_skipped_symbol():

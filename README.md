@@ -51,14 +51,15 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Preamp gain spread over 0.2 to 1.0 V | 2.25 dB at fast (largest) | at most 3 dB at slow and fast | schematic | CI, preamp |
 | Preamp peaking up to 4 GHz, every common mode | 0 dB at every corner and crossing | at most 1 dB (own row) | schematic | CI, preamp |
 | Preamp gain spread at crossed corners | 1.73 to 2.74 dB | at most 3 dB (own row) | schematic | `signoff sim signoff/pam4rx_crossed.toml preamp` |
-| Back end, wrong outputs for Gray and each obs setting | 0 at every corner | 0 (own row) | schematic | CI, backend |
+| Back end, wrong outputs for Gray and each obs setting, decisions at the 500 ps latch limit | 0 at every corner | 0 (own row) | schematic | `signoff sim signoff/pam4rx.toml backend --corner C` |
+| First demultiplexer stage, smallest setup and hold | 94.4 ps (fast), 401 ps (slow) | (printed) | schematic | `signoff sim signoff/pam4rx.toml backend --corner C` |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | model and RTL | CI, logic |
 | Lane simulation cost, 20 ps largest step | 2.2 to 2.4 CPU s per simulated bit | | slicers extracted | CI, lane |
 
 CI stands for the bench's run in `.ci/run` on a clean clone (`signoff run` on each configuration).
 The datasheet (`doc/datasheet.rst`) sets the schematic and extracted figures side by side and lists
 the known limits, among them the extracted latches' systematic offset of 4 to 5 mV before trim and
-the back end's timing against the extracted latch at slow.
+the back end's stand-ins for the StrongARM outputs.
 
 The bench's sampling phase is fixed and was centred at typical with the model's margin scan. The
 typical eye at the preamp inputs, folded over every symbol after the transmitter's 20-symbol fill,
