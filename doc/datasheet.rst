@@ -251,6 +251,46 @@ Address  Name                     Access     Contents
 19 to 21 DENSITY_HI to DENSITY_LO read       11:0 ones at the acquired code over 2032 samples
 ======== ======================== ========== ========================================================
 
+Place and route
+~~~~~~~~~~~~~~~
+
+The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2)
+with the design's own configuration in ``flow/``. ``make flow`` runs it into ``build/flow``, and
+the bench ``flow`` of ``signoff/pam4rx.toml`` runs the same script in CI. The flow repairs the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together. The script then times the
+routed design on its OpenRCX parasitics one corner at a time, with a 5 % derate (late paths x 1.05,
+early paths x 0.95) and 0.1 ns of clock uncertainty. Two things differ from the platform's
+defaults: the routing tracks sit on the cells' 0.48 um by 0.42 um grid, and the fill has no
+decap cells.
+
+The constraints (``flow/constraint.sdc``) follow the receiver. clk is ck125 at 8 ns. The
+demultiplexer changes data[15:0] midway between the edges of ck125, and the logic takes it on both
+edges, so data carries an input delay of 1.5 to 2.5 ns against each edge. The register port and
+every output get a quarter of the period. rst_n is a false path into the synchroniser, and the
+synchroniser's release is timed as recovery and removal at every flip-flop. The worst setup path
+at slow runs from the checker's reference state through the word compare into the error counter
+(7.8 ns). The worst hold path at fast is a counter's own feedback, and at fast the worst setup
+path is data into the word register.
+
+========================================== ============== ============== ==========================
+Figure                                     slow           fast           Run
+========================================== ============== ============== ==========================
+Router violations                          0                             CI, flow
+Antenna violations after routing           0                             CI, flow
+Worst setup slack, 5 % derate (ns)         0.648          1.625          CI, flow
+Worst hold slack, 5 % derate (ns)          0.371          0.097          CI, flow
+Cells after synthesis, flip-flops          5,439, 571                    CI, flow
+Cell area, utilisation                     81,681 um2, 44 %              CI, flow
+Die                                        467 x 467 um                  CI, flow
+========================================== ============== ============== ==========================
+
+The flow takes about 21 minutes on four threads, most of it in detailed routing. The first pass
+leaves about 2,000 Metal2 spacing faults and shorts at the cells' pins, and four more passes clear
+them. A core at 30 % utilisation instead of 40 % left as many after two passes, so the denser floorplan was kept.
+OpenSTA's power report at slow, with its default switching activity, puts the logic at about
+7.4 mW, 2.8 mW of it in the clock tree. That is an estimate, and the energy row covers the analog
+front end alone.
+
 Model
 -----
 

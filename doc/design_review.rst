@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and
 the plan and worked concrete cases through it. A second review of the plan added two cases (S1 and
-S2), and a review of the first transistor lane four more (L1 to L4). The table keeps every finding
-with its severity, the fix, and the test or run that covers it. Where the covering part is not built
-yet, the row says which part will carry it, and that part is on the open-items list in
-``signoff/pending``.
+S2), and a review of the first transistor lane four more (L1 to L4). The cases E1 to E4 were found
+by the runs of the drawn slicer's extraction and of the back end against it, and are kept here
+with the others. The table keeps every finding with its severity, the fix, and the test or run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,41 @@ yet, the row says which part will carry it, and that part is on the open-items l
      - The backend bench is part of ``signoff/pam4rx.toml`` and counts wrong outputs against the
        PRBS7 definition.
      - Row backend_wrong_outputs (at most 0) at every corner.
+   * - E1
+     - On the first extraction both latches of a slicer tripped at +12 mV, and the even latch did
+       not resolve its 20 mV step at slow. intp and intn differed by 7 % in capacitance, and the
+       SR latch's inputs coupled 0.67 fF to each other.
+     - blocks latch_resolve
+     - The StrongARM core is drawn as two mirror halves, the SR latch's inputs are moved apart
+       and the slicer's supply tongues kept clear of them. The trims take out the 4 to 5 mV left.
+     - ``signoff/slicer.toml`` (slicer_resolve on Magic's extraction, every corner, DRC and LVS).
+       The lane prints each extracted latch's offset before trim and its residual under the
+       trained trims at every corner.
+   * - E2
+     - Magic's netlist gives every finger a transistor (810 against 259), and a typical lane on
+       it took 44 minutes, past CI's budget.
+     - cost
+     - The receiver's benches simulate the extraction with the parallel fingers joined again
+       (``scripts/merge_fingers.py``), and the lane and latch decks use KLU.
+     - ``tests/test_merge_fingers.py``. signoff checks the joined netlist against the schematic
+       in every bench that holds the slicer, and ``signoff/slicer.toml`` judges Magic's own.
+   * - E3
+     - The back end was timed against the schematic latch's 426 ps, and its stimulus put the SR
+       latch outputs near 375 ps at slow. With decisions at the row's 500 ps it made 3 wrong
+       outputs at slow, and lsb reached the first demultiplexer stage 13 ps after its edge.
+     - blocks backend_wrong_outputs and prbs_corners
+     - Two small inverters on each ck500 pin move the sample 90 to 170 ps later, and the
+       quarter-rate toggle is clocked ahead of them, so the data latency does not move.
+     - The backend bench decides late next to each threshold and early elsewhere, and prints the
+       first stage's setup and hold at every corner beside backend_wrong_outputs. The lane at
+       every corner runs on the delayed divider.
+   * - E4
+     - The planted trim fault patches the StrongARM's schematic alone, and signoff refuses an
+       extraction that no longer matches its schematic, so the model bench cannot hold the
+       drawn slicer.
+     - hides a margin loss in the model's stretch row
+     - None yet. The model bench loads its preamp and DAC rigs with the schematic slicer, which
+       the datasheet lists among the known limits. A fault that patches the layout script the
+       same way would let it hold the extraction.
+     - The lane bench's own block runs hold the extracted slicer, and it prints the model's margin
+       at 1e-12 on them (model_margin_1e12_mv, with the lane's own offsets) at every corner.

@@ -346,6 +346,7 @@ def lane_bench(corner, parameters, offsets):
     print(f"eye_model_error_pct = {model_error:.2f}")
     print(f"model_eye_height_mv = {figures['model_eye_height_mv']:.2f}")
     print(f"model_eye_width_ui = {figures['model_eye_width_ui']:.3f}")
+    print(f"model_margin_1e12_mv = {figures['model_margin_1e12_mv']:.2f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
     for group, value in groups.items():
         print(f"energy_{group}_pj_per_bit = {value:.3f}")

@@ -23,8 +23,8 @@ with the far end idle and centres each threshold in its error-free window. It tr
 real-number model whose parameters come from transistor runs of the blocks at the same corner, and
 the transistor lane then runs on exactly the port bits that the logic wrote. One slicer is drawn by
 KLayout scripts from the kit's PCells, and every bench that holds the slicer simulates its
-extraction, the lane's three slicers included. The logic's place and route is not built yet, and
-`signoff/pending` lists it.
+extraction, the lane's three slicers included. The logic goes through the kit's stock OpenROAD
+flow (`flow/`), and is timed at the slow and fast corners with a 5 % derate.
 
 ## Results
 
@@ -54,6 +54,8 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Back end, wrong outputs for Gray and each obs setting, decisions at the 500 ps latch limit | 0 at every corner | 0 (own row) | schematic | `signoff sim signoff/pam4rx.toml backend --corner C` |
 | First demultiplexer stage, smallest setup and hold | 94.4 ps (fast), 401 ps (slow) | (printed) | schematic | `signoff sim signoff/pam4rx.toml backend --corner C` |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | model and RTL | CI, logic |
+| Logic after the stock OpenROAD flow: router violations, worst setup and hold slack at slow and fast with a 5 % derate | 0; 0.648 ns (slow), 0.097 ns (fast) | 0; at least 0, at least 0 | routed logic, OpenRCX parasitics | CI, flow |
+| Logic area | 81,681 um2 of cells at 44 % utilisation, 467 x 467 um die | | routed logic | CI, flow |
 | Lane simulation cost, 20 ps largest step | 2.2 to 2.4 CPU s per simulated bit | | slicers extracted | CI, lane |
 
 CI stands for the bench's run in `.ci/run` on a clean clone (`signoff run` on each configuration).
@@ -84,7 +86,8 @@ make test     # installs the Python packages, then runs the tests
 
 `make lane` runs `signoff sim signoff/pam4rx.toml lane --corner typical` and prints the lane's
 figures; its decks, logs and the eye plot land in `build/signoff/pam4rx.sim.lane/spec/lane/typical`.
-`make bench BENCH=preamp CORNER=slow` runs one block bench at one corner, `make model-cases`
+`make bench BENCH=preamp CORNER=slow` runs one block bench at one corner, `make flow` takes the
+logic through place and route into `build/flow` (about 21 minutes), `make model-cases`
 regenerates the model's test cases in `tests/cases/`, and `make margin-scan PARAMS=FILE` draws the
 model's margin against sampling phase from a parameter file of a model or lane run.
 
@@ -111,6 +114,7 @@ configuration in `signoff/`.
 | `bench/` | ngspice decks of the block benches, the generated channel ladder and back-end stimulus, and the logic's testbenches |
 | `layout/` | the slicer's KLayout scripts, one for each block and `slicer.py` for the whole, with the kit's PCells and hand-drawn wires; `make slicer-gds` writes `build/gds/slicer.gds` |
 | `rtl/` | the control logic, one SystemVerilog module a file, top `pam4rx_ctrl` |
+| `flow/` | the logic's configuration and constraints for the kit's stock OpenROAD flow, and `run.py`, which runs the flow and times the result at the slow and fast corners |
 | `model/` | the real-number model of the receiver and the training harness |
 | `scripts/` | the channel generator, bench transmitter, budgets, block measurements for the model, the model and lane bench, the logic bench, back-end stimulus and count, and measurements |
 | `tests/` | tests of the measurements, benches, model, channel and transmitter; own inputs and the model's cases in `tests/cases/`, planted faults in `tests/faults/` |
