@@ -520,21 +520,14 @@ Known limits
   gain for a response without peaking, and the positive-feedback pair of the published circuit is
   dropped. The lane still decides every symbol at every corner, and its smallest sampling margin
   is 14.9 mV with the slicer extracted, on the hi slicer at slow.
-- The back end is simulated as schematic behind stand-ins for the StrongARM outputs, not behind
-  the extracted slicer. The stand-ins decide as late as the latch_resolve row allows on every
-  symbol next to a slicer's threshold, so that the SR latch output crosses 500 ps after its clock
-  pin at slow, which covers the extracted latch's 449 ps (461 ps on Magic's own netlist). On the
-  other symbols they decide as early as the extracted slicer does at fast with 300 mV at its
-  input, 150 ps after the clock pin. Both timings hold at every corner, so fast has the least
-  setup. The first demultiplexer stage has at least 155.7, 122.3 and 94.4 ps of setup at slow,
-  typical and fast, and at least 401, 481 and 533 ps of hold (sim backend C). Its flip-flop
-  needs at most 9 ps of setup and 14 ps of hold at slow, and 4 and 7 ps at fast (one flip-flop
-  with 30 ps edges, outside the benches). At ss, 1.14 V and -40 C the same deck gave 124.8 ps of
-  setup, 424.5 ps of hold and no wrong output, outside signoff, which runs the back end at the
-  three corners only. Before the ck500 pins were delayed, the same stimulus left -12.9, 8.7 and
-  14.5 ps of setup at slow, typical and fast, with 3, 3 and 1 wrong outputs (sim backend slow,
-  and the same deck outside signoff). The lane at slow made no symbol error on the delayed
-  divider (sim lane slow, extracted slicers).
+- The back-end bench drives the SR latches from stand-ins for the StrongARM outputs, not from the
+  extracted slicer. Next to a threshold the stand-ins decide as late as the latch_resolve row
+  allows (the SR output crosses 500 ps after its clock pin, against the extracted latch's 449 to
+  461 ps at slow), and elsewhere as early as the extracted slicer does at fast with 300 mV in
+  (150 ps). Both timings are kept at every corner, so the setup figures at typical and fast are
+  pessimistic. The first demultiplexer stage keeps at least 94 ps of setup and 401 ps of hold,
+  against the flip-flop's own 9 ps and 14 ps at slow. At ss, 1.14 V and -40 C, a crossing that
+  signoff does not run, the same deck gave 125 ps of setup and no wrong output.
 - The model's one-pole preamp has no overdrive recovery, kickback or clock skew. Its sampling
   margins run up to 29 mV above the extracted lane's (hi at typical) and up to 17 mV above the
   schematic lane's. Its eye at the
