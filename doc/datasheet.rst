@@ -277,16 +277,20 @@ Figure                                     slow           fast           Run
 ========================================== ============== ============== ==========================
 Router violations                          0                             CI, flow
 Antenna violations after routing           0                             CI, flow
-Worst setup slack, 5 % derate (ns)         0.648          1.625          CI, flow
-Worst hold slack, 5 % derate (ns)          0.371          0.097          CI, flow
+Worst setup slack, 5 % derate (ns)         0.727          1.626          CI, flow
+Worst hold slack, 5 % derate (ns)          0.370          0.096          CI, flow
 Cells after synthesis, flip-flops          5,439, 571                    CI, flow
-Cell area, utilisation                     81,681 um2, 44 %              CI, flow
+Cell area, utilisation                     81,670 um2, 44 %              CI, flow
 Die                                        467 x 467 um                  CI, flow
 ========================================== ============== ============== ==========================
 
-The flow takes about 21 minutes on four threads, most of it in detailed routing. The first pass
-leaves about 2,000 Metal2 spacing faults and shorts at the cells' pins, and four more passes clear
-them. A core at 30 % utilisation instead of 40 % left as many after two passes, so the denser floorplan was kept.
+The flow takes about 36 CPU minutes, 27 of them in routing. Every pin of the cells is on Metal1
+and lands on Metal2 first, so the global router is given 40 % of Metal2's tracks against 70 % on
+the other layers (``flow/fastroute.tcl``), and more of its vertical runs go to Metal4. The detailed
+router's first pass then leaves about 1,300 Metal2 spacing faults and shorts at the pins, and the
+later passes clear them. With 70 % of Metal2 the first pass left about 2,000 and the flow took
+58 CPU minutes. A core at 30 % utilisation instead of 40 % left as many faults, and a site of
+padding on each side of every cell only took them to 1,800, so the denser floorplan was kept.
 OpenSTA's power report at slow, with its default switching activity, puts the logic at about
 7.4 mW, 2.8 mW of it in the clock tree. That is an estimate, and the energy row covers the analog
 front end alone.

@@ -243,6 +243,13 @@ Logic, model and benches
        took 35 min, their share of the cores coming off the receiver's own runs, so they run at
        a lower priority again. The offset bench's residual search stops at 0.4 mV intervals
        instead of 0.2 mV, two probes fewer on most latches. CI then took 25 min 15 s.
+   * - The logic's flow took 58 CPU minutes, 36 of them in detailed routing, whose first pass left
+       about 2,000 Metal2 spacing faults and shorts.
+     - Every pin is on Metal1, and the global router filled Metal2 to the same 70 % of its tracks
+       as the other layers, so the pins' Via1 landings, their minimum-area patches and jogs met
+       its vertical runs.
+     - The global router gets 40 % of Metal2 (``flow/fastroute.tcl``). The first pass leaves
+       1,268, detailed routing takes 23 CPU minutes and the flow 36.
 
 Slicer layout
 -------------

@@ -54,7 +54,7 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Back end, wrong outputs for Gray and each obs setting, decisions at the 500 ps latch limit | 0 at every corner | 0 (own row) | schematic | `signoff sim signoff/pam4rx.toml backend --corner C` |
 | First demultiplexer stage, smallest setup and hold | 94.4 ps (fast), 401 ps (slow) | (printed) | schematic | `signoff sim signoff/pam4rx.toml backend --corner C` |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | model and RTL | CI, logic |
-| Logic after the stock OpenROAD flow: router violations, worst setup and hold slack at slow and fast with a 5 % derate | 0; 0.648 ns (slow), 0.097 ns (fast) | 0; at least 0, at least 0 | routed logic, OpenRCX parasitics | CI, flow |
+| Logic after the stock OpenROAD flow: router violations, worst setup and hold slack at slow and fast with a 5 % derate | 0; 0.727 ns (slow), 0.096 ns (fast) | 0; at least 0, at least 0 | routed logic, OpenRCX parasitics | CI, flow |
 | Logic area | 81,681 um2 of cells at 44 % utilisation, 467 x 467 um die | | routed logic | CI, flow |
 | Lane simulation cost, 20 ps largest step | 2.2 to 2.4 CPU s per simulated bit | | slicers extracted | CI, lane |
 
