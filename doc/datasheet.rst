@@ -352,11 +352,11 @@ Smallest eye at the preamp inputs (mV, extr.)    65.3           66.8           6
 Smallest eye width (UI, extracted)               0.564          0.606          0.644          CI, lane
 Model eye at the preamp inputs (mV), model       67.0           70.0           71.4           CI, lane
 Model against transistor eye height (%)          2.6            4.7            3.0            CI, lane
-Sampling margin hi, mid, lo (mV, extracted)      14.9, 27.5,    21.2, 42.5,    35.9, 49.1,    CI, lane
-                                                 21.2           31.3           35.9
+Sampling margin hi, mid, lo (mV, extracted)      14.9, 27.5,    21.2, 42.2,    35.6, 49.1,    CI, lane
+                                                 21.2           31.3           36.2
 Model sampling margin hi, mid, lo (mV), model    31.6, 33.5,    49.9, 48.8,    54.4, 58.0,    CI, lane
                                                  33.4           50.7           58.0
-Energy per bit (pJ), termination excluded, extr. 0.92           1.19           1.46           CI, lane
+Energy per bit (pJ), termination excluded, extr. 0.93           1.20           1.47           CI, lane
 Trained trims (hi, mid, lo; even, odd)           -4, -4; -4,    -5, -4; -5,    -4, -5; -4,    CI, lane
                                                  -4; -5, -4     -4; -5, -4     -5; -4, -5
 Latch offsets before trim (mV, extracted)        4.95 to 5.47   3.58 to 4.08   3.77 to 4.24   CI, lane
@@ -373,8 +373,8 @@ Preamp gain spread over common mode (dB, sch.)   1.42           1.98           2
 Preamp peaking up to 4 GHz (dB, schematic)       0              0              0              CI, preamp
 Latch resolve, +-20 mV, 0.2, 1.0 V (ps, extr.)   444, 449       (not run)      (not run)      CI, latch
 Slicer alone, the same (ps, Magic's extraction)  455, 461       308, 308       213, 213       CI of signoff/slicer.toml
-Back end, wrong outputs (schematic)              0              0              0              sim backend C
-First demultiplexer stage setup, hold (ps, sch.) 155.7, 401     122.3, 481     94.4, 533      sim backend C
+Back end, wrong outputs (schematic)              0              0              0              CI, backend
+First demultiplexer stage setup, hold (ps, sch.) 155.7, 401     122.3, 481     94.4, 533      CI, backend
 ================================================ ============== ============== ============== ============================
 
 Magic's own netlist, with every finger a transistor, and the merged one differ a little. On the
@@ -398,36 +398,34 @@ an unnamed net takes the group of the devices on it. The pads, termination and C
 metered. The groups add up to the total within 0.01 %, and the bench fails if they are more than
 3 % apart.
 
-The figures come from the typical lane with the slicer extracted (``sim lane typical`` on commit
-c22ce1f, outside CI), at 4 Gb/s. The targets are the architecture's. Slow and fast have not been
-run with the meters yet.
+The figures come from the lanes with the slicer extracted (CI, lane), at 4 Gb/s. The power at
+typical is the energy per bit times 4 Gb/s, and the targets are the architecture's.
 
-=========================== =========================================== ====== ===== ===============
-Group                       Blocks                                      pJ/bit mW    Target (mW)
-=========================== =========================================== ====== ===== ===============
-Preamps                     three preamps                               0.617  2.47  6
-Latches                     six StrongARM latches with their trims, six 0.145  0.58  1
-                            SR latches
-Threshold DACs              three DACs                                  0.167  0.67  0.8
-Bias                        bias block and the 20 uA reference          0.027  0.11  0.5
-Clock buffers               clock buffer (clk_buf)                      0.120  0.48  3
-Decoders, demultiplexers    two decoders, four demultiplexers           0.060  0.24  2
-Divider                     divider                                     0.058  0.23  0.5
-All                                                                     1.194  4.78  14 (3.5 pJ/bit)
-=========================== =========================================== ====== ===== ===============
+=========================== ========================================== ====== ======= ====== ====== ===========
+Group                       Blocks                                     slow   typical fast   mW,    Target
+                                                                       pJ/bit pJ/bit  pJ/bit typ.   (mW)
+=========================== ========================================== ====== ======= ====== ====== ===========
+Preamps                     three preamps                              0.415  0.617   0.803  2.47   6
+Latches                     six StrongARM latches with their trims,    0.120  0.145   0.177  0.58   1
+                            six SR latches
+Threshold DACs              three DACs                                 0.152  0.167   0.180  0.67   0.8
+Bias                        bias block and the 20 uA reference         0.026  0.027   0.029  0.11   0.5
+Clock buffers               clock buffer (clk_buf)                     0.104  0.120   0.137  0.48   3
+Decoders, demultiplexers    two decoders, four demultiplexers          0.053  0.060   0.068  0.24   2
+Divider                     divider                                    0.056  0.063   0.071  0.25   0.5
+All                                                                    0.927  1.199   1.466  4.80   14
+=========================== ========================================== ====== ======= ====== ====== ===========
 
 Every group is under its target, and the receiver draws about a third of the budget's 14 mW. The
-preamps take half of the total. The other figures of the same run match the last CI run within
-0.1 mV (smallest eye 66.86 against 66.84 mV, hi sampling margin 21.22 against 21.17 mV), with the
-same symbols, trims and thresholds. The lane's transistor run took 8 % more CPU time with the
-meters (2.30 against 2.13 s a simulated bit, in as many time steps), while the bench's other runs
-took the same time as in CI.
+preamps take half of the total and most of its spread over the corners. The meters cost the lane's transistor
+run about 4 % more CPU time, measured on a 24 ns cut of the typical deck with and without them.
 
 Schematic against extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same benches on the same design, once with the slicer as schematic (``--schematic``, outside
-CI, with offset ramps of 30 ns) and once extracted (CI).
+The same benches, once with the slicer as schematic (``--schematic``, outside CI, with offset
+ramps of 30 ns) and once extracted (CI). The schematic columns were run before the divider's ck500
+pins got their delay inverters, which add about 0.005 pJ/bit.
 
 ====================================== ============ ============ ============= ============ ============= ============
 Figure                                 slow, sch.   slow, extr.  typ., sch.    typ., extr.  fast, sch.    fast, extr.
@@ -435,13 +433,13 @@ Figure                                 slow, sch.   slow, extr.  typ., sch.    t
 PRBS7 symbol errors                    0            0            0             0            0             0
 Smallest eye at the preamp inputs (mV) 64.8         65.3         66.5          66.8         69.2          69.3
 Smallest eye width (UI)                0.562        0.564        0.606         0.606        0.646         0.644
-Smallest sampling margin, hi (mV)      36.7         14.9         49.7          21.2         50.6          35.9
-Smallest sampling margin, mid (mV)     44.0         27.5         60.0          42.5         56.6          49.1
-Smallest sampling margin, lo (mV)      39.2         21.2         45.1          31.3         45.3          35.9
+Smallest sampling margin, hi (mV)      36.7         14.9         49.7          21.2         50.6          35.6
+Smallest sampling margin, mid (mV)     44.0         27.5         60.0          42.2         56.6          49.1
+Smallest sampling margin, lo (mV)      39.2         21.2         45.1          31.3         45.3          36.2
 Latch offsets before trim (mV)         0.16 to 1.18 4.95 to 5.47 -0.47 to 0.02 3.58 to 4.08 -0.55 to 0.37 3.77 to 4.24
-Energy per bit (pJ)                    0.91         0.92         1.16          1.19         1.43          1.46
+Energy per bit (pJ)                    0.91         0.93         1.16          1.20         1.43          1.47
 Slicer alone, latch resolve (ps)       424 to 430   455 to 461   289           308          202           213
-Lane bench CPU (s)                     1161         1319         1148          1347         1259          1442
+Lane bench CPU (s)                     1161         1213         1148          1240         1259          1347
 ====================================== ============ ============ ============= ============ ============= ============
 
 The eye at the preamp inputs hardly moves, since the slicer's input capacitance is about the
@@ -479,7 +477,7 @@ rows: the lowest boost was 6.55 dB (tt, bcs, 1.0 V), the slowest latch 429 ps (s
 bcs, 1.0 V) and 413 ps at ss 1.14 V -40 C. The back-end bench, which holds no preamp, made no wrong
 output at the same six crossings in an earlier run.
 
-The lane bench costs 2.2 to 2.4 CPU seconds per simulated bit and 1320 to 1440 CPU seconds in
+The lane bench costs 2.0 to 2.3 CPU seconds per simulated bit and 1210 to 1350 CPU seconds in
 all, block measurements and offset runs included (CI, lane, extracted slicers).
 
 .. image:: plots/eye_typical.png

@@ -36,9 +36,9 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 |---|---|---|---|---|
 | PRBS7 symbol errors (127 symbols, 254 bits) on the trained codes | 0 at typical, slow and fast | 0 | slicers extracted | CI, lane |
 | Smallest eye at the preamp inputs, slow | 65.3 mV, 0.564 UI (schematic 64.8 mV, 0.562 UI) | at least 50 mV, 0.3 UI | slicers extracted | CI, lane |
-| Smallest sampling margin at the preamp outputs (hi, mid, lo) | 14.9, 27.5, 21.2 mV slow; 21.2, 42.5, 31.3 mV typical; 35.9, 49.1, 35.9 mV fast | (printed) | slicers extracted | CI, lane |
+| Smallest sampling margin at the preamp outputs (hi, mid, lo) | 14.9, 27.5, 21.2 mV slow; 21.2, 42.2, 31.3 mV typical; 35.6, 49.1, 36.2 mV fast | (printed) | slicers extracted | CI, lane |
 | Model eye against the transistors | 2.6 % slow, 4.7 % typical, 3.0 % fast | at most 20 % | model and extracted | CI, lane |
-| Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.19 pJ/bit | at most 6 pJ/bit | slicers extracted | CI, lane |
+| Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.20 pJ/bit (4.8 mW; preamps 0.62, latches 0.15, DACs 0.17, clocks 0.12 pJ/bit) | at most 6 pJ/bit | slicers extracted | CI, lane |
 | Latch resolve time, +-20 mV at the slicer input, slow, 0.2 and 1.0 V | 444, 449 ps (schematic 424, 430 ps) | at most 500 ps | slicer extracted | CI, latch |
 | The same on the slicer alone, every corner | 455 to 461 ps slow, 308 ps typical, 213 ps fast | at most 500 ps | Magic's extraction | CI, `signoff/slicer.toml` |
 | Slicer layout: DRC, LVS, planted missing via | clean, match, caught by LVS | | layout | CI, `signoff/slicer.toml` |
@@ -51,12 +51,12 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Preamp gain spread over 0.2 to 1.0 V | 2.25 dB at fast (largest) | at most 3 dB at slow and fast | schematic | CI, preamp |
 | Preamp peaking up to 4 GHz, every common mode | 0 dB at every corner and crossing | at most 1 dB (own row) | schematic | CI, preamp |
 | Preamp gain spread at crossed corners | 1.73 to 2.74 dB | at most 3 dB (own row) | schematic | `signoff sim signoff/pam4rx_crossed.toml preamp` |
-| Back end, wrong outputs for Gray and each obs setting, decisions at the 500 ps latch limit | 0 at every corner | 0 (own row) | schematic | `signoff sim signoff/pam4rx.toml backend --corner C` |
-| First demultiplexer stage, smallest setup and hold | 94.4 ps (fast), 401 ps (slow) | (printed) | schematic | `signoff sim signoff/pam4rx.toml backend --corner C` |
+| Back end, wrong outputs for Gray and each obs setting, decisions at the 500 ps latch limit | 0 at every corner | 0 (own row) | schematic | CI, backend |
+| First demultiplexer stage, smallest setup and hold | 94.4 ps (fast), 401 ps (slow) | (printed) | schematic | CI, backend |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | model and RTL | CI, logic |
 | Logic after the stock OpenROAD flow: router violations, worst setup and hold slack at slow and fast with a 5 % derate | 0; 0.727 ns (slow), 0.096 ns (fast) | 0; at least 0, at least 0 | routed logic, OpenRCX parasitics | CI, flow |
-| Logic area | 81,681 um2 of cells at 44 % utilisation, 467 x 467 um die | | routed logic | CI, flow |
-| Lane simulation cost, 20 ps largest step | 2.2 to 2.4 CPU s per simulated bit | | slicers extracted | CI, lane |
+| Logic area | 81,670 um2 of cells at 44 % utilisation, 467 x 467 um die | | routed logic | CI, flow |
+| Lane simulation cost, 20 ps largest step | 2.0 to 2.3 CPU s per simulated bit | | slicers extracted | CI, lane |
 
 CI stands for the bench's run in `.ci/run` on a clean clone (`signoff run` on each configuration).
 The datasheet (`doc/datasheet.rst`) sets the schematic and extracted figures side by side and lists
@@ -87,7 +87,7 @@ make test     # installs the Python packages, then runs the tests
 `make lane` runs `signoff sim signoff/pam4rx.toml lane --corner typical` and prints the lane's
 figures; its decks, logs and the eye plot land in `build/signoff/pam4rx.sim.lane/spec/lane/typical`.
 `make bench BENCH=preamp CORNER=slow` runs one block bench at one corner, `make flow` takes the
-logic through place and route into `build/flow` (about 21 minutes), `make model-cases`
+logic through place and route into `build/flow` (about 36 CPU minutes on six threads), `make model-cases`
 regenerates the model's test cases in `tests/cases/`, and `make margin-scan PARAMS=FILE` draws the
 model's margin against sampling phase from a parameter file of a model or lane run.
 
