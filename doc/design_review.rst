@@ -84,7 +84,8 @@ that covers it.
      - cost
      - The plan's count was about 140 CPU minutes; the built benches took about 230 before the
        lane's step and ramps were cut, and about 195 after.
-     - ``.ci/run`` prints its own time: 25 min 15 s on 8 cores.
+     - ``.ci/run`` prints its own time. The receiver's release run, the logic's flow included,
+       took 34 min on 8 cores, over the 30 min aim (``doc/failures.rst``).
    * - S1
      - At ss, 1.14 V and -40 C the thresholds rise about 0.1 V, so the overlap of the two input
        pairs shrinks and the preamp's gain can collapse at mid common mode. No locked corner

@@ -320,4 +320,14 @@ Slicer layout
    * - CI took 32 min 48 s on 8 cores, over its 30 min.
      - The lanes on the extracted slicers cost 1320 to 1440 CPU seconds each, against 1150 to
        1260 on the schematic, and they set the length of the receiver's run.
-     - Not mended. The lane bench is listed first so that it starts first.
+     - Not mended. Listing the lane bench first changed nothing, because signoff starts its runs
+       in the order of the specification's rows, not of the configuration's benches.
+   * - With the logic's flow added, the receiver's sign-off took 34 min on 8 cores (the release run
+       of commit e337397), 29 of them for the benches and 4.5 for the planted faults.
+     - The flow's rows come last in the specification, so signoff starts the flow only once the
+       offset bench's 36 runs and the model bench's nine are under way, about 18 minutes in. The
+       flow then outlasts the lanes, which take 21 minutes, by about 8 minutes, and the faults run
+       after everything.
+     - The flow's routing was cut from 58 to 36 CPU minutes, the preamp bench runs three times
+       faster (one AC sweep a step), and the model bench's runs yield to the lanes. CI stays
+       over its 30 minutes.

@@ -100,6 +100,10 @@ is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-i
 `signoff/pending`. CI (`.ci/run`) builds everything, runs the tests and runs `signoff run` on each
 configuration in `signoff/`.
 
+`signoff run signoff/pam4rx.toml --release` on commit e337397 ended in `SIGNOFF PASS`: all 19
+rows of the receiver are met, the three planted faults are caught, and `signoff/pending` holds no
+row. The run took 34 minutes on 8 cores (29 for the benches, 4.5 for the faults).
+
 | Configuration | What it judges |
 |---|---|
 | `signoff/pam4rx.toml` | the specification's locked rows (`signoff/pam4rx.limits.toml`, a copy of the lock), and the project's own rows on preamp peaking and the back end |
