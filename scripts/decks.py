@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from merge_fingers import lines_of
+
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["ip/slicer.sp", "ip/demux14.sp", "ip/pam4rx_front.sp", "ip/pam4rx_afe.sp"]
 SLICERS = ("hi", "mid", "lo")
@@ -205,19 +207,9 @@ def deck(corner, title, body, control, metered=False):
 
 # ground meters
 
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuit(text, name):
     """Header and body lines of the one definition of name in text, continuations joined."""
-    lines = joined_lines(text)
+    lines = lines_of(text)
     starts = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{name}\s", line, re.IGNORECASE)]
     if len(starts) != 1:
         raise ValueError(f"{len(starts)} definitions of {name}, not one")
