@@ -442,6 +442,11 @@ def channel_and_transmitter(corner, sources):
     return [*sources, "rtxp txp padp_far 50", "rtxn txn padn_far 50", "xchannel padp_far padn_far padp padn channel"]
 
 
+def transmitter(sources):
+    """The transmitter's sources on the pads through its 50 ohm, with no channel between."""
+    return [*sources, "rtxp txp padp 50", "rtxn txn padn 50"]
+
+
 def rising_edges(t, v, level):
     above = v > level
     index = np.nonzero(~above[:-1] & above[1:])[0]

@@ -10,6 +10,7 @@ import pam4
 LEVELS = (-3, -1, 1, 3)
 EYE_GROUPS = ((-3, -1), (-1, 1), (1, 3))
 PRBS7_PERIOD = pam4.prbs7_symbols(pam4.PERIOD)
+UNDECIDED = -1
 
 
 @dataclass(frozen=True)
@@ -108,8 +109,9 @@ def read_wrdata(path, names, scale="time"):
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
-def sample_logic(t, v, times, vdd):
-    """Logic level of v at each time, refusing anything between 30 % and 70 % of vdd."""
+def sample_logic(t, v, times, vdd, undecided_ok=False):
+    """Logic level of v at each time. A level between 30 % and 70 % of vdd is refused, or read as
+    UNDECIDED where undecided_ok is set."""
     t, v = _waveform(t, v)
     if not vdd > 0:
         raise ValueError(f"vdd must be positive, not {vdd}")
@@ -122,10 +124,11 @@ def sample_logic(t, v, times, vdd):
 
     values = np.interp(flat, t, v)
     undecided = (values > 0.3 * vdd) & (values < 0.7 * vdd)
-    if undecided.any():
+    if undecided.any() and not undecided_ok:
         first = int(np.argmax(undecided))
         raise ValueError(f"undecided level {values[first]:.3f} V at {flat[first] * 1e9:.4f} ns")
-    return (values >= 0.7 * vdd).astype(int).reshape(times.shape)
+    levels = np.where(undecided, UNDECIDED, (values >= 0.7 * vdd).astype(int))
+    return levels.reshape(times.shape)
 
 
 def symbols_from_outputs(bits):

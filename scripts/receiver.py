@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,7 @@ import measure  # noqa: E402
 import pam4  # noqa: E402
 import tx  # noqa: E402
 from decks import (CLOCK_DELAY, CPU, LATCHES, ROOT, SLICERS, Corner, channel_and_transmitter,  # noqa: E402
-                   deck, meters, node, receiver, rising_edges, simulate)
+                   deck, meters, node, receiver, rising_edges, simulate, transmitter)
 
 PORTS = {f"trim_{slicer}_{phase}": 6 for slicer, phase in LATCHES} | {f"thr_{slicer}": 8 for slicer in SLICERS}
 TRAINER = ROOT / "build" / "model" / "Vtrain_top"
@@ -28,13 +29,14 @@ FILL_SYMBOLS = 20
 # this at every corner; from 22 ns the slow corner compared symbol 19, inside the fill
 COMPARE_FROM = 24e-9
 EYE_MAX_DELAY = 8e-9
-# The lane has no mismatch, but the extracted latches trip 3 to 6 mV from zero at the preamp
+# The lane has no mismatch, but the extracted latches trip 3 to 7 mV from zero at the preamp
 # inputs before trim, from their layout's small imbalances. The ramp spans about 10 mV there each
-# way, at about 1 mV a decision, and reaches them after the channel's 4.3 ns.
-RAMP_SPAN = 0.055              # differential volts at the transmitter, each way
+# way, at about 0.94 mV a decision. It drives the pads without the channel, which a slow ramp
+# only attenuates and delays and which cost a third of each ramp's CPU time.
+RAMP_SPAN = 0.051              # differential volts at the transmitter, each way
 RAMP_START = 2e-9
 RAMP_TIME = 20e-9
-RAMP_STOP = RAMP_START + RAMP_TIME + 5e-9
+RAMP_STOP = RAMP_START + RAMP_TIME + 1.5e-9
 # Largest time step of the transistor runs; the solver's error control takes smaller ones through
 # the edges. At 10 ps the lane cost 1.3 to 1.6 times as much CPU, and its smallest eye came out
 # 1.1 mV larger at typical and 0.9 mV at slow, so 20 ps errs on the small side.
@@ -46,6 +48,10 @@ SOLVER = ".options klu"
 # is read just before the next edge of the same clock: at slow one was still at 0.35 V 0.7 ns after it.
 DECISION_WAIT = 0.95e-9
 DITHER_SAMPLES = 3            # decisions, about 2 mV of ramp at the preamp inputs
+# At ss, 1.14 V and -40 C a latch a fraction of a millivolt from its trip point can still sit
+# between the logic levels at the read. Such a decision is read as undecided and left out of the
+# split, and one or two may sit next to the trip point.
+UNDECIDED_MOST = 2
 
 # The model bench trains against offsets drawn with the budget's sigma; the lane bench against
 # the offsets of its own latches.
@@ -95,7 +101,7 @@ def twos_complement(value):
 
 def latch_trip_points(corner, ports, name):
     """Each latch's trip point at the preamp inputs under the given codes, from a slow differential ramp."""
-    body = channel_and_transmitter(corner, tx.ramp_sources(corner.vcm, -RAMP_SPAN, RAMP_SPAN, RAMP_START, RAMP_TIME))
+    body = transmitter(tx.ramp_sources(corner.vcm, -RAMP_SPAN, RAMP_SPAN, RAMP_START, RAMP_TIME))
     stop = RAMP_STOP
     body += receiver(corner, False)
     body += port_sources(corner, ports) + [SOLVER]
@@ -111,7 +117,8 @@ def latch_trip_points(corner, ports, name):
         clock = wave[node(False, "ck0" if phase == "e" else "ck180")]
         edges = rising_edges(t, clock, corner.vdd / 2)
         edges = edges[(edges > 3e-9) & (edges < t[-1] - 1e-9)]
-        decided = measure.sample_logic(t, wave[node(False, f"t_{slicer}_{phase}")], edges + DECISION_WAIT, corner.vdd)
+        decided = measure.sample_logic(t, wave[node(False, f"t_{slicer}_{phase}")], edges + DECISION_WAIT, corner.vdd,
+                                       undecided_ok=True)
         seen = np.interp(edges, t, differential)
         points.append(trip_point(seen, decided, f"{slicer} {phase}"))
     return points
@@ -120,23 +127,32 @@ def latch_trip_points(corner, ports, name):
 def trip_point(seen, decided, name):
     """Trip point of a rising ramp's decisions: the split between 0s and 1s that the fewest
     decisions contradict, midway between its two inputs. Near the trip point the input is well
-    under a millivolt, and a decision may dither; a contradicting decision more than
-    DITHER_SAMPLES from the split means the latch did not flip once, which fails."""
+    under a millivolt, and a decision may dither or stay undecided; a contradicting or undecided
+    decision more than DITHER_SAMPLES from the split means the latch did not flip once, which fails,
+    and so do more than UNDECIDED_MOST undecided ones."""
     seen, decided = np.asarray(seen, dtype=float), np.asarray(decided)
-    if seen.size != decided.size or not np.all(np.isin(decided, (0, 1))):
+    if seen.size != decided.size or not np.all(np.isin(decided, (0, 1, measure.UNDECIDED))):
         raise SystemExit(f"receiver: latch {name} has a garbled list of decisions")
-    if decided.all() or not decided.any():
+    ones, zeros, undecided = decided == 1, decided == 0, decided == measure.UNDECIDED
+    if not ones.any() or not zeros.any():
         raise SystemExit(f"receiver: latch {name} did not flip once inside the ramp")
+    if np.count_nonzero(undecided) > UNDECIDED_MOST:
+        raise SystemExit(f"receiver: latch {name} left {np.count_nonzero(undecided)} decisions undecided "
+                         f"{DECISION_WAIT * 1e9:.2f} ns after their edges, more than {UNDECIDED_MOST}")
     splits = np.arange(1, seen.size)
-    ones_before = np.cumsum(decided)[:-1]
-    zeros_after = np.cumsum((1 - decided)[::-1])[::-1][1:]
+    ones_before = np.cumsum(ones)[:-1]
+    zeros_after = np.cumsum(zeros[::-1])[::-1][1:]
     wrong = ones_before + zeros_after
     best = splits[wrong == wrong.min()]
     index = np.arange(seen.size)
     for split in best:
-        contradicting = index[(decided == 1) & (index < split) | (decided == 0) & (index >= split)]
+        contradicting = index[ones & (index < split) | zeros & (index >= split)]
         if contradicting.size and np.abs(contradicting - split + 0.5).max() > DITHER_SAMPLES:
             raise SystemExit(f"receiver: latch {name} did not flip once inside the ramp")
+        far = index[undecided & (np.abs(index - split + 0.5) > DITHER_SAMPLES)]
+        if far.size:
+            raise SystemExit(f"receiver: latch {name} was undecided at {seen[far[0]] * 1e3:.2f} mV, "
+                             f"{abs(far[0] - split + 0.5):.1f} decisions from its trip point")
     return float(np.mean([0.5 * (seen[split - 1] + seen[split]) for split in best]))
 
 
@@ -231,19 +247,34 @@ def first_symbol(sent, offset):
     raise SystemExit("receiver: the sent stream holds no whole PRBS7 period at the compared phase")
 
 
-def sampling_margins(edges, differences, sent, origin, ui, symbols, shifts=range(-2, 3)):
-    """Smallest signed preamp-output difference of each slicer at its latches' clock edges.
+@dataclass(frozen=True)
+class LatchEye:
+    height: float
+    margin: float
+    centre: float
+
+
+def latch_eyes(edges, differences, sent, origin, ui, symbols, shifts=range(-2, 3)):
+    """Eye of each slicer at its latch inputs, from the preamp output difference at its latches' clock edges.
 
     edges are the clock edges of both phases; differences[slicer] the preamp output difference at
     each edge. An edge decides the symbol that arrived at the preamp inputs (origin + k ui) before
     it; the preamp's delay may move that by a symbol, so the shift that best agrees with the middle
-    slicer's signs is taken. symbols lists the sent indices that count."""
+    slicer's signs is taken. symbols lists the sent indices that count. The height is the smallest
+    difference among the symbols that should decide 1 less the largest among those that should
+    decide 0, the margin the smallest signed difference, and the centre lies midway between the two
+    against the latch's zero."""
     edges = np.asarray(edges, dtype=float)
     sent = measure._levels(sent, "sent")
     symbols = np.asarray(symbols)
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("a clock edge is not a finite time")
     for slicer in SLICERS:
-        if np.asarray(differences[slicer]).shape != edges.shape:
-            raise ValueError(f"slicer {slicer} has {np.asarray(differences[slicer]).shape} differences for {edges.shape} edges")
+        values = np.asarray(differences[slicer], dtype=float)
+        if values.shape != edges.shape:
+            raise ValueError(f"slicer {slicer} has {values.shape} differences for {edges.shape} edges")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"slicer {slicer} has a difference that is not finite")
     base = np.floor((edges - origin) / ui).astype(int)
 
     def picked(shift):
@@ -259,15 +290,20 @@ def sampling_margins(edges, differences, sent, origin, ui, symbols, shifts=range
             continue
         wanted = np.where(sent[index[keep]] > SLICER_LEVEL["mid"], 1.0, -1.0)
         agreement.append(float(np.mean(np.sign(np.asarray(differences["mid"])[keep]) == wanted)))
-    if max(agreement) == -np.inf:
+    if not agreement or max(agreement) == -np.inf:
         raise ValueError("no clock edge falls on a compared symbol")
     shift = list(shifts)[int(np.argmax(agreement))]
     index, keep = picked(shift)
-    margins = {}
+    eyes = {}
     for slicer in SLICERS:
-        wanted = np.where(sent[index[keep]] > SLICER_LEVEL[slicer], 1.0, -1.0)
-        margins[slicer] = float(np.min(np.asarray(differences[slicer])[keep] * wanted))
-    return margins, shift, int(np.count_nonzero(keep))
+        values = np.asarray(differences[slicer], dtype=float)[keep]
+        high = sent[index[keep]] > SLICER_LEVEL[slicer]
+        if high.all() or not high.any():
+            raise ValueError(f"slicer {slicer} should decide {int(high[0])} on every compared symbol")
+        lowest_one, highest_zero = values[high].min(), values[~high].max()
+        eyes[slicer] = LatchEye(float(lowest_one - highest_zero), float(min(lowest_one, -highest_zero)),
+                                float((lowest_one + highest_zero) / 2))
+    return eyes, shift, int(np.count_nonzero(keep))
 
 
 # benches
@@ -333,8 +369,11 @@ def lane_bench(corner, parameters, offsets):
     latch_edges = latch_edges[latch_edges < t[-1]]
     differences = {slicer: np.interp(latch_edges, t, wave[node(True, f"xslice_{slicer}.sump")]
                                      - wave[node(True, f"xslice_{slicer}.sumn")]) for slicer in SLICERS}
-    margins, shift, edge_count = sampling_margins(latch_edges, differences, sent, opening.origin, pam4.UI,
-                                                  np.arange(first, first + pam4.PERIOD))
+    try:
+        eyes, shift, edge_count = latch_eyes(latch_edges, differences, sent, opening.origin, pam4.UI,
+                                             np.arange(first, first + pam4.PERIOD))
+    except ValueError as trouble:
+        raise SystemExit(f"receiver: eyes at the latch inputs: {trouble}")
     measure.plot_eye(corner.folder / "eye.png", t, differential, opening, f"preamp inputs, {corner.name}")
 
     model_error = abs(figures["model_eye_height_mv"] - opening.smallest_height * 1e3) / (opening.smallest_height * 1e3) * 100
@@ -351,7 +390,9 @@ def lane_bench(corner, parameters, offsets):
     for group, value in groups.items():
         print(f"energy_{group}_pj_per_bit = {value:.3f}")
     for slicer in SLICERS:
-        print(f"sampling_margin_{slicer}_mv = {margins[slicer] * 1e3:.2f}")
+        print(f"latch_eye_height_{slicer}_mv = {eyes[slicer].height * 1e3:.2f}")
+        print(f"latch_eye_centre_{slicer}_mv = {eyes[slicer].centre * 1e3:.2f}")
+        print(f"sampling_margin_{slicer}_mv = {eyes[slicer].margin * 1e3:.2f}")
         print(f"model_sampling_margin_{slicer}_mv = {figures[f'model_sampling_margin_{slicer}_mv']:.2f}")
     print(f"sampling_edges_compared = {edge_count}")
     print(f"train_us = {figures['train_us']:.2f}")
@@ -391,6 +432,8 @@ def main():
             offsets = pool.submit(latch_trip_points, corner, zero_ports(), "offsets")
             measured.result()
             lane_bench(corner, parameters, offsets.result())
+    for name, seconds in sorted(CPU.items()):
+        print(f"{name}_cpu_s = {seconds:.1f}")
     print(f"bench_cpu_s = {sum(CPU.values()):.0f}")
 
 

@@ -139,6 +139,16 @@ def test_logic_levels_on_edges():
         measure.sample_logic(t, v, [2.05e-9], 1.2)
 
 
+def test_logic_reads_an_undecided_level_when_asked():
+    t = np.array([0, 1e-9, 1.1e-9, 2e-9, 2.1e-9, 3e-9])
+    v = np.array([0, 0, 1.2, 1.2, 0, 0])
+    levels = measure.sample_logic(t, v, [0.5e-9, 1.04e-9, 1.5e-9, 2.05e-9, 2.5e-9], 1.2, undecided_ok=True)
+    assert list(levels) == [0, measure.UNDECIDED, 1, measure.UNDECIDED, 0]
+    assert list(measure.sample_logic(t, v, [1.03e-9, 1.07e-9], 1.2, undecided_ok=True)) == [0, 1]
+    with pytest.raises(ValueError):
+        measure.sample_logic(t, v, [3.1e-9], 1.2, undecided_ok=True)
+
+
 def test_logic_follows_vdd():
     t = np.array([0, 1e-9])
     v = np.array([0.5, 0.5])

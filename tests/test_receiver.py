@@ -74,6 +74,37 @@ def test_trip_point_of_a_dithering_flip_is_its_centre():
     assert receiver.trip_point(seen, decided, "x") == pytest.approx(-2.5e-3)
 
 
+def test_trip_point_passes_over_an_undecided_latch_at_its_flip():
+    seen = np.arange(-10, 11) * 1e-3
+    decided = (seen > 2.5e-3).astype(int)
+    decided[13] = receiver.measure.UNDECIDED   # 0 U 1 at 2 to 4 mV: the trip point is the undecided input
+    assert receiver.trip_point(seen, decided, "x") == pytest.approx(3e-3)
+    decided = (seen > -4.5e-3).astype(int)
+    decided[5] = receiver.measure.UNDECIDED    # the last 0, at -5 mV, left undecided
+    assert receiver.trip_point(seen, decided, "x") == pytest.approx(-5e-3)
+    decided[6] = receiver.measure.UNDECIDED    # and the first 1 as well
+    assert receiver.trip_point(seen, decided, "x") == pytest.approx(-4.5e-3)
+
+
+def _refused_undecided():
+    seen = np.arange(-10, 11) * 1e-3
+    flip = (seen > 0).astype(int)
+    far = flip.copy()
+    far[17] = receiver.measure.UNDECIDED       # 7 mV past the flip
+    many = flip.copy()
+    many[9:12] = receiver.measure.UNDECIDED    # three at the flip
+    alone = np.full(seen.size, receiver.measure.UNDECIDED)
+    alone[:9] = 0                              # never a 1
+    return {"far from the flip": (seen, far), "too many": (seen, many), "no 1 at all": (seen, alone)}
+
+
+@pytest.mark.parametrize("case", sorted(_refused_undecided()))
+def test_trip_point_refuses_undecided_latches(case):
+    seen, decided = _refused_undecided()[case]
+    with pytest.raises(SystemExit):
+        receiver.trip_point(seen, decided, "x")
+
+
 # where the compared symbols start
 
 def test_first_symbol_finds_the_sent_index():
@@ -192,7 +223,7 @@ def test_seeded_offsets_repeat_and_scale_with_sigma():
         receiver.seeded_offsets(float("nan"))
 
 
-# sampling margins at the latch edges
+# eyes at the latch inputs
 
 def margin_case():
     """Preamp outputs that follow the sent levels, read at edges 400 ps into each symbol."""
@@ -203,38 +234,107 @@ def margin_case():
     return edges, differences, sent, origin, ui
 
 
-def test_sampling_margins_of_clean_outputs():
+def eyes_of(edges, differences, sent, origin, ui):
+    return receiver.latch_eyes(edges, differences, sent, origin, ui, np.arange(10, 50))
+
+
+def test_latch_eyes_of_clean_outputs():
     edges, differences, sent, origin, ui = margin_case()
-    margins, shift, count = receiver.sampling_margins(edges, differences, sent, origin, ui, np.arange(10, 50))
+    eyes, shift, count = eyes_of(edges, differences, sent, origin, ui)
     assert shift == 0 and count == 40
-    assert margins["mid"] == pytest.approx(0.02)        # a +-1 symbol is one level from zero
-    assert margins["hi"] == pytest.approx(0.02)
-    assert margins["lo"] == pytest.approx(0.02)
+    for slicer in receiver.SLICERS:
+        # a symbol one level from the threshold on each side, 0.02 V each
+        assert eyes[slicer].height == pytest.approx(0.04)
+        assert eyes[slicer].margin == pytest.approx(0.02)
+        assert eyes[slicer].centre == pytest.approx(0, abs=1e-12)
 
 
-def test_sampling_margins_show_a_wrong_sign_as_negative():
+def test_latch_eyes_scale_and_move_with_the_outputs():
+    edges, differences, sent, origin, ui = margin_case()
+    differences["hi"] = 2 * differences["hi"]
+    differences["lo"] = differences["lo"] + 0.007     # threshold 7 mV under the eye's centre
+    eyes, _, _ = eyes_of(edges, differences, sent, origin, ui)
+    assert eyes["hi"].height == pytest.approx(0.08)
+    assert eyes["hi"].margin == pytest.approx(0.04)
+    assert eyes["lo"].height == pytest.approx(0.04)
+    assert eyes["lo"].centre == pytest.approx(0.007)
+    assert eyes["lo"].margin == pytest.approx(0.013)
+    assert eyes["mid"].height == pytest.approx(0.04)
+
+
+def test_latch_eyes_of_swapped_outputs_are_closed():
+    edges, differences, sent, origin, ui = margin_case()
+    differences["lo"] = -differences["lo"]
+    eyes, _, _ = eyes_of(edges, differences, sent, origin, ui)
+    # the worst 1 is a +3 at -0.1 V, the worst 0 a -3 at +0.02 V
+    assert eyes["lo"].height == pytest.approx(-0.12)
+    assert eyes["lo"].margin == pytest.approx(-0.1)
+    assert eyes["lo"].centre == pytest.approx(-0.04)
+    assert eyes["hi"].height == pytest.approx(0.04)
+
+
+def test_latch_eyes_show_a_wrong_sign_as_negative():
     edges, differences, sent, origin, ui = margin_case()
     index = 10 + int(np.flatnonzero(sent[10:50] == 3)[0])
     differences["hi"] = differences["hi"].copy()
     differences["hi"][index] = -0.005                  # a +3 read below the hi threshold
-    margins, _, _ = receiver.sampling_margins(edges, differences, sent, origin, ui, np.arange(10, 50))
-    assert margins["hi"] == pytest.approx(-0.005)
-    assert margins["mid"] == pytest.approx(0.02)
+    eyes, _, _ = eyes_of(edges, differences, sent, origin, ui)
+    assert eyes["hi"].margin == pytest.approx(-0.005)
+    assert eyes["hi"].height == pytest.approx(0.015)
+    assert eyes["hi"].centre == pytest.approx(-0.0125)
+    assert eyes["mid"].margin == pytest.approx(0.02)
 
 
-def test_sampling_margins_find_the_symbol_after_a_late_preamp():
+@pytest.mark.parametrize("order", ["early", "late"])
+def test_latch_eyes_pick_the_worst_in_either_order(order):
+    edges, differences, sent, origin, ui = margin_case()
+    tops = 10 + np.flatnonzero(sent[10:50] == 3)
+    ones = 10 + np.flatnonzero(sent[10:50] == 1)
+    first, second = (tops[0], tops[-1]) if order == "early" else (tops[-1], tops[0])
+    low, high = (ones[0], ones[-1]) if order == "early" else (ones[-1], ones[0])
+    differences["hi"] = differences["hi"].copy()
+    differences["hi"][first] = 0.011                   # the worst 1, the other one a little better
+    differences["hi"][second] = 0.015
+    differences["hi"][low] = -0.004                    # the worst 0, the other one a little better
+    differences["hi"][high] = -0.009
+    eyes, _, _ = eyes_of(edges, differences, sent, origin, ui)
+    assert eyes["hi"].height == pytest.approx(0.015)
+    assert eyes["hi"].margin == pytest.approx(0.004)
+    assert eyes["hi"].centre == pytest.approx(0.0035)
+
+
+def test_latch_eyes_find_the_symbol_after_a_late_preamp():
     edges, differences, sent, origin, ui = margin_case()
     late = edges + ui                                   # the same decisions one symbol later
-    margins, shift, _ = receiver.sampling_margins(late, differences, sent, origin, ui, np.arange(10, 50))
+    eyes, shift, _ = eyes_of(late, differences, sent, origin, ui)
     assert shift == -1
-    assert margins["mid"] == pytest.approx(0.02)
+    assert eyes["mid"].height == pytest.approx(0.04)
 
 
-def test_sampling_margins_refuse_mismatched_lengths():
+def test_latch_eyes_refuse_mismatched_lengths():
     edges, differences, sent, origin, ui = margin_case()
     differences["lo"] = differences["lo"][:-1]
     with pytest.raises(ValueError):
-        receiver.sampling_margins(edges, differences, sent, origin, ui, np.arange(10, 50))
+        eyes_of(edges, differences, sent, origin, ui)
+
+
+def test_latch_eyes_refuse_garbled_or_empty_input():
+    edges, differences, sent, origin, ui = margin_case()
+    garbled = dict(differences, mid=differences["mid"].copy())
+    garbled["mid"][20] = np.nan
+    with pytest.raises(ValueError):
+        eyes_of(edges, garbled, sent, origin, ui)
+    with pytest.raises(ValueError):
+        eyes_of(np.array([]), {slicer: np.array([]) for slicer in receiver.SLICERS}, sent, origin, ui)
+    wrong = sent.copy()
+    wrong[12] = 2
+    with pytest.raises(ValueError):
+        eyes_of(edges, differences, wrong, origin, ui)
+    # no +3 among the compared symbols leaves the hi slicer no 1 to decide
+    flat = np.where(sent == 3, 1, sent)
+    flat_differences = {slicer: 0.02 * (flat - receiver.SLICER_LEVEL[slicer]) for slicer in receiver.SLICERS}
+    with pytest.raises(ValueError):
+        eyes_of(edges, flat_differences, flat, origin, ui)
 
 
 # reach of a threshold DAC
