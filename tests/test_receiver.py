@@ -105,6 +105,31 @@ def test_trip_point_refuses_undecided_latches(case):
         receiver.trip_point(seen, decided, "x")
 
 
+class Stop(Exception):
+    pass
+
+
+def test_ramp_deck_drives_the_pads_without_the_channel(tmp_path, monkeypatch):
+    decks_seen = []
+
+    def caught(corner, name, text):
+        decks_seen.append(text)
+        raise Stop
+
+    monkeypatch.setattr(receiver, "simulate", caught)
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n")
+    header = tmp_path / "header.sp"
+    header.write_text("* header\n")
+    corner = SimpleNamespace(name="typical", vdd=1.2, vcm=0.6, header=header, netlist=netlist, folder=tmp_path)
+    with pytest.raises(Stop):
+        receiver.latch_trip_points(corner, receiver.zero_ports(), "offsets")
+    lines = decks_seen[0].splitlines()
+    assert not any(line.startswith("xchannel") for line in lines)
+    assert "rtxp txp padp 50" in lines and "rtxn txn padn 50" in lines
+    assert any(line.startswith("tran ") and float(line.split()[2]) == pytest.approx(23.5e-9) for line in lines)
+
+
 # where the compared symbols start
 
 def test_first_symbol_finds_the_sent_index():
