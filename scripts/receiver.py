@@ -31,8 +31,8 @@ COMPARE_FROM = 24e-9
 EYE_MAX_DELAY = 8e-9
 # The lane has no mismatch, but the extracted latches trip 3 to 7 mV from zero at the preamp
 # inputs before trim, from their layout's small imbalances. The ramp spans about 10 mV there each
-# way, at about 0.94 mV a decision. It drives the pads without the channel, which a slow ramp
-# only attenuates and delays and which cost a third of each ramp's CPU time.
+# way, at 0.94 to 1.03 mV a decision over the corners. It drives the pads without the channel,
+# which a slow ramp only attenuates and delays and which cost a quarter of each ramp's CPU time.
 RAMP_SPAN = 0.051              # differential volts at the transmitter, each way
 RAMP_START = 2e-9
 RAMP_TIME = 20e-9
@@ -48,9 +48,8 @@ SOLVER = ".options klu"
 # is read just before the next edge of the same clock: at slow one was still at 0.35 V 0.7 ns after it.
 DECISION_WAIT = 0.95e-9
 DITHER_SAMPLES = 3            # decisions, about 2 mV of ramp at the preamp inputs
-# At ss, 1.14 V and -40 C a latch a fraction of a millivolt from its trip point can still sit
-# between the logic levels at the read. Such a decision is read as undecided and left out of the
-# split, and one or two may sit next to the trip point.
+# At ss, 1.14 V and -40 C a latch at its trip point can still sit between the logic levels at
+# the read, and the next decision of that latch came out wrong once.
 UNDECIDED_MOST = 2
 
 # The model bench trains against offsets drawn with the budget's sigma; the lane bench against
@@ -127,9 +126,13 @@ def latch_trip_points(corner, ports, name):
 def trip_point(seen, decided, name):
     """Trip point of a rising ramp's decisions: the split between 0s and 1s that the fewest
     decisions contradict, midway between its two inputs. Near the trip point the input is well
-    under a millivolt, and a decision may dither or stay undecided; a contradicting or undecided
-    decision more than DITHER_SAMPLES from the split means the latch did not flip once, which fails,
-    and so do more than UNDECIDED_MOST undecided ones."""
+    under a millivolt, and a decision may dither; a contradicting decision more than
+    DITHER_SAMPLES from the split means the latch did not flip once, which fails.
+
+    A latch left undecided at the read had an input at its trip point, far closer than a ramp
+    step, so the mean input of the undecided decisions is taken instead, and the decision after
+    one may be wrong. They must lie within DITHER_SAMPLES of the split, and at most
+    UNDECIDED_MOST of them."""
     seen, decided = np.asarray(seen, dtype=float), np.asarray(decided)
     if seen.size != decided.size or not np.all(np.isin(decided, (0, 1, measure.UNDECIDED))):
         raise SystemExit(f"receiver: latch {name} has a garbled list of decisions")
@@ -153,6 +156,8 @@ def trip_point(seen, decided, name):
         if far.size:
             raise SystemExit(f"receiver: latch {name} was undecided at {seen[far[0]] * 1e3:.2f} mV, "
                              f"{abs(far[0] - split + 0.5):.1f} decisions from its trip point")
+    if undecided.any():
+        return float(seen[undecided].mean())
     return float(np.mean([0.5 * (seen[split - 1] + seen[split]) for split in best]))
 
 

@@ -86,6 +86,15 @@ def test_trip_point_passes_over_an_undecided_latch_at_its_flip():
     assert receiver.trip_point(seen, decided, "x") == pytest.approx(-4.5e-3)
 
 
+def test_trip_point_of_an_undecided_latch_is_its_input():
+    seen = np.array([0.30, 1.32, 2.35, 3.37, 4.40, 5.43, 6.45]) * 1e-3
+    decided = np.array([0, 0, 0, receiver.measure.UNDECIDED, 0, 1, 1])
+    # the 0 after the undecided decision puts the split at 4.91 mV
+    assert receiver.trip_point(seen, decided, "x") == pytest.approx(3.37e-3)
+    decided = np.array([0, 0, 0, 0, 1, 1, 1])
+    assert receiver.trip_point(seen, decided, "x") == pytest.approx(3.885e-3)
+
+
 def _refused_undecided():
     seen = np.arange(-10, 11) * 1e-3
     flip = (seen > 0).astype(int)
