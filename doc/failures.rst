@@ -287,11 +287,11 @@ Logic, model and benches
        against 0.987 mV at typical). A ramp now costs 23 to 30 CPU seconds. A trip point is only known to within half a step, and the
        readings moved by that much where the steps fell elsewhere. At ss, 1.14 V, -40 C and 0.2 V
        the offsets moved by 0.02 mV, and a ramp four times slower put every offset and residual
-       within 1.0 mV of both the old and the new readings. Training on the model then chose one
-       code more or less on a few trims and thresholds, which moved the mid slicer's sampling
-       margin by +2.3 mV at typical and -3.2 mV at ss, 1.14 V, -40 C and 0.2 V and the lo
-       slicer's by +3.1 mV at typical, with the same symbol errors (lane bench before and after,
-       ``signoff sim`` at those corners).
+       within 1.0 mV of both the old and the new readings. Offsets 0.03 mV apart were enough for
+       training on the model to choose one code more or less on a few trims and thresholds, which
+       moved single sampling margins by up to 3.4 mV either way, with the same symbol errors (lane
+       bench before and after at typical, and in the crossed configuration at slow_cold and
+       fast_hot with 0.2 and 1.0 V).
    * - With the four crossed lanes added, CI on 8 cores was expected to take about 40 min, against
        its 30 min.
      - The lanes add about 2,300 CPU seconds to the 6,300 that the other benches take when each
