@@ -299,8 +299,8 @@ Logic, model and benches
        against 547 s, the back end 117 to 122 s against 52 s, the flow about 2,160 s against
        760 s), because every configuration ran at -j 8 and each block run starts up to fourteen
        simulations at once, so the cores carried several runnable simulations each. Two to four
-       simulations on one core cost each 25 to 30 % more CPU time here, and the rest of the factor
-       comes with all eight cores busy.
+       simulations on one core cost each 25 to 30 % more CPU time here, and the rest of the factor,
+       not measured here, comes with all eight cores busy.
      - The lane bench's preamp rig runs on KLU and its ramps without the channel, about 60 CPU
        seconds less a lane (33 to 47 s in the rig, 16 to 24 s in the ramps). The receiver's
        configuration runs at -j 4 and the crossed one at -j 2, both at normal priority, and the
