@@ -308,6 +308,59 @@ Logic, model and benches
        faults then get one core each, and the trim fault's nine model runs go one after another
        at the end. A model of the run fitted to the last CI's length, flow start and lane time
        gives 30 to 35 min with these settings, against 40 to 42 min with the old ones.
+   * - With the settings above, CI was still expected to take 30 min or more, and part of that
+       rested on how signoff schedules, which had not been measured.
+     - A scratch copy of the receiver's configuration, each bench replaced by a command that
+       sleeps a tenth of its CPU time alone, showed how signoff 1.6c runs it. It starts the runs
+       in the order of the rows, lanes first and the flow after the 36 offset and nine model runs,
+       and each run holds one of its -j cores however many simulations or threads it starts. The
+       faults are planted only once every bench has ended, side by side, each rerun at -j divided
+       by the three faults. At -j 4 the flow started 84 s into 128 s of benches and the trim
+       fault's nine model runs went one after another (37 of the 42 s of faults). At -j 6 the
+       flow started at 57 s of 100 s and the model runs went two at a time, at -j 8 at 36 s of
+       79 s. A second cost came from the block runs. Two to four simulations on one core took 19
+       to 21 % more CPU time each (the offset deck at typical on the schematic blocks, 42.0 to 42.7
+       s against 35.3 s alone), and with eight cores busy and more work waiting a run took 13 to
+       28 % more (the lane's residual ramp at typical, slicers extracted, 36.0 to 40.9 s against
+       31.9 s).
+     - The receiver's configuration runs at -j 6, three quarters of the cores, at normal
+       priority, so its three lanes start first with three runs beside them and each fault's
+       rerun gets two cores. The crossed configuration runs its four lanes at once at nice 10,
+       with the slicer's configuration and the tests, and they take the cores that the receiver's
+       chain of offset and model runs, flow and faults leaves. The model and lane benches start
+       a simulation only while the kernel counts no more runnable tasks than cores, and two at
+       any time (``Starts`` in ``scripts/decks.py``), so they go wide only when cores are idle,
+       as at the end of CI. The model bench no longer lowers its own priority. The figures do not
+       change: the model bench at typical and 0.6 V wrote the same parameter file and trained to
+       the same codes with and without the limit.
+   * - Shorter runs of the offset bench moved its figures by more than its 0.2 mV resolution.
+     - Nine runs at typical on the schematic blocks (0.2, 0.6 and 1.0 V, samples 1 to 3, the deck
+       with signoff's header) took 82,584 solver iterations. A 100 ps largest step changed trims
+       by up to three codes and garbled one run.
+       Leaving out the pauses at services that read nothing took 13 % fewer iterations and
+       changed trims by up to two codes, and leaving them out only once the trims are set kept
+       every trim but moved residuals by up to 1.34 mV for 2.7 % fewer iterations. A latch's trip
+       point depends on the decisions before it, so any change to the time steps moves it by more
+       than the search resolves. A model of the residual search over the same trip points found
+       that the probe which serves both latches of a slicer best saves 0.3 probes in 6.7.
+     - The offset bench is left as it is.
+   * - Sweeping the trim table on fewer latch rigs saved CPU time but moved the table.
+     - On the schematic StrongARM at typical (latch inputs at 0.673 V) eight, four and two rigs
+       took 65.5, 51.1 and 42.6 CPU s. A code reached after a change of four or more bits read up to 0.45 mV off the same code
+       after a warm-up (code -24), and the error halved with each code after it, because three
+       to five settling cycles leave the segment node short of its new level. Eight rigs put
+       those changes at the rigs' starts. A warm-up of 20 cycles reads code 0 within 0.023 mV of
+       one of 60 cycles, and one of 10 within 0.052 mV.
+     - The rigs, their warm-up and their settling cycles are left as they are.
+   * - CI's length with these settings, before the run that measures it.
+     - A fluid model of the run takes each run's CPU time alone, its threads and phases, signoff's
+       order and -j, the kernel's shares by nice, and the two costs measured above. It gives
+       26 min for these settings (the receiver's chain ending at 25 min, the crossed lanes at 23
+       min) against 30 min for the last ones. The same model gives 24 min for the last green CI,
+       which took 31.5 min, so it may read up to 7 min short. If the shortfall is the 1.7 to 2.8
+       times CPU time noted above rather than idle cores, the model gives 32 to 36 min for these
+       settings and 35 to 40 min for the last ones. In each case these settings save 2.5 to 4 min.
+     - Open until CI is run with these settings.
 
 Slicer layout
 -------------

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -354,12 +355,64 @@ def meters():
     return found
 
 
+class Starts:
+    """Lets a bench's simulations start while the machine has an idle core, and a few at any time.
+
+    A model or lane bench has up to fourteen simulations ready at once. Started together beside
+    the other benches of a CI run they put two or more on every core, and each then took about a
+    fifth more CPU time, so the rest wait here for a free core. busy() counts the tasks running
+    or ready to run, this thread's own among them."""
+
+    def __init__(self, fewest=2, cores=None, busy=None, poll=0.2):
+        self.fewest = fewest
+        self.cores = cores or len(os.sched_getaffinity(0))
+        self.busy = busy or runnable_tasks
+        self.poll = poll
+        self.running = 0
+        self.changed = threading.Condition()
+
+    def take(self):
+        with self.changed:
+            while self.running >= self.fewest and self.busy() > self.cores:
+                self.changed.wait(self.poll)
+            self.running += 1
+
+    def give(self):
+        with self.changed:
+            if self.running <= 0:
+                raise RuntimeError("a simulation ended that never started")
+            self.running -= 1
+            self.changed.notify()
+
+
+def runnable_tasks(path="/proc/loadavg"):
+    """Tasks running or ready to run on the machine now, from the kernel's load line."""
+    fields = Path(path).read_text().split()
+    found = re.fullmatch(r"(\d+)/(\d+)", fields[3]) if len(fields) >= 5 else None
+    if not found:
+        raise RuntimeError(f"{path} holds no count of runnable tasks")
+    return int(found.group(1))
+
+
+STARTS = Starts()
+
+
+def start(argv, folder, **streams):
+    """An ngspice process, once STARTS lets it begin."""
+    STARTS.take()
+    try:
+        return subprocess.Popen(argv, cwd=folder, **streams)
+    except BaseException:
+        STARTS.give()
+        raise
+
+
 def simulate(corner, name, text):
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(text)
     with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
+        process = start(["ngspice", "-b", path.name], corner.folder, stdout=stream, stderr=subprocess.STDOUT)
         returncode = reap(process, name)
     output = log.read_text(errors="replace")
     trouble = [line for line in output.splitlines() if TROUBLE.match(line)]
@@ -370,7 +423,10 @@ def simulate(corner, name, text):
 
 def reap(process, name):
     """Wait for an ngspice run and book its own CPU time, which os.times() would mix across threads."""
-    _, status, usage = os.wait4(process.pid, 0)
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        STARTS.give()
     process.returncode = os.waitstatus_to_exitcode(status)
     CPU[name] = CPU.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     return process.returncode
@@ -387,8 +443,8 @@ class Session:
         self.log = open(corner.folder / f"{name}.log", "w")
         self.name = name
         self.count = 0
-        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=corner.folder, text=True, bufsize=1,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.process = start(["ngspice", "-p", path.name], corner.folder, text=True, bufsize=1,
+                             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
 
     def __call__(self, command):
         self.count += 1

@@ -1,6 +1,5 @@
 """Model and lane benches: block runs, training on the model, then the transistor lane on the trained codes."""
 
-import os
 import re
 import subprocess
 import sys
@@ -426,9 +425,6 @@ def main():
     parameters = corner.folder / "blocks.params"
 
     if sys.argv[1] == "model":
-        # Each model run starts a dozen short simulations at once; at a lower priority they leave
-        # the lanes' long decks, which set CI's length, a whole core each.
-        os.nice(5)
         blocks.measure_blocks(corner, corner.vcm, CLOCK_DELAY, parameters, "the model bench")
         model_bench(corner, parameters)
     else:

@@ -3,6 +3,8 @@
 import math
 import re
 import sys
+import threading
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -451,6 +453,84 @@ def test_session_answers_in_order_and_fails_on_an_error(tmp_path):
     with pytest.raises(SystemExit):
         session("alter vnone dc = 1")
     assert session.process.poll() is not None
+
+
+# simulations at once
+
+def overlap(starts, count, hold=0.05):
+    """Largest number of count simulations that held a start at once."""
+    lock, state = threading.Lock(), {"now": 0, "most": 0}
+
+    def one():
+        starts.take()
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        time.sleep(hold)
+        with lock:
+            state["now"] -= 1
+        starts.give()
+
+    threads = [threading.Thread(target=one) for _ in range(count)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(10)
+    assert not any(thread.is_alive() for thread in threads)
+    return state["most"]
+
+
+def test_starts_hold_all_but_the_fewest_on_a_busy_machine():
+    assert overlap(decks.Starts(fewest=2, cores=8, busy=lambda: 40, poll=0.01), 6) == 2
+
+
+def test_starts_let_every_simulation_run_on_an_idle_machine():
+    assert overlap(decks.Starts(fewest=2, cores=8, busy=lambda: 1, poll=0.01), 6, hold=0.3) == 6
+
+
+@pytest.mark.parametrize("busy, most", [(8, 5), (9, 2)])
+def test_starts_count_the_caller_among_the_busy(busy, most):
+    assert overlap(decks.Starts(fewest=2, cores=8, busy=lambda: busy, poll=0.01), 5, hold=0.3) == most
+
+
+def test_a_simulation_that_never_started_cannot_end():
+    with pytest.raises(RuntimeError):
+        decks.Starts(cores=8, busy=lambda: 1).give()
+
+
+def test_runnable_tasks_from_the_load_line(tmp_path):
+    path = tmp_path / "loadavg"
+    path.write_text("5.47 6.14 5.91 3/450 12345\n")
+    assert decks.runnable_tasks(path) == 3
+    path.write_text("0.10 0.20 0.30 12/301 999\n")
+    assert decks.runnable_tasks(path) == 12
+
+
+@pytest.mark.parametrize("text", ["5.47 6.14 5.91 three/450 12345\n", "5.47 6.14\n", ""])
+def test_runnable_tasks_refuse_a_garbled_load_line(tmp_path, text):
+    path = tmp_path / "loadavg"
+    path.write_text(text)
+    with pytest.raises(RuntimeError):
+        decks.runnable_tasks(path)
+
+
+def test_runnable_tasks_refuse_a_missing_load_line(tmp_path):
+    with pytest.raises(OSError):
+        decks.runnable_tasks(tmp_path / "loadavg")
+
+
+def test_a_failed_simulation_gives_its_start_back(tmp_path, monkeypatch):
+    starts = decks.Starts(fewest=1, cores=8, busy=lambda: 40, poll=0.01)
+    monkeypatch.setattr(decks, "STARTS", starts)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    corner = SimpleNamespace(folder=tmp_path)
+    for _ in range(2):
+        with pytest.raises(SystemExit):
+            decks.simulate(corner, "broken", "broken\nv1 in 0 dc 1\nr1 in nowhere\n.end\n")
+    assert starts.running == 0
+    assert "v(out)" in decks.simulate(corner, "divider", "divider\nv1 in 0 dc 1\nr1 in out 1k\nr2 out 0 1k\n"
+                                      ".control\nop\nprint v(out)\n.endc\n.end\n")
+    assert starts.running == 0
 
 
 # parameter files
