@@ -157,35 +157,128 @@ def draw(layout):
         ys = [top + 0.9 + 0.6 * k for k in range(tracks)]
         return ys, max(top + 2.6, ys[-1] + 0.9 if ys else 0.0)
 
+    # output current sources, psrc diode in the middle
+    y = 2.1
+    xmp25, xmp26 = twin("pmos", 1.2, y, 4, 0.25, 2)
+    xmp27 = mos("pmos", -Mos.width(0.25, 1) / 2, xmp25.top - 1, 1, 0.25, 1)
+    rail(cell, y, -HALF + 0.25, HALF - 0.25, "n")
+    spine_ties(cell, y, -HALF + SPINE / 2)
+    box(cell, "nwell", -HALF, y - 2.04, HALF, xmp25.top + 0.31)
+    for device in (xmp25, xmp26, xmp27):
+        device.down(device.sources, y - 0.8)
+    for device, side in ((xmp25, -1), (xmp26, 1)):
+        stack(cell, device.s[1], y + device.h / 2, 1, 3)
+        path(cell, "metal3", [(device.s[1], y + device.h / 2), (side * OUTPUT_X, y + device.h / 2)])
+        psrc_y = device.gate()
+    xmp27.gate()
+    xmp27.diode()
+
+    # xr5, folded into four segments so both of its ends sit under the pair
+    segment = 15.0
+    y_link = psrc_y + 0.9
+    for row, (left, right) in enumerate(((-1, 1), (-1, 1))):
+        y_row = y_link + 1.4 * row
+        for side in (left, right):
+            x = -0.6 - segment if side < 0 else 0.6
+            sg13.place(cell, sg13.device(layout, "rppd", w="0.5u", l=f"{segment:g}u", b="0"), x, y_row + 0.5, 270)
+    for x in (-0.88 - segment, 0.88 + segment):
+        box(cell, "metal1", x - 0.15, y_link + 0.02, x + 0.15, y_link + 1.88)
+    box(cell, "metal1", -0.47, y_link + 1.42, 0.47, y_link + 1.88)
+
+    # cross-coupled pair, its tails and the psrc sink
+    # Each gate crosses to the far output on Metal2, outp's a track higher, so both wires are
+    # the same length. The drains are the outer strips, next to the output columns.
+    y = y_link + 4.4
+    xmn9, xmn10 = twin("nmos", 0.3, y, 1.4, 0.13, 1)
+    dummies = twin("nmos", xmn10.x2 + 0.23, y, 1.4, 0.13, 1)
+    for dummy in dummies:
+        dummy.shorted(y - 0.8)
+    xmn29, xmn31 = twin("nmos", dummies[1].x2 + 0.6, y, 5.6, 0.5, 2)
+    xmn30_left, xmn30_right = twin("nmos", xmn31.x2 + 1.0, y, 3.6, 0.5, 1)
+    rail(cell, y, -HALF + 0.25, HALF - 0.25, "p")
+    spine_ties(cell, y, HALF - SPINE / 2)
+    for device, tail, side in ((xmn9, xmn29, -1), (xmn10, xmn31, 1)):
+        stack(cell, device.s[0], y + device.h / 2, 1, 3)
+        path(cell, "metal3", [(device.s[0], y + device.h / 2), (side * OUTPUT_X, y + device.h / 2)])
+        for strip in (device.s[1], tail.s[1]):
+            box(cell, "metal1", strip - 0.08, y - 0.45, strip + 0.08, y)
+        device.bar([1], y - 0.3, [tail.s[1]])
+        stack(cell, tail.s[1], y - 0.3, 1, 2)
+        link = side * 0.32
+        stack(cell, link, y - 0.3, 2, 3)
+        path(cell, "metal3", [(link, y - 0.3), (link, y_link + 0.25)])
+        stack(cell, link, y_link + 0.25, 1, 3)
+    for device, side, lift in ((xmn9, -1, 0.0), (xmn10, 1, 0.6)):
+        yc = device.gate()
+        x = device.g[0]
+        box(cell, "metal1", x - 0.08, yc, x + 0.08, yc + lift)
+        stack(cell, x, yc + lift, 1, 2)
+        path(cell, "metal2", [(x, yc + lift), (-side * OUTPUT_X, yc + lift)])
+        stack(cell, -side * OUTPUT_X, yc + lift, 2, 3)
+    top_tail = max(xmn29.top, xmn30_left.top)
+    for device in (xmn29, xmn31, xmn30_left, xmn30_right):
+        device.down(device.sources, y - 0.8)
+        tail_gate = device.gate(lift=top_tail - device.top)
+        stack(cell, device.g[0], tail_gate, 1, 2)
+    track(cell, tail_gate, [xmn30_left.g[0], xmn30_right.g[0]])
+    for device in (xmn30_left, xmn30_right):
+        x = device.s[1]
+        stack(cell, x, y + 0.3, 1, 3)
+        path(cell, "metal3", [(x, y + 0.3), (x, psrc_y)])
+        stack(cell, x, psrc_y, 1, 3)
+    box(cell, "metal1", xmn30_left.s[1] - 0.15, psrc_y - 0.15, xmn30_right.s[1] + 0.15, psrc_y + 0.15)
+    # nbias leaves low, away from outp's resistor
+    feed_x = (xmn29.x1 + xmn30_left.x2) / 2
+    drop(cell, feed_x, tail_gate, 2, y - 0.3)
+    y_cross = y
+
+    # xc1 over the pair, ptailp on its top plate and ptailn on its Metal5 plate
+    mim_x = -1.75
+    sg13.place(cell, sg13.device(layout, "cmim", w="3.5u", l="3.5u"), mim_x, y)
+    stack(cell, -3.05, y - 0.3, 2, 3)
+    sg13.via(cell, -3.05, y - 0.3, 3, 6)
+    box(cell, "topmetal1", -3.87, y - 1.12, mim_x + 3.01, y + 1.0)
+    stack(cell, 2.65, y - 0.3, 2, 3)
+    sg13.via(cell, 2.65, y - 0.3, 3, 5)
+    box(cell, "metal5", mim_x + 4.1, y - 0.6, 2.95, y)
+
     # load resistors
-    y_load = 0.6
+    y_load = tail_gate + 1.3
     load_x = 0.8
-    load_end = load_x + 5.2 + 0.28
-    load = sg13.device(layout, "rppd", w="0.5u", l="5.2u", b="0")
+    load_length = 8.3
+    load_end = load_x + load_length + 0.28
+    load = sg13.device(layout, "rppd", w="0.5u", l=f"{load_length:g}u", b="0")
     sg13.place(cell, load, -load_x, y_load, 90)
     sg13.place(cell, load, load_x, y_load + 0.5, 270)
     box(cell, "metal1", -load_x + 0.13, y_load + 0.02, load_x - 0.13, y_load + 0.48)
 
     # output row
-    y = 3.6
+    y = y_load + 3.0
     xmn8, xmn11 = twin("nmos", 0.3, y, 0.3, 0.4, 1)
     xmn4, xmn5 = twin("nmos", xmn11.x2 + 1.0, y, 4, 0.13, 2)
-    xmn6, xmn7 = twin("nmos", xmn5.x2 + 0.7, y, 1.7, 0.25, 2)
+    xmn6, xmn7 = twin("nmos", xmn5.x2 + 0.7, y, 1.2, 0.25, 2)
     xmn19, xmn20 = twin("nmos", xmn7.x2 + 1.3, y, 0.5, 0.18, 1)
     xmn17, xmn18 = twin("nmos", xmn20.x2 + 1.3, y, 18.2, 0.25, 5)
     xmn21 = mos("nmos", xmn17.x1 - 1.3 - Mos.width(0.18, 1), y, 1, 0.18, 1)
     xmn22 = mos("nmos", xmn21.x1 - 1.0 - Mos.width(0.5, 1), y, 3.6, 0.5, 1)
     xmn26 = mos("nmos", xmn18.x2 + 1.3, y, 0.62, 0.13, 1, True)
     xmn27 = mos("nmos", xmn26.x2 + 1.0, y, 2, 0.25, 1, True)
+    xmn23 = mos("nmos", xmn22.x1 - 0.6 - Mos.width(0.5, 2), y, 7.2, 0.5, 2)
+    xmn28 = mos("nmos", xmn23.x1 - 0.6 - Mos.width(0.5, 2), y, 7.2, 0.5, 2)
+    xmn25 = mos("nmos", xmn27.x2 + 1.3, y, 3.6, 0.5, 1, True)
+    xmn24 = mos("nmos", xmn25.x2 + 1.3, y, 7.2, 0.5, 2, True)
     rail(cell, y, -HALF + 0.25, HALF - 0.25, "p")
     spine_ties(cell, y, HALF - SPINE / 2)
-    out_a, y_b = next_row(y + xmn17.h, 6)
+    top_a = max(device.top for device in (xmn4, xmn6, xmn17, xmn22, xmn23, xmn25, xmn27, xmn28))
+    out_a, y_b = next_row(top_a, 6)
     t_out, t_boost, t_cmdiode, t_cmtail, t_vcmctrl, t_vboost = out_a
 
     for device in (xmn8, xmn11, xmn6, xmn7, xmn17, xmn18):
         device.down(device.sources, y - 0.8)
-    for device in (xmn22, xmn27):
+    for device in (xmn22, xmn27, xmn25):
         device.down([0], y - 0.8)
+    for device in (xmn23, xmn28, xmn24):
+        device.down(device.sources, y - 0.8)
     yc_diode = xmn8.gate()
     xmn11.gate()
     xmn8.diode()
@@ -193,19 +286,24 @@ def draw(layout):
     box(cell, "metal1", xmn8.g[0], yc_diode - 0.15, xmn11.g[0], yc_diode + 0.15)
 
     # loadc
+    # The track sits just clear of the diodes' via stack, whatever the mirror's height.
     yc = xmn6.gate()
     xmn7.gate()
+    y_loadc = max(yc, yc_diode + 0.55)
     for x in (xmn6.g[0], xmn7.g[0]):
-        stack(cell, x, yc, 1, 2)
-    path(cell, "metal2", [(xmn6.g[0], yc), (xmn7.g[0], yc)])
-    drop(cell, 0, y_load + 0.25, 1, yc)
+        box(cell, "metal1", x - 0.08, yc, x + 0.08, y_loadc)
+        stack(cell, x, y_loadc, 1, 2)
+    path(cell, "metal2", [(xmn6.g[0], y_loadc), (xmn7.g[0], y_loadc)])
+    drop(cell, 0, y_load + 0.25, 1, y_loadc)
     stack(cell, 0, yc_diode, 1, 3)
 
     # outp, outn and the boost nodes
+    # The drain bar takes whichever side of the loadc track xmn4's strips leave room for.
+    y_drain = y_loadc + 0.55 if y_loadc + 0.7 <= xmn4.top else y_loadc - 0.55
     for device, sink, sense, side in ((xmn4, xmn6, xmn19, -1), (xmn5, xmn7, xmn20, 1)):
         column = side * OUTPUT_X
-        device.bar([1], y + 1.7, [device.inner(0.35)])
-        drop(cell, device.inner(0.35), y + 1.7, 2, t_out)
+        device.bar([1], y_drain, [device.inner(0.35)])
+        drop(cell, device.inner(0.35), y_drain, 2, t_out)
         drop(cell, sense.g[0], sense.gate(), 1, t_out)
         stack(cell, side * load_end, y_load + 0.25, 1, 2)
         path(cell, "metal2", [(side * load_end, y_load + 0.25), (column, y_load + 0.25)])
@@ -252,6 +350,10 @@ def draw(layout):
     track(cell, t_vcmctrl, [xmn21.inner(0.35), xmn18.g[2]])
     vcmref_gate = (xmn21.g[0], xmn21.gate())
     nbias_gate = (xmn22.g[0], xmn22.gate())
+    xmn23.gate()
+    xmn28.gate()
+    xmn23.diode()
+    box(cell, "metal1", xmn28.g[0], nbias_gate[1] - 0.15, xmn22.g[0], nbias_gate[1] + 0.15)
 
     # vboost bias diodes
     drop(cell, xmn26.g[0], xmn26.gate(), 1, t_vboost)
@@ -264,25 +366,24 @@ def draw(layout):
 
     # NMOS pair with its tail and the folding cascodes
     y = y_b
-    xmn2 = mos("nmos", -Mos.width(0.18, 2) / 2, y, 7, 0.18, 2)
+    xmn2 = mos("nmos", -Mos.width(0.2, 2) / 2, y, 6.6, 0.2, 2)
     xmp6, xmp7 = twin("pmos", FOLD_X + 0.8, y, 8, 0.18, 2)
-    xmn1_left, xmn1_right = twin("nmos", xmp7.outer(1.49), y, 60, 0.5, 15)
-    xmn28 = mos("nmos", xmn1_left.x1 - 1.3 - Mos.width(0.5, 2), y, 7.2, 0.5, 2)
-    xmn23 = mos("nmos", xmn28.x1 - 0.6 - Mos.width(0.5, 2), y, 7.2, 0.5, 2)
-    xmn24 = mos("nmos", xmn1_right.x2 + 1.3, y, 7.2, 0.5, 2, True)
-    xmn25 = mos("nmos", xmn24.x2 + 1.3, y, 3.6, 0.5, 1, True)
+    # xmn1's 41 fingers are split 20 and 21, each 4.025 um wide so the halves merge in LVS.
+    tail_x = xmp7.outer(1.49)
+    xmn1_left = mos("nmos", -tail_x - Mos.width(0.5, 20), y, 20 * 4.025, 0.5, 20)
+    xmn1_right = mos("nmos", tail_x, y, 21 * 4.025, 0.5, 21, True)
     rail(cell, y, -HALF + 0.25, HALF - 0.25, "p")
     spine_ties(cell, y, HALF - SPINE / 2)
-    for dummy in twin("nmos", -xmn2.x1 + 0.23, y, 3.5, 0.18, 1):
+    for dummy in twin("nmos", -xmn2.x1 + 0.23, y, 3.3, 0.2, 1):
         dummy.shorted(y - 0.8)
-    out_b, y_d = next_row(y + xmn1_left.h, 4)
+    out_b, y_d = next_row(max(xmn1_left.top, xmp6.top), 4)
     t_nbias, t_vcasc, t_vref, t_switched = out_b
 
     # tailn
     for device in (xmn1_left, xmn1_right):
         device.down(device.sources, y - 0.8)
         device.bar(device.drains, y + 1.0)
-    xmn2.bar([1], y + 1.0, [xmn1_left.s[-1], xmn1_right.s[-1]])
+    xmn2.bar([1], y + 1.0, [device.s[device.drains[-1]] for device in (xmn1_left, xmn1_right)])
 
     # inn, inp down from the top edge
     inputs = {}
@@ -316,39 +417,34 @@ def draw(layout):
 
     # switched, nbias, vref and vcasc
     for device in (xmn1_left, xmn1_right):
-        drop(cell, device.g[7], device.gate(), 1, t_switched)
-    for device in (xmn28, xmn23, xmn24):
-        device.down(device.sources, y - 0.8)
-    xmn25.down([0], y - 0.8)
-    yc = xmn28.gate()
-    xmn23.gate()
-    xmn23.diode()
-    box(cell, "metal1", xmn23.g[0], yc - 0.15, xmn28.g[-1], yc + 0.15)
-    drop(cell, xmn23.g[0], yc, 1, t_nbias)
+        drop(cell, device.g[len(device.g) // 2], device.gate(), 1, t_switched)
+    nbias_x = HALF - SPINE - 0.6
+    yc = xmn25.gate()
     xmn24.gate()
-    xmn25.gate()
-    box(cell, "metal1", xmn24.g[-1], yc - 0.15, xmn25.g[0], yc + 0.15)
+    box(cell, "metal1", xmn25.g[0], yc - 0.15, xmn24.g[-1], yc + 0.15)
     drop(cell, xmn25.g[0], yc, 1, t_nbias)
     stack(cell, nbias_gate[0], nbias_gate[1], 1, 3)
-    path(cell, "metal3", [nbias_gate, (nbias_gate[0], t_nbias)])
+    path(cell, "metal3", [(nbias_gate[0], y_cross - 0.3), (nbias_gate[0], t_nbias)])
+    stack(cell, nbias_gate[0], y_cross - 0.3, 2, 3)
+    track(cell, y_cross - 0.3, [nbias_gate[0], feed_x])
     stack(cell, nbias_gate[0], t_nbias, 2, 3)
-    track(cell, t_nbias, [xmn23.g[0], xmn25.g[0]])
-    xmn28.bar(xmn28.drains, y + 1.8, [xmn28.inner(0.35)])
-    drop(cell, xmn28.inner(0.35), y + 1.8, 2, t_vref)
-    xmn24.bar(xmn24.drains, y + 1.8, [xmn24.inner(0.35)])
-    pfold_riser = (xmn24.inner(0.35), y + 1.8)
-    xmn25.bar([1], y + 1.8, [xmn25.outer(0.35)])
-    drop(cell, xmn25.outer(0.35), y + 1.8, 2, t_vcasc)
+    track(cell, t_nbias, [nbias_gate[0], nbias_x])
+    xmn28.bar(xmn28.drains, xmn28.y + 1.8, [xmn28.inner(0.35)])
+    drop(cell, xmn28.inner(0.35), xmn28.y + 1.8, 2, t_vref)
+    xmn24.bar(xmn24.drains, xmn24.y + 1.8, [xmn24.outer(0.35)])
+    pfold_riser = (xmn24.outer(0.35), xmn24.y + 1.8)
+    xmn25.bar([1], xmn25.y + 1.8, [xmn25.outer(0.35)])
+    drop(cell, xmn25.outer(0.35), xmn25.y + 1.8, 2, t_vcasc)
     track(cell, t_vcasc, [xmp6.g[0], xmp7.g[0], xmn25.outer(0.35)])
 
     # PMOS pair, current switch and bias diodes
     y = y_d
-    xmp4 = mos("pmos", -Mos.width(0.13, 4) / 2, y, 7.8, 0.13, 4)
+    xmp4 = mos("pmos", -Mos.width(0.13, 4) / 2, y, 8.2, 0.13, 4)
     xmp10_left, xmp10_right = twin("pmos", BOOST_X + 1.0, y, 60, 0.35, 15)
     # The vdd wells at the ends of this row keep 1.8 um from the tailp well.
     island = xmp10_right.x2 + 0.31 + 1.8 + 0.44
     xmp24 = mos("pmos", -island - Mos.width(0.35, 5), y, 20, 0.35, 5)
-    xmp22 = mos("pmos", xmp24.x1 - 0.7 - Mos.width(1, 1), y, 0.35, 1, 1)
+    xmp22 = mos("pmos", xmp24.x1 - 0.7 - Mos.width(1, 1), y, 1, 1, 1)
     xmp23 = mos("pmos", island, y, 5.95, 0.5, 2, True)
     xmp17 = mos("pmos", xmp23.x2 + 0.7, y, 1, 0.5, 1, True)
     xmp18 = mos("pmos", xmp17.x2 + 0.7, y, 1, 0.5, 1, True)
@@ -357,7 +453,7 @@ def draw(layout):
     rail(cell, y, -HALF + 0.25, xmp24.x2, "n")
     rail(cell, y, xmp23.x1, HALF - 0.25, "n")
     spine_ties(cell, y, -HALF + SPINE / 2)
-    for dummy in twin("pmos", -xmp4.x1 + 0.22, y, 1.95, 0.13, 1):
+    for dummy in twin("pmos", -xmp4.x1 + 0.22, y, 2.05, 0.13, 1):
         dummy.shorted(y - 0.8)
     for x1, x2 in ((-HALF, xmp24.x2 + 0.31), (xmp10_left.x1 - 0.31, xmp10_right.x2 + 0.31),
                    (xmp23.x1 - 0.31, HALF)):
@@ -399,7 +495,7 @@ def draw(layout):
         drop(cell, device.inner(0.35), y + 2.0, 2, t_switched)
         drop(cell, device.g[5], device.gate(), 1, t_vref)
     switched_columns = [(device.inner(0.35), y + 2.0) for device in (xmp10_left, xmp10_right)]
-    track(cell, t_switched, [xmn1_left.g[7], xmn1_right.g[7]])
+    track(cell, t_switched, [xmn1_left.g[10], xmn1_right.g[10]])
     xmp24.down(xmp24.sources, y - 0.8)
     drop(cell, xmp24.g[2], xmp24.gate(), 1, t_vref)
     xmp24.diode()
@@ -430,12 +526,13 @@ def draw(layout):
     drop(cell, pfold_riser[0], pfold_riser[1], 2, t_pfold)
 
     # folding current sources
-    # xmp12, xmp11 and xmp13 share one PCell, four fingers each, left to right.
+    # xmp12, xmp11 and xmp13 left to right, the outer two mirrored
     y = y_e
-    xmp11 = mos("pmos", -Mos.width(0.5, 12) / 2, y, 45, 0.5, 12)
-    xmp15, xmp16 = twin("pmos", xmp11.x2 + 1.3, y, 2.5, 0.5, 1)
-    xmp2, xmp3 = twin("pmos", xmp16.x2 + 0.9, y, 18.6, 0.5, 5)
-    xmp21 = mos("pmos", xmp2.x1 - 1.3 - Mos.width(0.5, 1), y, 2.4, 0.5, 1)
+    xmp11 = mos("pmos", -Mos.width(0.25, 8) / 2, y, 18, 0.25, 8)
+    xmp12, xmp13 = twin("pmos", -xmp11.x1 + 0.7, y, 18, 0.25, 8)
+    xmp15, xmp16 = twin("pmos", xmp13.x2 + 1.3, y, 2.5, 0.5, 1)
+    xmp2, xmp3 = twin("pmos", xmp16.x2 + 0.9, y, 9.6, 0.25, 4)
+    xmp21 = mos("pmos", xmp2.x1 - 1.3 - Mos.width(0.25, 2), y, 2.4, 0.25, 2)
     xmp14 = mos("pmos", xmp3.x2 + 1.3, y, 2.5, 0.5, 1, True)
     xmp19 = mos("pmos", xmp21.x1 - 1.3 - Mos.width(0.5, 5), y, 17, 0.5, 5)
     xmp20 = mos("pmos", xmp14.x2 + 1.3, y, 17, 0.5, 5, True)
@@ -443,77 +540,86 @@ def draw(layout):
     spine_ties(cell, y, -HALF + SPINE / 2)
     # The right-hand vdd rail of the row below has no spine of its own, so it is strapped up here.
     box(cell, "metal1", HALF - 1.25, y_d - 1.8, HALF - 0.75, y - 0.8)
-    out_e, y_g = next_row(y + xmp11.h, 3)
+    top_e = max(device.top for device in (xmp11, xmp2, xmp19))
+    out_e, y_g = next_row(top_e, 3)
     t_pfoldcomp, t_pboostcomp, t_ibias = out_e
 
-    for device in (xmp11, xmp15, xmp16, xmp2, xmp3, xmp21, xmp14, xmp19, xmp20):
+    for device in (xmp11, xmp12, xmp13, xmp15, xmp16, xmp2, xmp3, xmp21, xmp14, xmp19, xmp20):
         device.down(device.sources, y - 0.8)
-    drop(cell, xmp11.g[3], xmp11.gate(), 1, t_pfoldcomp)
-    xmp11.diode([5, 7])
-    for device, strips, column in ((xmp2, [1, 3], -FOLD_X), (xmp3, [9, 11], FOLD_X)):
-        device.bar(device.drains, y + 1.8, [xmp11.s[strips[0]]])
-        xmp11.bar(strips, y + 1.8, [column])
+    yc = xmp11.gate()
+    xmp12.gate()
+    xmp13.gate()
+    box(cell, "metal1", xmp12.g[0], yc - 0.15, xmp13.g[0], yc + 0.15)
+    drop(cell, xmp11.g[len(xmp11.g) // 2], yc, 1, t_pfoldcomp)
+    xmp11.diode()
+    for source, device, column in ((xmp12, xmp2, -FOLD_X), (xmp13, xmp3, FOLD_X)):
+        device.bar(device.drains, y + 1.8, [source.s[1]])
+        source.bar(source.drains, y + 1.8, [column])
         stack(cell, column, y + 1.8, 2, 3)
         path(cell, "metal3", [(column, fold_y), (column, y + 1.8)])
-        drop(cell, device.g[2], device.gate(), 1, t_pfold)
+        drop(cell, device.g[1], device.gate(), 1, t_pfold)
     for device, column in ((xmp15, -BOOST_X), (xmp16, BOOST_X)):
         device.bar([1], y + 0.6, [device.inner(0.35)])
         drop(cell, device.inner(0.35), y + 0.6, 2, t_boost_top)
         track(cell, t_boost_top, [column, device.inner(0.35)])
         drop(cell, device.g[0], device.gate(), 1, t_pboostcomp)
+    track(cell, t_pboostcomp, [xmp15.g[0], xmp14.g[0]])
     drop(cell, xmp21.g[0], xmp21.gate(), 1, t_pfold)
     xmp21.diode()
     track(cell, t_pfold, [xmp21.g[0], pfold_riser[0]])
     drop(cell, xmp14.g[0], xmp14.gate(), 1, t_pboostcomp)
     xmp14.diode()
-    drop(cell, xmp19.g[2], xmp19.gate(), 1, t_ibias)
+    drop(cell, xmp19.g[-1], xmp19.gate(), 1, t_ibias)
     xmp19.diode()
     yc = xmp20.gate()
-    drop(cell, xmp20.g[2], yc, 1, t_ibias)
     stack(cell, ibias_column[0], yc, 1, 3)
-    path(cell, "metal3", [ibias_column, (ibias_column[0], yc)])
-    nbias_x = xmn25.g[0]
+    box(cell, "metal1", xmp20.g[2], yc - 0.15, ibias_column[0], yc + 0.15)
+    path(cell, "metal3", [ibias_column, (ibias_column[0], t_ibias)])
+    stack(cell, ibias_column[0], t_ibias, 2, 3)
     xmp20.bar(xmp20.drains, y + 1.7, [nbias_x])
     drop(cell, nbias_x, y + 1.7, 2, t_nbias)
 
     # tail of the PMOS pair
     y = y_g
-    xmp1 = mos("pmos", -Mos.width(0.5, 54) / 2, y, 212, 0.5, 54)
+    xmp1 = mos("pmos", -Mos.width(0.5, 58) / 2, y, 231, 0.5, 58)
     rail(cell, y, -HALF + 0.25, HALF - 0.25, "n")
     spine_ties(cell, y, -HALF + SPINE / 2)
     box(cell, "nwell", -HALF, y_e - 2.04, HALF, y + xmp1.h + 0.31)
     xmp1.down(xmp1.sources, y - 0.8)
     xmp1.bar(xmp1.drains, y + 2.0)
-    # Tracks run over the rails, so tailp is taken down to a source strip of xmp10 instead.
+    # Tracks run over the rails, so tailp is taken down to a source strip of xmp10 instead, the
+    # innermost one, whose riser passes over xmp12 and xmp13 where row e has no risers of its own.
     for device in (xmp10_left, xmp10_right):
-        x = device.s[8]
+        x = device.s[device.sources[-1]]
         stack(cell, x, y + 2.0, 2, 3)
         path(cell, "metal3", [(x, y + 2.0), (x, y_d + 1.0)])
         stack(cell, x, y_d + 1.0, 1, 3)
-    ibias_x = -HALF + SPINE + 0.7
-    drop(cell, xmp1.g[0], xmp1.gate(), 1, t_ibias)
+    ibias_x = xmp1.g[0]
+    drop(cell, ibias_x, xmp1.gate(), 1, t_ibias)
     stack(cell, ibias_x, t_ibias, 2, 3)
-    track(cell, t_ibias, [ibias_x, xmp20.g[2]])
+    track(cell, t_ibias, [ibias_x, ibias_column[0]])
     ports["ibias"] = [box(cell, "metal3", ibias_x - 0.3, t_ibias - 0.3, ibias_x + 0.3, t_ibias + 0.3)]
     _, y_c = next_row(y + xmp1.h, 0)
 
     # switched-current mirrors
     y = y_c
     xmn14 = mos("nmos", -Mos.width(0.5, 23) / 2, y, 90, 0.5, 23)
-    xmn15, xmn16 = twin("nmos", xmn14.x2 + 1.3, y, 45, 0.5, 12)
+    xmn15 = mos("nmos", xmn14.x1 - 1.3 - Mos.width(0.5, 16), y, 62, 0.5, 16)
+    xmn16 = mos("nmos", xmn14.x2 + 1.3, y, 45, 0.5, 12, True)
     rail(cell, y, -HALF + 0.25, HALF - 0.25, "p")
     spine_ties(cell, y, HALF - SPINE / 2)
-    yc = xmn14.gate()
+    top_c = max(xmn14.top, xmn15.top)
+    yc = xmn14.gate(lift=top_c - xmn14.top)
     for device in (xmn14, xmn15, xmn16):
         device.down(device.sources, y - 0.8)
-    for device, t_comp in ((xmn15, t_pfoldcomp), (xmn16, t_pboostcomp)):
-        device.gate(lift=xmn14.h - device.h)
-        device.bar(device.drains, y + 1.8, [device.inner(0.35)])
-        drop(cell, device.inner(0.35), y + 1.8, 2, t_comp)
+    # pboostcomp lands on xmp14's own gate riser
+    for device, t_comp, x in ((xmn15, t_pfoldcomp, xmn15.inner(0.35)), (xmn16, t_pboostcomp, xmp14.g[0])):
+        device.gate(lift=top_c - device.top)
+        device.bar(device.drains, y + 1.8, [x])
+        drop(cell, x, y + 1.8, 2, t_comp)
     xmn14.diode()
     box(cell, "metal1", xmn15.g[0], yc - 0.15, xmn16.g[0], yc + 0.15)
-    track(cell, t_pfoldcomp, [xmn15.inner(0.35), xmp11.g[3]])
-    track(cell, t_pboostcomp, [xmp15.g[0], xmp14.g[0]])
+    track(cell, t_pfoldcomp, [xmn15.inner(0.35), xmp11.g[len(xmp11.g) // 2]])
     for x, y_drain in switched_columns:
         stack(cell, x, yc, 1, 3)
         path(cell, "metal3", [(x, y_drain), (x, yc)])
