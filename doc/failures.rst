@@ -389,3 +389,52 @@ Slicer layout
      - The flow's routing was cut from 58 to 36 CPU minutes, the preamp bench runs three times
        faster (one AC sweep a step), and the model bench's runs yield to the lanes. CI stays
        over its 30 minutes.
+   * - LVS of the preamp found outp and outn shorted once the cross-coupled pair was placed beside
+       xmn4 in the output row.
+     - The pair's gate risers crossed the Metal1 bar that joins the vboost gates of xmn4 and xmn5.
+     - The pair, its tails, xr5 and xc1 have rows of their own under the load resistors, where only
+       the output columns pass, and the output current sources a row below them.
+   * - The preamp's own extraction gave outn 0.29 fF more than outp.
+     - outn's cross wire, the lower of the two, ran 0.23 um above the bar joining the pair's
+       sources.
+     - The sources are joined under the active, clear of both cross wires.
+   * - Row b ran past the supply spines when xmn1 grew to 41 fingers, and LVS then split xmn1 in
+       two.
+     - The bias mirrors beside xmn1 no longer fitted. Its halves of 20 and 21 fingers, drawn at
+       80.49 and 84.51 um, got fingers of different widths, and the NMOS pair's tail bar reached
+       the left half's last strip, which with 20 fingers is a source.
+     - xmn23, xmn24, xmn25 and xmn28 moved to the ends of the output row beside xmn22, which shares
+       their gate. Both halves are drawn at 4.025 um a finger, and the tail bar reaches the last
+       drain strip.
+   * - LVS merged tailp with boostp and pboostcomp, inn with pfoldcomp, vref with vcasc and ibias
+       with vcmref as rows were resized.
+     - Risers cross several rows at places set by their own row's devices. A tailp riser met
+       xmp15's drain riser, xmp11's gate riser met the inn column, xmn28's riser met xmp22's and
+       xmp19's met the vcmref column. DRC cannot see two nets merged on one layer.
+     - tailp comes down on xmp10's innermost source strip, over xmp12 and xmp13, xmp11's riser is
+       on its middle finger on the centre line, xmn28's in the gap beside xmn23 and xmp19's on its
+       innermost finger. LVS is run after every resize.
+   * - Via spacing errors where two risers of one net landed 0.2 to 0.4 um apart on a track
+       (xmp1's gate beside the ibias port, xmn16's drain beside xmp14's gate), and Metal2 spacing
+       errors at the loadc and nbias tracks.
+     - Tracks were placed over a single device's top, and the loadc track followed xmn6's gate
+       height, which came within 0.3 um of the diodes' via stack.
+     - Each riser lands on the other's. A row's tracks start over its highest device, the loadc
+       track sits 0.55 um over the diodes' stack, and xmn4's drain bar takes the free side of it.
+   * - LVS of the preamp found foldn open and xmp20's gate off ibias when row e's devices shrank,
+       and later ptailp and ptailn wired differently.
+     - xmp3's drain bar stopped at xmp13's outer edge, short of its first drain strip, and the
+       ibias column from xmp23 landed beyond xmp20's gate row. xc1's plates were swapped: the
+       schematic names the top plate first.
+     - The bars reach the first drain strip, a strap joins xmp20's gate to the column, and ptailp
+       is on xc1's top plate.
+   * - On the extracted slicer's latch bench at slow and vcm = 1.0 the even latch did not resolve
+       the falling 20 mV step. The receiver's latch bench, on the merged extraction, gave 487 ps.
+     - The even latch samples 250 ps after the input changes, and the sum lines carry 23.4 fF
+       each, 27.7 fF counting their coupling to each other twice, where the preamp was sized for
+       12 fF. Each StrongARM's input wiring holds 4.8 fF of it, 1.2 fF of that between inp and
+       inn, and the preamp's own 8.4 fF. In the extracted deck, 88 % of the sum-line capacitance
+       gave 496 ps, and removing only the coupling between the lines gave 463 ps.
+     - Not mended. Output wires were taken off the load resistors and the output tracks given a
+       free track beside them (9.7 to 8.4 fF in the preamp). Sum lines on Metal5 reaching into the
+       latches saved only 0.6 fF.

@@ -176,11 +176,10 @@ def draw(layout):
     # xr5, folded into four segments so both of its ends sit under the pair
     segment = 15.0
     y_link = psrc_y + 0.9
-    for row, (left, right) in enumerate(((-1, 1), (-1, 1))):
-        y_row = y_link + 1.4 * row
-        for side in (left, right):
-            x = -0.6 - segment if side < 0 else 0.6
-            sg13.place(cell, sg13.device(layout, "rppd", w="0.5u", l=f"{segment:g}u", b="0"), x, y_row + 0.5, 270)
+    link = sg13.device(layout, "rppd", w="0.5u", l=f"{segment:g}u", b="0")
+    for row in range(2):
+        for x in (-0.6 - segment, 0.6):
+            sg13.place(cell, link, x, y_link + 1.4 * row + 0.5, 270)
     for x in (-0.88 - segment, 0.88 + segment):
         box(cell, "metal1", x - 0.15, y_link + 0.02, x + 0.15, y_link + 1.88)
     box(cell, "metal1", -0.47, y_link + 1.42, 0.47, y_link + 1.88)
@@ -204,10 +203,12 @@ def draw(layout):
             box(cell, "metal1", strip - 0.08, y - 0.45, strip + 0.08, y)
         device.bar([1], y - 0.3, [tail.s[1]])
         stack(cell, tail.s[1], y - 0.3, 1, 2)
-        link = side * 0.32
-        stack(cell, link, y - 0.3, 2, 3)
-        path(cell, "metal3", [(link, y - 0.3), (link, y_link + 0.25)])
-        stack(cell, link, y_link + 0.25, 1, 3)
+        # xr5's end is brought out between its rows to the tail, away from the output column.
+        end = side * 0.32
+        box(cell, "metal1", end - 0.08, y_link + 0.25, end + 0.08, y_link + 0.95)
+        path(cell, "metal1", [(end, y_link + 0.95), (tail.s[1], y_link + 0.95)])
+        stack(cell, tail.s[1], y_link + 0.95, 1, 2)
+        path(cell, "metal2", [(tail.s[1], y_link + 0.95), (tail.s[1], y - 0.3)])
     for device, side, lift in ((xmn9, -1, 0.0), (xmn10, 1, 0.6)):
         yc = device.gate()
         x = device.g[0]
@@ -227,7 +228,7 @@ def draw(layout):
         path(cell, "metal3", [(x, y + 0.3), (x, psrc_y)])
         stack(cell, x, psrc_y, 1, 3)
     box(cell, "metal1", xmn30_left.s[1] - 0.15, psrc_y - 0.15, xmn30_right.s[1] + 0.15, psrc_y + 0.15)
-    # nbias leaves low, away from outp's resistor
+    # nbias comes in under the row, clear of the resistors
     feed_x = (xmn29.x1 + xmn30_left.x2) / 2
     drop(cell, feed_x, tail_gate, 2, y - 0.3)
     y_cross = y
@@ -243,14 +244,19 @@ def draw(layout):
     box(cell, "metal5", mim_x + 4.1, y - 0.6, 2.95, y)
 
     # load resistors
+    # The outputs take the inner ends, under their columns, and loadc is brought back from the
+    # outer ends underneath, so no output wire runs along a resistor.
     y_load = tail_gate + 1.3
-    load_x = 0.8
     load_length = 8.3
+    load_x = OUTPUT_X + 0.28
     load_end = load_x + load_length + 0.28
     load = sg13.device(layout, "rppd", w="0.5u", l=f"{load_length:g}u", b="0")
     sg13.place(cell, load, -load_x, y_load, 90)
     sg13.place(cell, load, load_x, y_load + 0.5, 270)
-    box(cell, "metal1", -load_x + 0.13, y_load + 0.02, load_x - 0.13, y_load + 0.48)
+    y_tap = y_load - 0.45
+    for x in (-load_end, load_end):
+        box(cell, "metal1", x - 0.15, y_tap - 0.15, x + 0.15, y_load + 0.3)
+    box(cell, "metal1", -load_end - 0.15, y_tap - 0.15, load_end + 0.15, y_tap + 0.15)
 
     # output row
     y = y_load + 3.0
@@ -270,8 +276,9 @@ def draw(layout):
     rail(cell, y, -HALF + 0.25, HALF - 0.25, "p")
     spine_ties(cell, y, HALF - SPINE / 2)
     top_a = max(device.top for device in (xmn4, xmn6, xmn17, xmn22, xmn23, xmn25, xmn27, xmn28))
-    out_a, y_b = next_row(top_a, 6)
-    t_out, t_boost, t_cmdiode, t_cmtail, t_vcmctrl, t_vboost = out_a
+    # The second track is left free, so the boost tracks keep off the output tracks.
+    out_a, y_b = next_row(top_a, 7)
+    t_out, t_boost, t_cmdiode, t_cmtail, t_vcmctrl, t_vboost = out_a[:1] + out_a[2:]
 
     for device in (xmn8, xmn11, xmn6, xmn7, xmn17, xmn18):
         device.down(device.sources, y - 0.8)
@@ -294,7 +301,7 @@ def draw(layout):
         box(cell, "metal1", x - 0.08, yc, x + 0.08, y_loadc)
         stack(cell, x, y_loadc, 1, 2)
     path(cell, "metal2", [(xmn6.g[0], y_loadc), (xmn7.g[0], y_loadc)])
-    drop(cell, 0, y_load + 0.25, 1, y_loadc)
+    drop(cell, 0, y_tap, 1, y_loadc)
     stack(cell, 0, yc_diode, 1, 3)
 
     # outp, outn and the boost nodes
@@ -305,8 +312,7 @@ def draw(layout):
         device.bar([1], y_drain, [device.inner(0.35)])
         drop(cell, device.inner(0.35), y_drain, 2, t_out)
         drop(cell, sense.g[0], sense.gate(), 1, t_out)
-        stack(cell, side * load_end, y_load + 0.25, 1, 2)
-        path(cell, "metal2", [(side * load_end, y_load + 0.25), (column, y_load + 0.25)])
+        stack(cell, column, y_load + 0.25, 1, 3)
         drop(cell, column, y_load + 0.25, 2, t_out)
         path(cell, "metal3", [(column, 0.3), (column, y_load + 0.25)])
         track(cell, t_out, [column, sense.g[0]])
@@ -417,7 +423,7 @@ def draw(layout):
 
     # switched, nbias, vref and vcasc
     for device in (xmn1_left, xmn1_right):
-        drop(cell, device.g[len(device.g) // 2], device.gate(), 1, t_switched)
+        drop(cell, device.g[10], device.gate(), 1, t_switched)
     nbias_x = HALF - SPINE - 0.6
     yc = xmn25.gate()
     xmn24.gate()
