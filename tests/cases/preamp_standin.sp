@@ -18,4 +18,11 @@ ln ln outn 0.633n
 cp outp vss 10p
 cn outn vss 10p
 
+* a small cross-coupled pair, whose loop gain on the RLC's low impedance is near 0
+xmn9 outp outn ptailp vss sg13_lv_nmos w=0.3u l=2u ng=1
+xmn10 outn outp ptailn vss sg13_lv_nmos w=0.3u l=2u ng=1
+
+vtailp ptailp vss 0
+vtailn ptailn vss 0
+
 .ends preamp
