@@ -169,6 +169,13 @@ echo "peaking_db = $&peaking_db"
 
 let loop_gain = vecmax(const.loop)
 echo "loop_gain = $&loop_gain"
+* At A >= 1 the balanced point is unstable and there are three DC solutions near it; Newton
+* may follow the unstable one through a sweep and show no hysteresis at all, so a latched
+* pair fails here rather than in the sweep.
+if loop_gain >= 1
+  echo "ERROR: the cross-coupled pair is latched: its return ratio reaches $&loop_gain, at or above 1"
+  quit 1
+end
 
 * Hysteresis, DAC at code 0: the input where the output difference first changes sign,
 * sweeping up and then down in 50 uV steps

@@ -46,18 +46,18 @@ xmp16 boostn pboostcomp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 $ matches xmp15
 * folding branch
 xmp21 pfold pfold vdd vdd sg13_lv_pmos w=2.4u l=0.25u ng=2 $ 20 uA at the folding sources' density
 xmn24 pfold nbias vss vss sg13_lv_nmos w=7.2u l=0.5u ng=2 $ 20 uA
-xmp2 foldp pfold vdd vdd sg13_lv_pmos w=9.6u l=0.25u ng=4 $ 63 to 90 uA at a low saturation voltage; more current here loads foldp, so xmp25 feeds the outputs instead
-xmp3 foldn pfold vdd vdd sg13_lv_pmos w=9.6u l=0.25u ng=4 $ matches xmp2
-xmp6 outp vcasc foldp foldp sg13_lv_pmos w=8u l=0.18u ng=2 $ 48 to 90 uA at about 0.65 V of Vsg at slow; narrower needs more Vsg and pushes foldp further into the sources' triode region
-xmp7 outn vcasc foldn foldn sg13_lv_pmos w=8u l=0.18u ng=2 $ matches xmp6
+xmp2 foldp pfold vdd vdd sg13_lv_pmos w=14.4u l=0.25u ng=6 $ 105 to 153 uA, so xmp6 still carries current when the DAC sets an outer threshold
+xmp3 foldn pfold vdd vdd sg13_lv_pmos w=14.4u l=0.25u ng=6 $ matches xmp2
+xmp6 outp vcasc foldp foldp sg13_lv_pmos w=16u l=0.18u ng=4 $ 89 to 162 uA; at half this width foldp moved with the signal and the folding sources, in triode at 1.14 V, took a third of the NMOS pair's current
+xmp7 outn vcasc foldn foldn sg13_lv_pmos w=16u l=0.18u ng=4 $ matches xmp6
 xmn25 vcasc nbias vss vss sg13_lv_nmos w=3.6u l=0.5u ng=1 $ 10 uA
-xmp22 vcasc vcasc vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ long, holds foldp about 0.24 V under vdd
+xmp22 vcasc vcasc vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 $ long, holds foldp about 0.2 V under vdd
 
 * summing and gain boost
-xmn4 outp vboost boostp vss sg13_lv_nmos w=4u l=0.13u ng=2 $ 30 to 70 uA; this current sets how far the DAC can pull the PMOS path
+xmn4 outp vboost boostp vss sg13_lv_nmos w=4u l=0.13u ng=2 $ 68 to 138 uA; this current sets how far the DAC can pull the PMOS path
 xmn5 outn vboost boostn vss sg13_lv_nmos w=4u l=0.13u ng=2 $ matches xmn4
 xmp23 vboost ibias vdd vdd sg13_lv_pmos w=5.95u l=0.5u ng=2 $ 7 uA
-xmn26 vboost vboost vboostlow vss sg13_lv_nmos w=0.62u l=0.13u ng=1 $ copy of xmn4 at its current density
+xmn26 vboost vboost vboostlow vss sg13_lv_nmos w=0.36u l=0.13u ng=1 $ near xmn4's current density
 xmn27 vboostlow vboostlow vss vss sg13_lv_nmos w=2u l=0.25u ng=1 $ puts the boost nodes 0.22 to 0.33 V under the outputs, so xmn4 and xmn6 stay saturated
 
 * Output current sources. They carry most of the DAC's standing current into the
@@ -70,8 +70,8 @@ xmn30 psrc nbias vss vss sg13_lv_nmos w=7.2u l=0.5u ng=2 $ 20 uA
 * Load. A resistor from each output to a centre tap sets the gain, and the diodes and
 * the mirror xmn6, xmn7 hang on the centre tap, where the differential signal cancels,
 * so they act on the common mode alone.
-xr1 outp loadc vss rppd w=0.5u l=8.3u b=0 m=1 $ 4.35 kohm; with the cross-coupled pair the output pole sits at 0.77 to 1.12 GHz
-xr2 outn loadc vss rppd w=0.5u l=8.3u b=0 m=1 $ matches xr1
+xr1 outp loadc vss rppd w=0.5u l=3.7u b=0 m=1 $ 2.0 kohm; output pole near 1 GHz at slow, where the model's eye at the latches is widest
+xr2 outn loadc vss rppd w=0.5u l=3.7u b=0 m=1 $ matches xr1
 xmn8 loadc loadc vss vss sg13_lv_nmos w=0.3u l=0.4u ng=1 $ 6 to 18 uA through each resistor, which leaves xmn4 enough current for the DAC's top codes
 xmn11 loadc loadc vss vss sg13_lv_nmos w=0.3u l=0.4u ng=1 $ matches xmn8
 xmn6 boostp loadc vss vss sg13_lv_nmos w=1.2u l=0.25u ng=2 $ 22 to 62 uA, so the loop's sinks need less width
@@ -79,9 +79,9 @@ xmn7 boostn loadc vss vss sg13_lv_nmos w=1.2u l=0.25u ng=2 $ matches xmn6
 
 * Cross-coupled pair (mn9, mn10 of the paper). Each half has its own tail, and xr5 with
 * xc1 joins the sources. At low frequency xr5 degenerates the pair, so the loop gain
-* stays at 0.17 to 0.25 and no hysteresis can arise. Above about 0.3 GHz xc1 shorts the
-* sources, the full negative conductance appears, and it cancels part of the output
-* capacitance near 1 GHz without raising the DC gain or peaking the response.
+* stays at 0.08 to 0.14 and no hysteresis can arise. Above about 0.3 GHz xc1 shorts the
+* sources, and the pair's negative conductance takes off part of the load's, which lifts
+* the gain near 1 GHz without raising it at DC or peaking the response.
 xmn9 outp outn ptailp vss sg13_lv_nmos w=1.4u l=0.13u ng=1 $ loop gain 0.50 to 0.64 with the sources shorted, under 0.7 at every corner
 xmn10 outn outp ptailn vss sg13_lv_nmos w=1.4u l=0.13u ng=1 $ matches xmn9
 xmn29 ptailp nbias vss vss sg13_lv_nmos w=5.6u l=0.5u ng=2 $ 8 to 14 uA
@@ -92,8 +92,8 @@ xc1 ptailp ptailn cap_cmim w=3.5u l=3.5u $ 19 fF, zero with xr5 near 0.28 GHz; l
 * Output common mode. The sinks carry the PMOS pair's standing current with xmn6 and
 * xmn7. Their gates are driven by a common-mode loop that holds the outputs near 0.57
 * of vdd for the StrongARM's NMOS inputs.
-xmn17 boostp vcmctrl vss vss sg13_lv_nmos w=18.2u l=0.25u ng=5 $ 45 to 160 uA as the common mode moves
-xmn18 boostn vcmctrl vss vss sg13_lv_nmos w=18.2u l=0.25u ng=5 $ matches xmn17
+xmn17 boostp vcmctrl vss vss sg13_lv_nmos w=21.8u l=0.25u ng=6 $ 83 to 210 uA as the common mode moves
+xmn18 boostn vcmctrl vss vss sg13_lv_nmos w=21.8u l=0.25u ng=6 $ matches xmn17
 xr3 vdd vcmref vss rppd w=0.5u l=82.4u b=0 m=1 $ 43 kohm
 xr4 vcmref vss vss rppd w=0.5u l=109.2u b=0 m=1 $ 57 kohm
 xmn19 cmdiode outp cmtail vss sg13_lv_nmos w=0.5u l=0.18u ng=1 $ senses the outputs directly; a resistive sense would load them
