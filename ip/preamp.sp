@@ -12,7 +12,7 @@ xmp20 nbias ibias vdd vdd sg13_lv_pmos w=17u l=0.5u ng=5 $ 20 uA into the NMOS r
 xmn23 nbias nbias vss vss sg13_lv_nmos w=7.2u l=0.5u ng=2 $ 0.36 um per uA, the density of every NMOS mirror below
 
 * PMOS input pair and its tail
-xmp1 tailp ibias vdd vdd sg13_lv_pmos w=231u l=0.5u ng=58 $ 240 to 280 uA, enough to hold the PMOS end of the range above 3 dB at slow
+xmp1 tailp ibias vdd vdd sg13_lv_pmos w=231u l=0.5u ng=58 $ 240 to 280 uA, the most the gain at the low end of the range repays
 xmp4 boostp inn tailp tailp sg13_lv_pmos w=4.1u l=0.13u ng=2 $ shortest length for the most gm per fF; with xmn2 the input stays under 15 fF at fast
 xmp5 boostn inp tailp tailp sg13_lv_pmos w=4.1u l=0.13u ng=2 $ matches xmp4
 
@@ -82,7 +82,7 @@ xmn7 boostn loadc vss vss sg13_lv_nmos w=1.2u l=0.25u ng=2 $ matches xmn6
 * stays at 0.08 to 0.14 and no hysteresis can arise. Above about 0.3 GHz xc1 shorts the
 * sources, and the pair's negative conductance takes off part of the load's, which lifts
 * the gain near 1 GHz without raising it at DC or peaking the response.
-xmn9 outp outn ptailp vss sg13_lv_nmos w=1.4u l=0.13u ng=1 $ loop gain 0.50 to 0.64 with the sources shorted, under 0.7 at every corner
+xmn9 outp outn ptailp vss sg13_lv_nmos w=1.4u l=0.13u ng=1 $ loop gain 0.25 to 0.29 with the sources shorted
 xmn10 outn outp ptailn vss sg13_lv_nmos w=1.4u l=0.13u ng=1 $ matches xmn9
 xmn29 ptailp nbias vss vss sg13_lv_nmos w=5.6u l=0.5u ng=2 $ 8 to 14 uA
 xmn31 ptailn nbias vss vss sg13_lv_nmos w=5.6u l=0.5u ng=2 $ matches xmn29
