@@ -124,7 +124,7 @@ MIM capacitors need Metal5 and TopMetal1 inside the latch.
 =============== =============== ========== ============ ===========================================
 Block           Size (um)       Area (um2) Wiring (fF)  Matching
 =============== =============== ========== ============ ===========================================
-preamp          55.2 x 53.8     2,967      324          PMOS pair common-centroid, NMOS pair
+preamp          55.2 x 68.4     3,778      385          PMOS pair common-centroid, NMOS pair
                                                         interdigitated, both with dummies; loads
                                                         and mirrors in mirrored pairs
 thr_dac         48.5 x 59.0     2,864      468          279 units in 18 rows, common-centroid by
@@ -133,7 +133,7 @@ sa_latch        37.7 x 182.4    6,867      540          the two halves mirror im
                                                         steering pairs side by side, ladders
                                                         mirrored, attenuator bars interleaved
 sr_latch        5.3 x 3.4       18         4.8          the two halves mirror images
-slicer          152.7 x 182.4   27,848     1,922        (the whole, with its own wiring)
+slicer          152.7 x 182.4   27,848     1,980        (the whole, with its own wiring)
 =============== =============== ========== ============ ===========================================
 
 Areas and wiring are the figures of ``signoff run signoff/slicer.toml`` (``slicer.area_um2`` and

@@ -488,6 +488,13 @@ Slicer layout
        12 fF. Each StrongARM's input wiring holds 4.8 fF of it, 1.2 fF of that between inp and
        inn, and the preamp's own 8.4 fF. In the extracted deck, 88 % of the sum-line capacitance
        gave 496 ps, and removing only the coupling between the lines gave 463 ps.
-     - Not mended. Output wires were taken off the load resistors and the output tracks given a
-       free track beside them (9.7 to 8.4 fF in the preamp). Sum lines on Metal5 reaching into the
-       latches saved only 0.6 fF.
+     - Not mended in the layout. Output wires were taken off the load resistors and the output
+       tracks given a free track beside them (9.7 to 8.4 fF in the preamp). Sum lines on Metal5
+       reaching into the latches saved only 0.6 fF. The preamp's later 2.0 kohm load and wider
+       folding branch settle the lines in time. The slicer redrawn for them carries 24.5 fF on each
+       line, 4.2 fF of it between the two, and its latch bench in ``signoff run
+       signoff/slicer.toml`` (Magic's extraction) gave 450 ps at slow and vcm = 1.0.
+   * - DRC found a Metal2 space of 0.17 um (M2.b) at xmn26 when it narrowed from 0.62 to 0.36 um.
+     - With the source's via in the middle of the shorter strip, its Metal2 pad came too close to
+       the vboost stack on the gate contact just above.
+     - The via sits 0.1 um above the foot of the strip.

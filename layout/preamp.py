@@ -247,7 +247,7 @@ def draw(layout):
     # The outputs take the inner ends, under their columns, and loadc is brought back from the
     # outer ends underneath, so no output wire runs along a resistor.
     y_load = tail_gate + 1.3
-    load_length = 8.3
+    load_length = 3.7
     load_x = OUTPUT_X + 0.28
     load_end = load_x + load_length + 0.28
     load = sg13.device(layout, "rppd", w="0.5u", l=f"{load_length:g}u", b="0")
@@ -264,10 +264,10 @@ def draw(layout):
     xmn4, xmn5 = twin("nmos", xmn11.x2 + 1.0, y, 4, 0.13, 2)
     xmn6, xmn7 = twin("nmos", xmn5.x2 + 0.7, y, 1.2, 0.25, 2)
     xmn19, xmn20 = twin("nmos", xmn7.x2 + 1.3, y, 0.5, 0.18, 1)
-    xmn17, xmn18 = twin("nmos", xmn20.x2 + 1.3, y, 18.2, 0.25, 5)
+    xmn17, xmn18 = twin("nmos", xmn20.x2 + 1.3, y, 21.8, 0.25, 6)
     xmn21 = mos("nmos", xmn17.x1 - 1.3 - Mos.width(0.18, 1), y, 1, 0.18, 1)
     xmn22 = mos("nmos", xmn21.x1 - 1.0 - Mos.width(0.5, 1), y, 3.6, 0.5, 1)
-    xmn26 = mos("nmos", xmn18.x2 + 1.3, y, 0.62, 0.13, 1, True)
+    xmn26 = mos("nmos", xmn18.x2 + 1.3, y, 0.36, 0.13, 1, True)
     xmn27 = mos("nmos", xmn26.x2 + 1.0, y, 2, 0.25, 1, True)
     xmn23 = mos("nmos", xmn22.x1 - 0.6 - Mos.width(0.5, 2), y, 7.2, 0.5, 2)
     xmn28 = mos("nmos", xmn23.x1 - 0.6 - Mos.width(0.5, 2), y, 7.2, 0.5, 2)
@@ -364,8 +364,10 @@ def draw(layout):
     # vboost bias diodes
     drop(cell, xmn26.g[0], xmn26.gate(), 1, t_vboost)
     xmn26.diode()
-    xmn26.bar([0], y + 0.31, [xmn26.outer(0.35)])
-    drop(cell, xmn26.outer(0.35), y + 0.31, 2, t_out)
+    # At 0.36 um the source's via sits at the foot of the strip, clear of the vboost stack on
+    # the gate contact.
+    xmn26.bar([0], y + 0.1, [xmn26.outer(0.35)])
+    drop(cell, xmn26.outer(0.35), y + 0.1, 2, t_out)
     drop(cell, xmn27.g[0], xmn27.gate(), 1, t_out)
     xmn27.diode()
     track(cell, t_out, [xmn26.outer(0.35), xmn27.g[0]])
@@ -373,7 +375,7 @@ def draw(layout):
     # NMOS pair with its tail and the folding cascodes
     y = y_b
     xmn2 = mos("nmos", -Mos.width(0.2, 2) / 2, y, 6.6, 0.2, 2)
-    xmp6, xmp7 = twin("pmos", FOLD_X + 0.8, y, 8, 0.18, 2)
+    xmp6, xmp7 = twin("pmos", FOLD_X + 0.8, y, 16, 0.18, 4)
     # xmn1's 41 fingers are split 20 and 21, each 4.025 um wide so the halves merge in LVS.
     tail_x = xmp7.outer(1.49)
     xmn1_left = mos("nmos", -tail_x - Mos.width(0.5, 20), y, 20 * 4.025, 0.5, 20)
@@ -410,15 +412,17 @@ def draw(layout):
         box(cell, "metal1", device.outer(0.75), y - 0.55, device.s[0], y)
         well_x = (device.outer(0.99), device.inner(0.31))
         box(cell, "nwell", min(well_x), y - 0.5, max(well_x), device.top + 0.31)
-        inner_source = device.s[2]
+        inner_source = device.s[-1]
         xmn2.bar([strip], y + 2.8, [inner_source])
         stack(cell, inner_source, y + 2.8, 1, 2)
         stack(cell, column, y + 2.8, 2, 3)
-        stack(cell, device.s[1], y + 1.8, 1, 3)
-        path(cell, "metal3", [(device.s[1], y + 1.8), (device.s[1], t_out)])
-        stack(cell, device.s[1], t_out, 2, 3)
-    track(cell, t_out, [xmp6.s[1], -OUTPUT_X])
-    track(cell, t_out, [xmp7.s[1], OUTPUT_X])
+        drain = device.s[-2]
+        device.bar(device.drains, y + 1.8)
+        stack(cell, drain, y + 1.8, 2, 3)
+        path(cell, "metal3", [(drain, y + 1.8), (drain, t_out)])
+        stack(cell, drain, t_out, 2, 3)
+    track(cell, t_out, [xmp6.s[-2], -OUTPUT_X])
+    track(cell, t_out, [xmp7.s[-2], OUTPUT_X])
     fold_y = y + 2.8
 
     # switched, nbias, vref and vcasc
@@ -450,7 +454,7 @@ def draw(layout):
     # The vdd wells at the ends of this row keep 1.8 um from the tailp well.
     island = xmp10_right.x2 + 0.31 + 1.8 + 0.44
     xmp24 = mos("pmos", -island - Mos.width(0.35, 5), y, 20, 0.35, 5)
-    xmp22 = mos("pmos", xmp24.x1 - 0.7 - Mos.width(1, 1), y, 1, 1, 1)
+    xmp22 = mos("pmos", xmp24.x1 - 0.7 - Mos.width(1, 1), y, 0.8, 1, 1)
     xmp23 = mos("pmos", island, y, 5.95, 0.5, 2, True)
     xmp17 = mos("pmos", xmp23.x2 + 0.7, y, 1, 0.5, 1, True)
     xmp18 = mos("pmos", xmp17.x2 + 0.7, y, 1, 0.5, 1, True)
@@ -537,7 +541,7 @@ def draw(layout):
     xmp11 = mos("pmos", -Mos.width(0.25, 8) / 2, y, 18, 0.25, 8)
     xmp12, xmp13 = twin("pmos", -xmp11.x1 + 0.7, y, 18, 0.25, 8)
     xmp15, xmp16 = twin("pmos", xmp13.x2 + 1.3, y, 2.5, 0.5, 1)
-    xmp2, xmp3 = twin("pmos", xmp16.x2 + 0.9, y, 9.6, 0.25, 4)
+    xmp2, xmp3 = twin("pmos", xmp16.x2 + 0.9, y, 14.4, 0.25, 6)
     xmp21 = mos("pmos", xmp2.x1 - 1.3 - Mos.width(0.25, 2), y, 2.4, 0.25, 2)
     xmp14 = mos("pmos", xmp3.x2 + 1.3, y, 2.5, 0.5, 1, True)
     xmp19 = mos("pmos", xmp21.x1 - 1.3 - Mos.width(0.5, 5), y, 17, 0.5, 5)
@@ -631,10 +635,12 @@ def draw(layout):
         path(cell, "metal3", [(x, y_drain), (x, yc)])
 
     # common-mode reference divider
-    # xr4 is folded into the three lower segments and xr3 into the two upper ones.
+    # xr4 is folded into the three lower segments and xr3 into the two upper ones. The divider's
+    # left end sets where the vcmref column drops through every row to the output row. From
+    # -21.6 it passes between xmp22 and xmp24, clear of xmp19's gate riser and xmn28's drain riser.
     y = yc + 1.35
     pitch = 1.4
-    start = -21.0
+    start = -21.6
     lengths = (36.4, 36.4, 36.4, 41.2, 41.2)
     for index, length in enumerate(lengths):
         segment = sg13.device(layout, "rppd", w="0.5u", l=f"{length:g}u", b="0")

@@ -40,9 +40,9 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Model eye against the transistors | 2.6 % slow, 4.7 % typical, 3.0 % fast | at most 20 % | model and extracted | CI, lane |
 | Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.20 pJ/bit (4.8 mW; preamps 0.62, latches 0.15, DACs 0.17, clocks 0.12 pJ/bit) | at most 6 pJ/bit | slicers extracted | CI, lane |
 | Latch resolve time, +-20 mV at the slicer input, slow, 0.2 and 1.0 V | 444, 449 ps (schematic 424, 430 ps) | at most 500 ps | slicer extracted | CI, latch |
-| The same on the slicer alone, every corner | 455 to 461 ps slow, 308 ps typical, 213 ps fast | at most 500 ps | Magic's extraction | CI, `signoff/slicer.toml` |
+| The same on the slicer alone, every corner | 447 to 450 ps slow, 301 ps typical, 209 to 210 ps fast | at most 500 ps | Magic's extraction | CI, `signoff/slicer.toml` |
 | Slicer layout: DRC, LVS, planted missing via | clean, match, caught by LVS | | layout | CI, `signoff/slicer.toml` |
-| Slicer area, wiring capacitance | 152.7 x 182.4 um (27,848 um2), 1,922 fF | | layout | CI, `signoff/slicer.toml` |
+| Slicer area, wiring capacitance | 152.7 x 182.4 um (27,848 um2), 1,980 fF | | layout | CI, `signoff/slicer.toml` |
 | Training time, reset release to done, 0.2 to 1.0 V | 54.7 to 55.4 us at every corner | at most 200 us | model | CI, model |
 | Margin at 1e-12, estimate with 0.74 to 1.17 mV rms noise and 0.22 to 0.42 ps rms jitter | 21.9 to 27.2 mV | at least 0 (stretch) | model on schematic blocks | CI, model |
 | Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 2.23 mV | at most 10 mV (6 mV stretch) | schematic blocks with mismatch | CI, offset |
