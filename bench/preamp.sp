@@ -25,9 +25,9 @@ xthr outp outn 0 0 0 0 0 0 0 0 idac vdd 0 thr_dac
 * both latches of the slicer, clock low in precharge and trim code 0
 xlate outp outn 0 late_p late_n 0 0 0 0 0 0 vdd 0 sa_latch
 xlato outp outn 0 lato_p lato_n 0 0 0 0 0 0 vdd 0 sa_latch
-* wire-load estimate, the drawn slicer's sum lines: 23.4 fF on each, 4.2 fF of it between the two
-coutp outp 0 19.2f
-coutn outn 0 19.2f
+* wire-load estimate, the drawn slicer's sum lines: 24.6 fF on each, 4.2 fF of it between the two
+coutp outp 0 20.4f
+coutn outn 0 20.4f
 coutpn outp outn 4.2f
 
 * test current for the loop gain, pushed into outp and drawn out of outn
