@@ -36,6 +36,32 @@ its clock fell 500 ps after the edge, and its SR latch kept the previous 0. The 
 clock edge does not see this: the latch decides on its input over its integration time after the
 edge, and at slow_cold that window reaches the falling side of a narrow pulse.
 
-Outcome. Kept. The row stays open with one symbol error at slow_cold. The remaining error is a
-matter of where the latch samples inside the pulse, the latch's effective sampling instant and
-aperture, which the model at the decision has to learn first.
+With the slicer extracted (``signoff sim signoff/pam4rx_crossed.toml lane --corner slow_cold``
+and ``--corner fast_hot``, and the receiver's lanes at its three corners) the margins at the
+locked corners grew further, but slow_cold did not follow:
+
+=================== ====== ===================== =====================================
+Corner, extracted   Errors Sampling margin (mV)  Latch eye height (mV)
+                           hi / mid / lo         hi / mid / lo
+=================== ====== ===================== =====================================
+typical, 0.6 V      0      48.1 / 54.6 / 41.0    108.9 / 115.1 / 104.2
+slow, 0.2 V         0      30.7 / 34.9 / 37.2    74.5 / 77.7 / 80.4
+fast, 1.0 V         0      45.6 / 52.0 / 40.3    98.8 / 113.2 / 90.5
+slow_cold, 0.2 V    19     22.7 / 39.0 / 20.4    61.8 / 94.0 / 49.3
+slow_cold, 1.0 V    10     26.7 / 42.5 / 34.1    71.1 / 92.5 / 74.0
+fast_hot, 0.2 V     0      32.9 / 40.1 / 34.3    78.4 / 81.3 / 77.4
+fast_hot, 1.0 V     0      32.1 / 43.6 / 30.9    81.4 / 87.3 / 80.1
+=================== ====== ===================== =====================================
+
+Every error at slow_cold is an outer level read as the inner one, or once an inner one as outer,
+next to a symbol at the other end of the range. Sampling the saved latch-input differences at
+the clock edge moved by -150 to +150 ps shows each eye opening 55 to 75 ps before the edge and
+closing 70 to 95 ps after it, centred within 25 ps of the edge as at the other corners, so the edge sits where it should and
+still 20 mV or more is lost after it. The schematic slicers with the same wiring lumped on the sum
+lines made 1 error at each common mode. What the extraction adds at -40 C has not been traced:
+the StrongARM's kickback into the sum lines, its integration time or its own imbalance.
+
+Outcome. Kept for the margins at the locked corners. The row stays open with 19 and 10 symbol
+errors at slow_cold, more than the receiver before these changes made at 0.2 V (14). The loss
+lies after the clock edge, in the latch's effective sampling instant and aperture, which the model
+at the decision has to learn first.
