@@ -49,7 +49,8 @@ rx_term         Two 50 ohm rppd resistors, centre tap to ground through 2.4 pF o
 ctle            526 ohm in parallel with 1.45 pF in each leg and 694 ohm across the outputs:
                 -8 dB at DC, zero at 209 MHz.
 preamp          Rail-to-rail front end after the asynchronous comparator of Lim and Kwon
-                (below), with a current switch, a common-mode loop and about 1 mW.
+                (below), with a current switch, a common-mode loop and about 1.1 mW at
+                typical.
 thr_dac         Sign and seven bits of current steered into the preamp's outputs, unit cell
                 0.63 uA, input-referred step 1.7 to 2.4 mV.
 sa_latch        StrongARM latch with an NMOS input pair and a 6-bit trim (R-2R ladders drive a
@@ -72,37 +73,58 @@ Changes from the published comparator
 The preamp follows the asynchronous comparator of Lim and Kwon, "Design of an asynchronous
 comparator for a 1.2 Gbps signal receiver", section II: an NMOS folded-cascode pair (mn1 to mn3,
 mp2, mp3, mp6, mp7) and a PMOS source-coupled pair (mp1, mp4, mp5, mn6, mn7) are summed through the
-gain-boosting pair mn4 and mn5 with r1 and r2, and loaded by the cross-coupled pair mn8 to mn11.
-The device names in ``ip/preamp.sp`` are the paper's. Three things change at 1.2 V, and the second
-brings a change of load with it.
+gain-boosting pair mn4 and mn5 with r1 and r2, and loaded by the positive-feedback latch load, the
+cross-coupled pair mn9 and mn10 beside the diodes mn8 and mn11. The device names in
+``ip/preamp.sp`` are the paper's, and higher numbers are additions. Three things change at 1.2 V.
 
 Folded-cascode headroom. At 3.0 V each device of the folded branch had room to spare, but at 1.2 V
 it gets about 0.15 V, so the two pairs conduct together only in a narrow band of common mode. We
 added a current switch (xmp10 and xmn14) that hands the tail current from the PMOS pair to the
 NMOS pair as the common mode rises, inside the band where both still work, and puts the traded
 current back into the folding and boost nodes so the output common mode does not move. A small
-common-mode loop holds the outputs at 0.65 to 0.70 V for the StrongARM's NMOS inputs (at the three
-corners over 0.2 to 1.0 V of input common mode, operating points outside the benches). The input
-lengths (0.13 um PMOS, 0.18 um NMOS) come from the fT and capacitance budget, and the thresholds at
-those lengths from the kit's models.
+common-mode loop holds the outputs near 0.65 V for the StrongARM's NMOS inputs. At 1.14 V the
+folding sources (mp2, mp3) sit in triode about 0.2 V under vdd, so they take part of any signal
+current that moves the folding nodes. The folding cascodes (mp6, mp7) are therefore wide, 16 um,
+which keeps the folding nodes still, and the folding sources carry 105 to 153 uA, so the cascode
+on the side that an outer threshold code starves still conducts. The output current sources
+xmp25 and xmp26 (72 to 98 uA) carry most of the DAC's standing current, and the common-mode sinks
+take 83 to 210 uA. Around an outer threshold (DAC code 66, about 120 mV) the output keeps 0.90 of
+its small-signal swing 40 mV either side at ss, 1.14 V and -40 C with 0.2 V of common mode, and
+0.79 with 1.0 V, where the receiver before these changes kept 0.80 and 0.61 (DC runs of the
+preamp and DAC outside the benches).
 
 Clocked sampling behind the preamp. The published comparator decides asynchronously, and its
-positive-feedback load speeds that decision. Here two half-rate StrongARM latches decide, so the
-preamp only has to give linear gain, and the CTLE alone must set the equalisation. Each output is
-therefore loaded by a 2.7 kohm resistor to a centre tap, where the load diodes (mn8, mn11) and the
-mirror (mn6, mn7) sit. The differential signal cancels there, so they carry the common mode only,
-and the gain falls monotonically from DC with no peaking at any corner or common mode. The
-cross-coupled pair (mn9, mn10) is dropped: on a resistive load its negative conductance trades
-bandwidth for gain one for one, and at a loop gain of 0.27 it moved the -3 dB point from 1.3 to
-0.95 GHz and raised the spread over common mode to 3.4 dB at fast (runs outside the benches).
-Without it the preamp cannot show hysteresis, and DC sweeps up and down cross zero at the same
-input at every corner. The first cut kept a positive-feedback load and took the mirror's gate from
-each output through 8.5 kohm, which made the load inductive. That preamp peaked by up to 5.9 dB above
-1 GHz at fast and, with the CTLE, over-equalised the outer slicers (``doc/failures.rst``).
+positive-feedback load gives the gain and speed of that decision. Here two half-rate StrongARM
+latches decide, so the preamp only has to give linear gain, and the CTLE alone sets the
+equalisation. Each output is loaded by a 2.0 kohm resistor (r1, r2) to a centre tap, where the
+diodes mn8 and mn11 and the mirror mn6, mn7 sit. The differential signal cancels there, so they
+carry the common mode only. The cross-coupled pair keeps its place on the outputs, but each half
+has its own tail (xmn29, xmn31) and the two sources are joined by 31 kohm and 19 fF (xr5, xc1).
+At low frequency the resistor degenerates the pair, so its loop gain is 0.08 to 0.12 (preamp
+bench, the pair's return ratio at 10 MHz, every corner and crossing) and an up and down DC sweep
+shows no hysteresis. Above about 0.3 GHz the capacitor joins the sources, and the loop gain
+rises to 0.25 to 0.29 (the same bench with xr5 shorted, outside CI).
+
+The load sets where the output pole falls, and we put it where the eye at the latches is widest
+rather than where the gain at 1 GHz is highest. With the drawn sum lines (24.6 fF on each) and the
+15 fF input budget the preamp's gain-bandwidth is about 1.3 GHz at slow, so a larger load raises
+the gain at 1 GHz only by lowering the pole. At 4.35 kohm the gain at 1 GHz was 1.2 dB at slow and
+the pole 0.6 GHz, and the model's sampling margins at typical fell to 13 to 21 mV with training
+failing. Scaling the fitted pole and gain at constant gain-bandwidth in the model puts the widest
+margins at a pole of 1.05 to 1.2 GHz at slow, which the 2.0 kohm load gives. The gain at 1 GHz is
+then below 1 at slow (``doc/attempts/preamp_gain_1ghz``), and the sampling margins at the latch
+inputs are listed under Results.
 
 No single-ended output stage. The paper's current-mirror output stage (mp8, mp9, mn12, mn13)
 converts to one CMOS output. The latches take the preamp's differential outputs directly, so the
-stage is dropped, and with it its delay and power.
+stage is dropped, and with it its delay and power. Each output drives the two latches' input
+gates and 24.6 fF of sum line, and the latches see eyes of 74 to 115 mV at the clock edge around a
+common mode near 0.65 V (CI, lane, extracted, every corner).
+
+Energy. The first two changes cost current. The preamps take 0.796 pJ/bit at typical, against
+0.617 before the cross-coupled pair came back (CI, lane, extracted), and the receiver's total rose
+from 1.199 to 1.369 pJ/bit. Most of the increase is in the folding sources and the common-mode
+sinks, which carry half as much again, and in the output current sources.
 
 Layout
 ------
@@ -138,8 +160,8 @@ slicer          152.7 x 182.4   27,848     1,980        (the whole, with its own
 
 Areas and wiring are the figures of ``signoff run signoff/slicer.toml`` (``slicer.area_um2`` and
 ``slicer.wiring_fF``), and for each block those of the same checks on the block alone, run while
-it was drawn and not in CI. Wiring counts every extracted capacitor, supplies included. The trim's two ladders and its 50 attenuator bars take most of each
-latch's height.
+it was drawn and not in CI. Wiring counts every extracted capacitor, supplies included. The
+trim's two ladders and its 50 attenuator bars take most of each latch's height.
 
 .. image:: plots/slicer_layout.png
 
@@ -348,34 +370,44 @@ end.
 Figure (source)                                  slow           typical        fast           Run
 ================================================ ============== ============== ============== ============================
 PRBS7 symbol errors, 127 symbols (extracted)     0              0              0              CI, lane
-Smallest eye at the preamp inputs (mV, extr.)    65.3           66.8           69.3           CI, lane
-Smallest eye width (UI, extracted)               0.564          0.606          0.644          CI, lane
-Model eye at the preamp inputs (mV), model       67.0           70.0           71.4           CI, lane
-Model against transistor eye height (%)          2.6            4.7            3.0            CI, lane
-Sampling margin hi, mid, lo (mV, extracted)      14.9, 27.5,    21.2, 42.2,    35.6, 49.1,    CI, lane
-                                                 21.2           31.3           36.2
-Model sampling margin hi, mid, lo (mV), model    31.6, 33.5,    49.9, 48.8,    54.4, 58.0,    CI, lane
-                                                 33.4           50.7           58.0
-Energy per bit (pJ), termination excluded, extr. 0.93           1.20           1.47           CI, lane
-Trained trims (hi, mid, lo; even, odd)           -4, -4; -4,    -5, -4; -5,    -4, -5; -4,    CI, lane
-                                                 -4; -5, -4     -4; -5, -4     -5; -4, -5
-Latch offsets before trim (mV, extracted)        4.95 to 5.47   3.58 to 4.08   3.77 to 4.24   CI, lane
-Residual offsets under the trained trims (mV)    -0.78 to 0.78  -0.88 to -0.38 -0.47 to 0.00  CI, lane
-Trained thresholds (hi, mid, lo)                 43, 0, -44     54, -1, -55    50, -1, -52    CI, lane
-Threshold DAC step near code 0 (mV, schematic)   2.35           1.70           1.68           sim lane C (codes -16, 16)
-Threshold DAC reach, last balanced codes (mV)    +361 (104),    +338 (127),    +328 (127),    CI, lane
-                                                 -363 (-104)    -346 (-128)    -339 (-128)
-Training time (us), 0.2, 0.6 and 1.0 V, model    55.0 to 55.4   55.0 to 55.4   54.7 to 55.4   CI, model
-Margin at 1e-12 (mV), estimate, model            21.9 to 23.9   24.9 to 25.8   24.8 to 27.2   CI, model
+Smallest eye at the preamp inputs (mV, extr.)    65.2           66.9           69.3           CI, lane
+Smallest eye width (UI, extracted)               0.564          0.606          0.646          CI, lane
+Model eye at the preamp inputs (mV), model       66.9           69.9           71.4           CI, lane
+Model against transistor eye height (%)          2.7            4.6            3.0            CI, lane
+Eye height at the latch inputs, hi, mid, lo      74.5, 77.7,    108.9, 115.1,  98.8, 113.2,   CI, lane
+(mV, extracted)                                  80.4           104.2          90.5
+Sampling margin hi, mid, lo (mV, extracted)      30.7, 34.9,    48.1, 54.6,    45.6, 52.0,    CI, lane
+                                                 37.2           41.0           40.3
+Model sampling margin hi, mid, lo (mV), model    44.8, 40.3,    58.3, 61.9,    56.6, 57.6,    CI, lane
+                                                 44.0           60.2           58.7
+Energy per bit (pJ), termination excluded, extr. 1.05           1.37           1.69           CI, lane
+Trained trims (hi, mid, lo; even, odd)           -4, -4; -4,    -4, -4; -4,    -4, -5; -5,    CI, lane
+                                                 -4; -4, -4     -4; -4, -4     -5; -4, -5
+Latch offsets before trim (mV, extracted)        4.95 to 5.46   3.62 to 4.11   3.82 to 4.75   CI, lane
+Residual offsets under the trained trims (mV)    0.31 to 0.83   -0.32 to 0.67  -0.40 to 0.07  CI, lane
+Trained thresholds (hi, mid, lo)                 51, -1, -51    65, 0, -66     62, -1, -63    CI, lane
+Threshold DAC step near code 0 (mV, extracted)   2.14           1.49           1.44           CI, lane (codes -16, 16)
+Threshold DAC reach, last balanced codes (mV)    +305 (127),    +226 (127),    +210 (127),    CI, lane
+                                                 -309 (-128)    -229 (-128)    -212 (-128)
+Training time (us), 0.2, 0.6 and 1.0 V, model    54.4 to 55.0   55.0 to 55.4   55.0           CI, model
+Margin at 1e-12 (mV), estimate, model            18.2 to 22.6   21.1 to 22.3   22.6 to 24.8   CI, model
 CTLE boost at 1 GHz (dB, schematic)              7.18           6.90           6.54           CI, ctle
-Preamp gain at 1 GHz, 0.2 to 1.0 V (dB, sch.)    -1.0 to 0.4    1.3 to 3.3     2.8 to 5.0     sim preamp C
-Preamp gain spread over common mode (dB, sch.)   1.42           1.98           2.25           CI, preamp
+Preamp gain at 1 GHz, 0.2 to 1.0 V (dB, sch.)    -1.03 to -0.30 0.61 to 2.81   1.65 to 4.40   CI, preamp
+Preamp gain spread over common mode (dB, sch.)   0.74           2.20           2.76           CI, preamp
 Preamp peaking up to 4 GHz (dB, schematic)       0              0              0              CI, preamp
-Latch resolve, +-20 mV, 0.2, 1.0 V (ps, extr.)   444, 449       (not run)      (not run)      CI, latch
-Slicer alone, the same (ps, Magic's extraction)  455, 461       308, 308       213, 213       CI of signoff/slicer.toml
+Cross-coupled pair's loop gain at 10 MHz (sch.)  0.097          0.086          0.085          CI, preamp
+Preamp hysteresis, DC sweep up and down (mV)     < 1e-8         < 1e-8         < 1e-8         CI, preamp
+Latch resolve, +-20 mV, 0.2, 1.0 V (ps, extr.)   436, 438       (not run)      (not run)      CI, latch
+Slicer alone, the same (ps, Magic's extraction)  447, 450       301, 301       210, 209       CI of signoff/slicer.toml
 Back end, wrong outputs (schematic)              0              0              0              CI, backend
 First demultiplexer stage setup, hold (ps, sch.) 155.7, 401     122.3, 481     94.4, 533      CI, backend
 ================================================ ============== ============== ============== ============================
+
+The eye at the latch inputs is read from each preamp's output difference at its latches' clock
+edges over the pattern, where the DAC's current has already moved the slicer's threshold to zero.
+Its height is the gap between the smallest difference that should decide 1 and the largest that
+should decide 0, and the sampling margin is the smallest signed difference. The DAC step and reach
+come from the lane's own DAC table, measured on the extracted slicer.
 
 Magic's own netlist, with every finger a transistor, and the merged one differ a little. On the
 latch bench at slow the merged netlist resolves 11 to 12 ps sooner, and a typical lane on Magic's
@@ -468,14 +500,39 @@ samples at each of 0.2, 0.6 and 1.0 V (CI, offset, on the schematic blocks with 
 models), each residual found to within 0.2 mV. The logic bench passes every case with no failure, and no output of the logic is
 unknown after reset in Icarus (``signoff sim signoff/pam4rx.toml logic``).
 
-At the crossings of ``signoff/pam4rx_crossed.toml`` (ss at 1.14 V and -40 C; sf and fs at 1.14 V
-and 100 C and at 1.26 V and -40 C) the preamp's gain spread is 1.73 to 2.74 dB and its
-peaking 0 dB (``signoff sim signoff/pam4rx_crossed.toml preamp``). The CTLE and latch benches were
-run once outside CI at ss 1.14 V -40 C, ff 1.14 V 100 C, ss 1.14 V 100 C with the passives' bcs
-corners, ff 1.26 V -40 C with their wcs corners, and tt with each, at 0.2 and 1.0 V. All met their
-rows: the lowest boost was 6.55 dB (tt, bcs, 1.0 V), the slowest latch 429 ps (ss, 1.14 V, 100 C,
-bcs, 1.0 V) and 413 ps at ss 1.14 V -40 C. The back-end bench, which holds no preamp, made no wrong
-output at the same six crossings in an earlier run.
+``signoff/pam4rx_crossed.toml`` runs the crossings that the locked corners leave out: the
+preamp bench at ss with 1.14 V and -40 C (slow_cold), ff with 1.26 V and 100 C (fast_hot), sf and fs
+with 1.14 V and 100 C, and sf and fs with 1.26 V and -40 C, and the lane with its training at
+slow_cold and fast_hot, each at 0.2 and 1.0 V. Its figures come from CI, with the slicers
+extracted in the lanes.
+
+=============================================== ============= ============= ============= =============
+Figure (source)                                 slow_cold,    slow_cold,    fast_hot,     fast_hot,
+                                                0.2 V         1.0 V         0.2 V         1.0 V
+=============================================== ============= ============= ============= =============
+PRBS7 symbol errors, 127 symbols (extracted)    19            10            0             0
+Sampling margin hi, mid, lo (mV, extracted)     22.7, 39.0,   26.7, 42.5,   32.9, 40.1,   32.1, 43.6,
+                                                20.4          34.1          34.3          30.9
+Eye height at the latch inputs, hi, mid, lo     61.8, 94.0,   (not kept)    (not kept)    (not kept)
+(mV, extracted)                                 49.3
+Energy per bit (pJ, extracted)                  0.97          1.12          1.44          1.82
+=============================================== ============= ============= ============= =============
+
+Over the six crossings the preamp's gain spread over common mode is 2.00 to 3.20 dB (3.20 at
+fast_hot, over the 3 dB row), its smallest gain at 1 GHz -1.18 dB (slow_cold) to 1.94 dB (sf_cold),
+its peaking at most 0.0001 dB, the pair's loop gain 0.078 to 0.122 and its hysteresis under 1e-8
+mV. At slow_cold every error is an outer level next to the opposite one read as the inner level,
+while every latch eye still keeps 20 mV or more at the clock edge. Runs of the extracted slicer
+alone (outside the benches) show its decision following its inputs until 37 to 55 ps after the
+clock edge at slow and 57 to 65 ps at slow_cold, so at slow_cold the decision is taken partly on
+the next symbol's transition (``doc/attempts/prbs_crossed``).
+
+The CTLE and latch benches were run once outside CI at ss 1.14 V -40 C, ff 1.14 V 100 C, ss 1.14 V
+100 C with the passives' bcs corners, ff 1.26 V -40 C with their wcs corners, and tt with each, at
+0.2 and 1.0 V, before the preamp was resized. All met their rows: the lowest boost was 6.55 dB
+(tt, bcs, 1.0 V), the slowest latch 429 ps (ss, 1.14 V, 100 C, bcs, 1.0 V) and 413 ps at ss
+1.14 V -40 C. The back-end bench, which holds no preamp, made no wrong output at the same six
+crossings in an earlier run.
 
 The lane bench costs 2.0 to 2.3 CPU seconds per simulated bit and 1210 to 1350 CPU seconds in
 all, block measurements and offset runs included (CI, lane, extracted slicers).
@@ -517,23 +574,34 @@ Decision to data[15:0] (symbols)                 10            10            10
 Known limits
 ------------
 
-- The preamp's gain at 1 GHz is -1.0 to 5.0 dB across the corners and the common-mode range, far
-  below the architecture's 6 to 12 dB, and below unity at slow. The flat resistive load gives up
-  gain for a response without peaking, and the positive-feedback pair of the published circuit is
-  dropped. The lane still decides every symbol at every corner, and its smallest sampling margin
-  is 14.9 mV with the slicer extracted, on the hi slicer at slow.
+- The preamp's gain at 1 GHz is -1.03 to 4.40 dB across the corners and the common-mode range,
+  and -1.18 dB at its lowest crossing (slow_cold), under the 3 dB row and the architecture's 6 to
+  12 dB, and below unity at slow. With the drawn sum lines its gain-bandwidth at slow is about
+  1.3 GHz, and the output pole is placed near 1 GHz there for the widest eye at the latches
+  rather than for gain. The lane still decides every symbol at every corner, and its smallest
+  sampling margin is 30.7 mV with the slicer extracted (hi slicer, slow), where it was 14.9 mV
+  without the cross-coupled pair. Three attempts are in ``doc/attempts/preamp_gain_1ghz``.
+- At ss, 1.14 V and -40 C the extracted lane makes 19 symbol errors in 127 with 0.2 V of common
+  mode and 10 with 1.0 V, each an outer level next to the opposite one read as the inner level,
+  although every latch eye keeps 20 mV or more at the clock edge. The StrongARM there still
+  follows its inputs 57 to 65 ps after the edge, into the next symbol's transition, and neither
+  the model nor the bench's fixed clock phase knows it. At ff, 1.26 V and 100 C the lane makes
+  no error (``doc/attempts/prbs_crossed``).
+- The preamp's gain spread over common mode is 3.20 dB at ff, 1.26 V and 100 C, over the 3 dB
+  row. A smaller NMOS tail meets it at 2.79 dB but costs the outer slicers' swing at ss, 1.14 V
+  and -40 C (``doc/attempts/preamp_gain_flatness_crossed``).
 - The back-end bench drives the SR latches from stand-ins for the StrongARM outputs, not from the
   extracted slicer. Next to a threshold the stand-ins decide as late as the latch_resolve row
-  allows (the SR output crosses 500 ps after its clock pin, against the extracted latch's 449 to
-  461 ps at slow), and elsewhere as early as the extracted slicer does at fast with 300 mV in
+  allows (the SR output crosses 500 ps after its clock pin, against the extracted latch's 447 to
+  450 ps at slow), and elsewhere as early as the extracted slicer does at fast with 300 mV in
   (150 ps). Both timings are kept at every corner, so the setup figures at typical and fast are
   pessimistic. The first demultiplexer stage keeps at least 94 ps of setup and 401 ps of hold,
   against the flip-flop's own 9 ps and 14 ps at slow. At ss, 1.14 V and -40 C, a crossing that
   signoff does not run, the same deck gave 125 ps of setup and no wrong output.
-- The model's one-pole preamp has no overdrive recovery, kickback or clock skew. Its sampling
-  margins run up to 29 mV above the extracted lane's (hi at typical) and up to 17 mV above the
-  schematic lane's. Its eye at the
-  preamp inputs is within 4.7 % of the transistors' at every corner.
+- The model's one-pole preamp has no overdrive recovery, kickback, clock skew or sampling
+  aperture. Its sampling margins run up to 19.2 mV above the extracted lane's (lo slicer at
+  typical), and at ss, 1.14 V and -40 C the codes it trained make symbol errors. Its eye at the
+  preamp inputs is within 4.6 % of the transistors' at every corner.
 - With the slicer extracted the sampling margins at the preamp outputs are 8 to 28 mV under the
   schematic's. Each preamp output drives 21 to 22 fF of wiring, the two latches' 20 um input
   routes among it, and the bench's sampling phase was centred on the model, so it samples the
@@ -561,9 +629,9 @@ Known limits
 - The offset bench builds its three slicers from the schematic blocks, since 36 runs of three
   extracted slicers would take hours, so the residual offset row is the schematic's. The lane
   measures the extracted latches' offsets and residuals at every corner.
-- The threshold DAC's transfer is not linear. The step near code 0 is 1.7 to 2.4 mV, and wider
-  codes reach further per code as the input pairs compress. At slow, codes beyond +-104 could not
-  be balanced within the measurement's +-0.4 V, so the model holds them at that rail.
+- The threshold DAC's transfer is not linear. The step near code 0 is 1.44 to 2.14 mV at the
+  preamp inputs, and wider codes reach further per code as the input pairs compress. Every code
+  from -128 to 127 balances within the measurement's +-0.4 V at every corner (CI, lane).
 - The trim range is almost used up. On the offset bench (schematic blocks) the trims run from -30
   to +31 over the 216 latch samples, and two took the top code. The extracted latches' systematic
   offset takes four or five codes more at the negative end, so the three samples at -28 to -30

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 the plan and worked concrete cases through it. A second review of the plan added two cases (S1 and
 S2), and a review of the first transistor lane four more (L1 to L4). The cases E1 to E4 were found
 by the runs of the drawn slicer's extraction and of the back end against it, and are kept here
-with the others. The table keeps every finding with its severity, the fix, and the test or run
+with the others. A review of the built receiver found B1 to B6, of which B3 and B6 are taken up
+here. B1 (trim range), B2 (the model at the decision), B4 (the latch clock) and B5 (divider wire
+loads) are still open. The table keeps every finding with its severity, the fix, and the test or run
 that covers it.
 
 .. list-table::
@@ -166,3 +168,31 @@ that covers it.
        same way would let it hold the extraction.
      - The lane bench's own block runs hold the extracted slicer, and it prints the model's margin
        at 1e-12 on them (model_margin_1e12_mv, with the lane's own offsets) at every corner.
+   * - B3
+     - The cross-coupled pair (mn9, mn10) of the published positive-feedback load had been
+       removed, a change beyond the three that the specification names, and the preamp gave -1.0
+       to 0.4 dB at 1 GHz at slow.
+     - the technique is not what is built
+     - The pair is back on the outputs, each half on its own tail, with the sources joined by
+       31 kohm and 19 fF so that its loop gain stays at 0.08 to 0.12 at low frequency and no
+       hysteresis arises. The gain at 1 GHz stays under 3 dB at slow: with the drawn sum lines the
+       gain-bandwidth there is about 1.3 GHz, and the 2.0 kohm load puts the pole where the eye
+       at the latches is widest (``doc/attempts/preamp_gain_1ghz``).
+     - The preamp bench prints the smallest gain at 1 GHz, the pair's return ratio and the
+       hysteresis of an up and down DC sweep at every corner and crossing, with known-answer
+       tests in ``tests/test_preamp_bench.py``. Rows preamp_gain_1ghz (open), preamp_hysteresis
+       and the stretch row in ``signoff/pam4rx.toml``, and the same rows at the crossings.
+   * - B6
+     - At ss, 1.14 V and -40 C the lane trained on the model and then made 14 symbol errors in
+       127 at 0.2 V and 5 at 1.0 V, each an outer level read as the inner one, and the residual
+       ramp stopped on a latch left undecided near its trip point.
+     - blocks the zero-error row over the supply and temperature range
+     - The lane and its training run at ss, 1.14 V, -40 C and at ff, 1.26 V, 100 C, both at 0.2
+       and 1.0 V. The residual ramp reads an undecided latch as undecided. The preamp's folding
+       sources and cascodes keep 0.90 and 0.79 of the small-signal swing at an outer threshold at
+       that crossing, against 0.80 and 0.61. The ff crossing makes no error. At ss and -40 C the
+       extracted lane still makes 19 and 10 errors while every latch eye keeps 20 mV or more at
+       the clock edge, so the decision is lost after the edge (``doc/attempts/prbs_crossed``).
+     - ``signoff/pam4rx_crossed.toml``, lane at slow_cold and fast_hot with rows prbs_crossed
+       (open) and prbs_bits_crossed. The lane bench prints each slicer's eye height, centre and
+       sampling margin at its latch inputs at every corner and crossing.

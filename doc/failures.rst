@@ -116,6 +116,30 @@ Preamp and threshold DAC
    * - The preamp bench printed 32 dB of peaking for a preamp with no output.
      - The peaking vector kept its initial values when every step failed.
      - The bench stops with an error when the gain at 10 MHz is not positive.
+   * - With the cross-coupled pair back and 4.35 kohm loads, training on the model failed at
+       typical (window under MIN_WINDOW) and at slow (no lock) in CI of commit 1381b3d, with model
+       sampling margins of 13.4 to 20.8 mV at typical.
+     - The larger load lowered the output pole to 0.72 GHz at typical and 0.61 GHz at slow
+       (one-pole fits on the extracted slicer) at about the same gain-bandwidth, and the
+       intersymbol interference at the latches grew faster than the gain.
+     - A 2.0 kohm load puts the pole near 1 GHz at slow, where the model's margins peak at
+       constant gain-bandwidth (``doc/attempts/preamp_gain_1ghz``).
+   * - At ss, 1.14 V and -40 C the output kept only 0.61 of its small-signal swing 40 mV beyond an
+       outer threshold (DAC code 66) with 1.0 V of common mode, and 0.80 with 0.2 V.
+     - The DAC's standing current is split by its code, so one side's summing path runs short of
+       current. At 1.14 V the folding sources sit in triode, and they took about a third of the
+       NMOS pair's signal current whenever the folding node moved.
+     - Folding sources at 105 to 153 uA and folding cascodes twice as wide, which give 0.79 and
+       0.90 (DC runs of the preamp and DAC outside the benches).
+   * - The preamp bench showed no hysteresis for a stand-in pair latched at a return ratio of
+       1.76, and its known-answer test failed in CI of commit 1381b3d.
+     - Near balance a latched pair has three DC solutions, and Newton followed the unstable middle
+       one through both sweeps.
+     - The bench fails a return ratio at or above 1 before it sweeps.
+   * - The planted PMOS gate swap no longer applied after the resize (CI of commit 1381b3d).
+     - Its context lines held the old sizes of xmp1, xmp4 and xmp5.
+     - Rewritten against the new netlist. On a patched copy the spread over common mode reads
+       about 60 dB at every corner (preamp bench).
 
 StrongARM latch
 ---------------
@@ -498,3 +522,13 @@ Slicer layout
      - With the source's via in the middle of the shorter strip, its Metal2 pad came too close to
        the vboost stack on the gate contact just above.
      - The via sits 0.1 um above the foot of the strip.
+   * - The lanes at ss, 1.14 V and -40 C made 19 symbol errors at 0.2 V and 10 at 1.0 V with the
+       slicers extracted, and 1 at each on the schematic slicers with the same wiring lumped on
+       the sum lines. Every error is an outer level next to the opposite one read as the inner
+       level.
+     - Not found. Every latch eye keeps 20 mV or more at the clock edge and is centred within
+       25 ps of it. A rerun of the schematic lane at 0.2 V with the SR latch outputs saved showed
+       the odd hi latch still unresolved when its clock fell 500 ps after the edge, its input
+       76 mV at the edge but through zero 150 ps later, so the decision is taken over a window
+       after the edge that reaches the next symbol.
+     - Open (``signoff/pending``, prbs_crossed).

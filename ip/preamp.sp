@@ -79,7 +79,7 @@ xmn7 boostn loadc vss vss sg13_lv_nmos w=1.2u l=0.25u ng=2 $ matches xmn6
 
 * Cross-coupled pair (mn9, mn10 of the paper). Each half has its own tail, and xr5 with
 * xc1 joins the sources. At low frequency xr5 degenerates the pair, so the loop gain
-* stays at 0.08 to 0.14 and no hysteresis can arise. Above about 0.3 GHz xc1 shorts the
+* stays at 0.08 to 0.12 and no hysteresis can arise. Above about 0.3 GHz xc1 shorts the
 * sources, and the pair's negative conductance takes off part of the load's, which lifts
 * the gain near 1 GHz without raising it at DC or peaking the response.
 xmn9 outp outn ptailp vss sg13_lv_nmos w=1.4u l=0.13u ng=1 $ loop gain 0.25 to 0.29 with the sources shorted

@@ -61,6 +61,14 @@ still 20 mV or more is lost after it. The schematic slicers with the same wiring
 lines made 1 error at each common mode. What the extraction adds at -40 C has not been traced:
 the StrongARM's kickback into the sum lines, its integration time or its own imbalance.
 
+The extracted slicer's own sampling instant was then measured (a step at the slicer input,
+bisected for the flip of the even latch's decision, runs outside the benches): its decision
+follows its inputs until they are 37 to 55 ps past the clock edge at slow and 57 to 65 ps at
+slow_cold. With the bench clock 50 ps earlier (``CLOCK_DELAY`` at 100 ps, every lane rerun) the
+errors at slow_cold fell only to 13 and 8, and the sampling margins at the edge fell at every
+other corner (17.8 to 26.6 mV at slow, 26.9 to 40.0 mV at typical), so the clock was left at
+150 ps.
+
 Outcome. Kept for the margins at the locked corners. The row stays open with 19 and 10 symbol
 errors at slow_cold, more than the receiver before these changes made at 0.2 V (14). The loss
 lies after the clock edge, in the latch's effective sampling instant and aperture, which the model

@@ -3,12 +3,12 @@
 amplitudeslicer is the PAM4 receiver slice of a DC-coupled host port: 2 GBd (4 Gb/s) from two pads
 to a 32-bit word at 125 MHz, in IHP SG13G2 1.2 V CMOS with sg13_lv devices. A passive CTLE equalises
 the channel, and three slicers decide each symbol at half rate. Each slicer is a rail-to-rail preamp
-(an NMOS folded-cascode pair and a PMOS pair summed through a gain-boosting stage, after a
-published comparator whose positive-feedback load gives way here to a flat resistive one) followed
-by two StrongARM latches with their own offset trims, and a threshold DAC steers current into the
-preamp's summing nodes. A Gray decoder, a transistor 1:4
-demultiplexer and a divider bring the decisions down to sixteen outputs at 250 Mb/s. The input
-common mode may sit anywhere from 0.2 to 1.0 V.
+(an NMOS folded-cascode pair and a PMOS pair summed through a gain-boosting stage into a
+resistive load with a degenerated cross-coupled pair, after a published comparator) followed by
+two StrongARM latches with their own offset trims, and a threshold DAC steers current into the
+preamp's outputs. A Gray decoder, a transistor 1:4 demultiplexer and a divider bring the
+decisions down to sixteen outputs at 250 Mb/s. The input common mode may sit anywhere from 0.2 to
+1.0 V.
 
 ```
             pads        termination   CTLE         3 slicers (preamp, 2 StrongARM + SR, trims)
@@ -35,22 +35,26 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Figure | Value | Limit | From | Run |
 |---|---|---|---|---|
 | PRBS7 symbol errors (127 symbols, 254 bits) on the trained codes | 0 at typical, slow and fast | 0 | slicers extracted | CI, lane |
-| Smallest eye at the preamp inputs, slow | 65.3 mV, 0.564 UI (schematic 64.8 mV, 0.562 UI) | at least 50 mV, 0.3 UI | slicers extracted | CI, lane |
-| Smallest sampling margin at the preamp outputs (hi, mid, lo) | 14.9, 27.5, 21.2 mV slow; 21.2, 42.2, 31.3 mV typical; 35.6, 49.1, 36.2 mV fast | (printed) | slicers extracted | CI, lane |
-| Model eye against the transistors | 2.6 % slow, 4.7 % typical, 3.0 % fast | at most 20 % | model and extracted | CI, lane |
-| Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.20 pJ/bit (4.8 mW; preamps 0.62, latches 0.15, DACs 0.17, clocks 0.12 pJ/bit) | at most 6 pJ/bit | slicers extracted | CI, lane |
-| Latch resolve time, +-20 mV at the slicer input, slow, 0.2 and 1.0 V | 444, 449 ps (schematic 424, 430 ps) | at most 500 ps | slicer extracted | CI, latch |
+| The same at ss, 1.14 V, -40 C and at ff, 1.26 V, 100 C, 0.2 and 1.0 V | 19 and 10 at ss, 0 and 0 at ff | 0 (own row, open) | slicers extracted | CI, crossed lane |
+| Smallest eye at the preamp inputs, slow | 65.2 mV, 0.564 UI | at least 50 mV, 0.3 UI | slicers extracted | CI, lane |
+| Smallest sampling margin at the latch inputs (hi, mid, lo) | 30.7, 34.9, 37.2 mV slow; 48.1, 54.6, 41.0 mV typical; 45.6, 52.0, 40.3 mV fast | (printed) | slicers extracted | CI, lane |
+| Eye height at the latch inputs (hi, mid, lo) | 74.5, 77.7, 80.4 mV slow; 108.9, 115.1, 104.2 mV typical; 98.8, 113.2, 90.5 mV fast | (printed) | slicers extracted | CI, lane |
+| Model eye against the transistors | 2.7 % slow, 4.6 % typical, 3.0 % fast | at most 20 % | model and extracted | CI, lane |
+| Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.37 pJ/bit (5.5 mW; preamps 0.80 pJ/bit) | at most 6 pJ/bit | slicers extracted | CI, lane |
+| Preamp gain at 1 GHz, 0.2 to 1.0 V | -1.03 dB at slow (smallest), 0.61 dB typical, 1.65 dB fast; -1.18 dB at ss, 1.14 V, -40 C | at least 3 dB (own row, open); 6 dB stretch | schematic | CI, preamp |
+| Preamp cross-coupled pair: loop gain at 10 MHz, hysteresis | 0.078 to 0.122; under 1e-8 mV | under 1 (bench); at most 1 mV (own row) | schematic | CI, preamp |
+| Latch resolve time, +-20 mV at the slicer input, slow, 0.2 and 1.0 V | 436, 438 ps | at most 500 ps | slicer extracted | CI, latch |
 | The same on the slicer alone, every corner | 447 to 450 ps slow, 301 ps typical, 209 to 210 ps fast | at most 500 ps | Magic's extraction | CI, `signoff/slicer.toml` |
 | Slicer layout: DRC, LVS, planted missing via | clean, match, caught by LVS | | layout | CI, `signoff/slicer.toml` |
 | Slicer area, wiring capacitance | 152.7 x 182.4 um (27,848 um2), 1,980 fF | | layout | CI, `signoff/slicer.toml` |
-| Training time, reset release to done, 0.2 to 1.0 V | 54.7 to 55.4 us at every corner | at most 200 us | model | CI, model |
-| Margin at 1e-12, estimate with 0.74 to 1.17 mV rms noise and 0.22 to 0.42 ps rms jitter | 21.9 to 27.2 mV | at least 0 (stretch) | model on schematic blocks | CI, model |
-| Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 2.23 mV | at most 10 mV (6 mV stretch) | schematic blocks with mismatch | CI, offset |
-| Offsets of the lane's latches before trim, and residuals under the trained trims | 3.58 to 5.47 mV, -0.88 to 0.78 mV | (printed) | slicers extracted | CI, lane |
+| Training time, reset release to done, 0.2 to 1.0 V | 54.4 to 55.4 us at every corner | at most 200 us | model | CI, model |
+| Margin at 1e-12, estimate with 0.91 to 1.30 mV rms noise and 0.22 to 0.42 ps rms jitter | 18.2 to 24.8 mV | at least 0 (stretch) | model on schematic blocks | CI, model |
+| Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 2.70 mV | at most 10 mV (6 mV stretch) | schematic blocks with mismatch | CI, offset |
+| Offsets of the lane's latches before trim, and residuals under the trained trims | 3.62 to 5.46 mV, -0.40 to 0.83 mV | (printed) | slicers extracted | CI, lane |
 | CTLE boost at 1 GHz, loaded by three preamps | 6.54 dB fast, 6.90 dB typical, 7.18 dB slow | at least 6 dB | schematic | CI, ctle |
-| Preamp gain spread over 0.2 to 1.0 V | 2.25 dB at fast (largest) | at most 3 dB at slow and fast | schematic | CI, preamp |
-| Preamp peaking up to 4 GHz, every common mode | 0 dB at every corner and crossing | at most 1 dB (own row) | schematic | CI, preamp |
-| Preamp gain spread at crossed corners | 1.73 to 2.74 dB | at most 3 dB (own row) | schematic | `signoff sim signoff/pam4rx_crossed.toml preamp` |
+| Preamp gain spread over 0.2 to 1.0 V | 2.76 dB at fast (largest) | at most 3 dB at slow and fast | schematic | CI, preamp |
+| Preamp peaking up to 4 GHz, every common mode | 0 dB at every corner, at most 0.0001 dB at the crossings | at most 1 dB (own row) | schematic | CI, preamp |
+| Preamp gain spread at crossed corners | 2.00 to 3.20 dB (3.20 at ff, 1.26 V, 100 C) | at most 3 dB (open) | schematic | CI, crossed preamp |
 | Back end, wrong outputs for Gray and each obs setting, decisions at the 500 ps latch limit | 0 at every corner | 0 (own row) | schematic | CI, backend |
 | First demultiplexer stage, smallest setup and hold | 94.4 ps (fast), 401 ps (slow) | (printed) | schematic | CI, backend |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | model and RTL | CI, logic |
@@ -100,14 +104,15 @@ is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-i
 `signoff/pending`. CI (`.ci/run`) builds everything, runs the tests and runs `signoff run` on each
 configuration in `signoff/`.
 
-`signoff run signoff/pam4rx.toml --release` on commit e337397 ended in `SIGNOFF PASS`: all 19
-rows of the receiver are met, the three planted faults are caught, and `signoff/pending` holds no
-row. The run took 34 minutes on 8 cores (29 for the benches, 4.5 for the faults).
+In CI the receiver's configuration ends in `SIGNOFF OPEN`: its one open row is the preamp's gain
+at 1 GHz, and the three planted faults are caught. The crossed configuration is open on the
+preamp's gain and flatness and on the lane at ss, 1.14 V and -40 C, and the slicer's ends in
+`SIGNOFF PASS`. Every open row stands in `signoff/pending` with its best figure.
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/pam4rx.toml` | the specification's locked rows (`signoff/pam4rx.limits.toml`, a copy of the lock), and the project's own rows on preamp peaking and the back end |
-| `signoff/pam4rx_crossed.toml` | the preamp's common-mode flatness and peaking at crossings of process, supply and temperature outside the locked corners |
+| `signoff/pam4rx.toml` | the specification's locked rows (`signoff/pam4rx.limits.toml`, a copy of the lock), and the project's own rows on the preamp's peaking, gain at 1 GHz and hysteresis, and on the back end |
+| `signoff/pam4rx_crossed.toml` | crossings of process, supply and temperature outside the locked corners: the preamp's gain, flatness, peaking and hysteresis at six, and the lane with its training at ss, 1.14 V, -40 C and ff, 1.26 V, 100 C, at 0.2 and 1.0 V |
 | `signoff/slicer.toml` | the drawn slicer alone: DRC, LVS and extraction of `layout/slicer.py`, its resolve time on the extraction (`signoff/slicer.limits.toml`, a copy of the lock), and a planted missing via that LVS must refuse |
 
 ## Layout of the repository
