@@ -240,7 +240,7 @@ Step  Name         Work                                                Time-out 
 A failure asserts train_fail at once, the failure code and the latch or slicer index go to STATUS, and
 TRAIN_TIME then reads 31250 cycles (250 us), the overall time-out. The step time-outs are about 1.5
 times each step's longest run. In a normal training at 0.6 V the first window of acquisition ends
-at 18.6 us, the first of centring at 38.2 us, and training is done at 55.4 us (logic bench, case
+at 18.6 us, the first of centring at 38.2 us, and training is done at 55.0 us (logic bench, case
 normal_vcm0p6, model).
 
 .. image:: plots/training_trace.png
@@ -437,68 +437,71 @@ typical is the energy per bit times 4 Gb/s, and the targets are the architecture
 Group                       Blocks                                     slow   typical fast   mW,    Target
                                                                        pJ/bit pJ/bit  pJ/bit typ.   (mW)
 =========================== ========================================== ====== ======= ====== ====== ===========
-Preamps                     three preamps                              0.415  0.617   0.803  2.47   6
-Latches                     six StrongARM latches with their trims,    0.120  0.145   0.177  0.58   1
+Preamps                     three preamps                              0.544  0.796   1.027  3.18   6
+Latches                     six StrongARM latches with their trims,    0.118  0.136   0.180  0.54   1
                             six SR latches
 Threshold DACs              three DACs                                 0.152  0.167   0.180  0.67   0.8
 Bias                        bias block and the 20 uA reference         0.026  0.027   0.029  0.11   0.5
 Clock buffers               clock buffer (clk_buf)                     0.104  0.120   0.137  0.48   3
 Decoders, demultiplexers    two decoders, four demultiplexers          0.053  0.060   0.068  0.24   2
 Divider                     divider                                    0.056  0.063   0.071  0.25   0.5
-All                                                                    0.927  1.199   1.466  4.80   14
+All                                                                    1.053  1.369   1.694  5.48   14
 =========================== ========================================== ====== ======= ====== ====== ===========
 
-Every group is under its target, and the receiver draws about a third of the budget's 14 mW. The
-preamps take half of the total and most of its spread over the corners. The meters cost the lane's transistor
-run about 4 % more CPU time, measured on a 24 ns cut of the typical deck with and without them.
+Every group is under its target, and the receiver draws about two fifths of the budget's 14 mW.
+The preamps take three fifths of the total and most of its spread over the corners. The meters
+cost the lane's transistor run about 4 % more CPU time, measured on a 24 ns cut of the typical deck
+with and without them.
 
 Schematic against extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same benches, once with the slicer as schematic (``--schematic``, outside CI, with offset
-ramps of 30 ns) and once extracted (CI). The schematic columns were run before the divider's ck500
-pins got their delay inverters, which add about 0.005 pJ/bit.
+The same lane, once with the slicer as schematic (``sim lane C --schematic``, outside CI, three
+corners side by side on an otherwise idle machine) and once extracted (CI). The schematic slicer
+carries no sum-line wiring, since the lane's wiring estimate lives in the preamp bench alone.
 
 ====================================== ============ ============ ============= ============ ============= ============
 Figure                                 slow, sch.   slow, extr.  typ., sch.    typ., extr.  fast, sch.    fast, extr.
 ====================================== ============ ============ ============= ============ ============= ============
 PRBS7 symbol errors                    0            0            0             0            0             0
-Smallest eye at the preamp inputs (mV) 64.8         65.3         66.5          66.8         69.2          69.3
-Smallest eye width (UI)                0.562        0.564        0.606         0.606        0.646         0.644
-Smallest sampling margin, hi (mV)      36.7         14.9         49.7          21.2         50.6          35.6
-Smallest sampling margin, mid (mV)     44.0         27.5         60.0          42.2         56.6          49.1
-Smallest sampling margin, lo (mV)      39.2         21.2         45.1          31.3         45.3          36.2
-Latch offsets before trim (mV)         0.16 to 1.18 4.95 to 5.47 -0.47 to 0.02 3.58 to 4.08 -0.55 to 0.37 3.77 to 4.24
-Energy per bit (pJ)                    0.91         0.93         1.16          1.20         1.43          1.47
-Slicer alone, latch resolve (ps)       424 to 430   455 to 461   289           308          202           213
-Lane bench CPU (s)                     1161         1213         1148          1240         1259          1347
+Smallest eye at the preamp inputs (mV) 64.7         65.2         66.5          66.9         69.2          69.3
+Smallest eye width (UI)                0.562        0.564        0.606         0.606        0.646         0.646
+Eye height at the latch inputs, hi     65.0         74.5         82.1          108.9        85.0          98.8
+Eye height at the latch inputs, mid    65.4         77.7         92.2          115.1        92.2          113.2
+Eye height at the latch inputs, lo     71.5         80.4         82.2          104.2        80.2          90.5
+Smallest sampling margin, hi (mV)      30.5         30.7         36.0          48.1         40.7          45.6
+Smallest sampling margin, mid (mV)     29.9         34.9         41.8          54.6         44.8          52.0
+Smallest sampling margin, lo (mV)      29.7         37.2         33.3          41.0         37.9          40.3
+Latch offsets before trim (mV)         -0.20 to     4.95 to 5.46 -0.81 to 0.18 3.62 to 4.11 -0.87 to 0.07 3.82 to 4.75
+                                       0.32
+Energy per bit (pJ)                    1.03         1.05         1.35          1.37         1.66          1.69
+Lane bench CPU (s)                     498          520          498           526          542           559
 ====================================== ============ ============ ============= ============ ============= ============
 
 The eye at the preamp inputs hardly moves, since the slicer's input capacitance is about the
-schematic's. The sampling margins at the preamp outputs fall by 8 to 28 mV. The extracted preamp
-drives 21 to 22 fF of wiring on each output where the schematic had an estimate of 5 fF, and its
-folding and boost nodes carry 10 to 14 fF each, so its outputs settle later while the bench's
-sampling phase stays where the model put it. The latch takes 11 to 31 ps longer, from the output
-and integrating nodes' wiring.
+schematic's. At the latch inputs the extracted slicer gives the taller eyes and the wider
+margins. Its preamp's pole, fitted by the lane's own block runs, is 1.32 to 1.40 GHz at typical
+against 1.86 to 2.06 GHz on the schematic slicer, whose outputs carry no wiring. Why the faster
+schematic preamp leaves the smaller eyes at the latches has not been traced.
 
-The model's margin at 1e-12 assumes 1.14 to 1.17 mV rms of noise and 0.42 ps rms of jitter at slow,
-0.86 to 0.97 mV and 0.31 ps at typical, and 0.74 to 0.87 mV and 0.22 ps at fast, all from the noise
-budget of the same run. The model bench measures its blocks with the slicer as schematic, as the
-preamp's load and in the DAC's rig. With the extracted slicer in those rigs, as in the lane's own
-block runs, the margin came out 12.6 to 16.3 mV at slow, 19.0 to 21.2 mV at typical and 25.0 to 27.7
-mV at fast (CI run of commit c260385), because the extracted preamp's pole is lower. Offsets in the
-model bench are drawn from a fixed seed with the budget's sigma (3.9 to 5.3 mV at the preamp
-inputs); in the lane bench they are the lane's own.
+The model's margin at 1e-12 assumes 1.23 to 1.30 mV rms of noise and 0.42 ps rms of jitter at slow,
+0.97 to 1.16 mV and 0.31 ps at typical, and 0.81 to 1.01 mV and 0.22 ps at fast, all from the noise
+budget of the same run (CI, model). The model bench measures its blocks with the slicer as
+schematic, as the preamp's load and in the DAC's rig. The lane's own block runs hold the extracted
+slicer, and there the margin at 1e-12, with the lane's own offsets, is 23.0 mV at slow, 27.4 mV at
+typical and 28.0 mV at fast (CI, lane), against 18.2 to 24.8 mV on the model bench. Offsets in the
+model bench are drawn from a fixed seed with the budget's sigma (3.8 to 5.7 mV at the preamp
+inputs).
 
 The lane's transistor runs take 20 ps as their largest time step. Runs of the same lane at 10 ps,
-before its offset ramps were shortened, gave a smallest eye of 65.7 mV at slow, 67.6 mV at typical
+before its offset ramps were shortened and the preamp resized, gave a smallest eye of 65.7 mV at slow, 67.6 mV at typical
 and 70.1 mV at fast, 0.9 to 1.1 mV more, at 1.3 to 1.4 times the CPU time (sim lane C with the
 step changed, outside CI).
 
-The residual offset after trim on the mismatch bench is at most 2.23 mV over 12 fixed-seed
+The residual offset after trim on the mismatch bench is at most 2.70 mV over 12 fixed-seed
 samples at each of 0.2, 0.6 and 1.0 V (CI, offset, on the schematic blocks with the kit's mismatch
-models), each residual found to within 0.2 mV. The logic bench passes every case with no failure, and no output of the logic is
-unknown after reset in Icarus (``signoff sim signoff/pam4rx.toml logic``).
+models), each residual found to within 0.4 mV. The logic bench passes every case with no failure,
+and no output of the logic is unknown after reset in Icarus (CI, logic).
 
 ``signoff/pam4rx_crossed.toml`` runs the crossings that the locked corners leave out: the
 preamp bench at ss with 1.14 V and -40 C (slow_cold), ff with 1.26 V and 100 C (fast_hot), sf and fs
@@ -513,8 +516,10 @@ Figure (source)                                 slow_cold,    slow_cold,    fast
 PRBS7 symbol errors, 127 symbols (extracted)    19            10            0             0
 Sampling margin hi, mid, lo (mV, extracted)     22.7, 39.0,   26.7, 42.5,   32.9, 40.1,   32.1, 43.6,
                                                 20.4          34.1          34.3          30.9
-Eye height at the latch inputs, hi, mid, lo     61.8, 94.0,   (not kept)    (not kept)    (not kept)
-(mV, extracted)                                 49.3
+Eye height at the latch inputs, hi, mid, lo     61.8, 94.0,   71.1, 92.5,   78.4, 81.3,   81.4, 87.3,
+(mV, extracted)                                 49.3          74.0          77.4          80.1
+Model sampling margin hi, mid, lo (mV), model   55.8, 48.2,   53.2, 50.2,   41.5, 41.5,   49.5, 48.4,
+                                                54.3          50.4          40.9          48.5
 Energy per bit (pJ, extracted)                  0.97          1.12          1.44          1.82
 =============================================== ============= ============= ============= =============
 
@@ -534,8 +539,9 @@ The CTLE and latch benches were run once outside CI at ss 1.14 V -40 C, ff 1.14 
 1.14 V -40 C. The back-end bench, which holds no preamp, made no wrong output at the same six
 crossings in an earlier run.
 
-The lane bench costs 2.0 to 2.3 CPU seconds per simulated bit and 1210 to 1350 CPU seconds in
-all, block measurements and offset runs included (CI, lane, extracted slicers).
+The lane bench costs 0.99 to 1.06 CPU seconds per simulated bit and 520 to 559 CPU seconds in
+all, block measurements and offset runs included (CI, lane, extracted slicers), and 552 to 658 CPU
+seconds at the crossings.
 
 .. image:: plots/eye_typical.png
 
@@ -558,16 +564,16 @@ and SR latch.
 ================================================ ============= ============= =============
 Parameter                                        slow          typical       fast
 ================================================ ============= ============= =============
-Pulse peak at the preamp inputs, level +1 (mV)   60.6          55.0          49.4
-Preamp DC gain at the lane's common mode         1.34          1.81          1.74
-Preamp pole (GHz), extracted slicer as its load  0.93          1.05          1.24
-Trim step at the latch input (mV)                1.57          1.47          1.35
-Trim range at the latch input (mV)               -49.6 to 49.1 -46.4 to 45.9 -42.8 to 42.3
-Latch resolve at 20 mV (ps), regeneration tau    385, 52.4     264, 34.1     186, 23.2
+Pulse peak at the preamp inputs, level +1 (mV)   60.7          55.0          49.4
+Preamp DC gain at the lane's common mode         1.24          1.70          1.63
+Preamp pole (GHz), extracted slicer as its load  1.15          1.38          1.59
+Trim step at the latch input (mV)                1.58          1.49          1.38
+Trim range at the latch input (mV)               -50.0 to 49.4 -47.2 to 46.7 -43.9 to 43.2
+Latch resolve at 20 mV (ps), regeneration tau    384, 52.4     264, 34.1     186, 23.2
 First ck0 edge after symbol 0 leaves (ps)        281           248           225
-Noise at the preamp inputs (mV rms)              1.14          0.86          0.84
+Noise at the preamp inputs (mV rms)              1.30          0.97          0.91
 Jitter (ps rms)                                  0.42          0.31          0.22
-Latch offset sigma at the preamp inputs (mV)     5.32          3.94          4.09
+Latch offset sigma at the preamp inputs (mV)     5.75          4.19          4.37
 Decision to data[15:0] (symbols)                 10            10            10
 ================================================ ============= ============= =============
 
@@ -602,16 +608,16 @@ Known limits
   aperture. Its sampling margins run up to 19.2 mV above the extracted lane's (lo slicer at
   typical), and at ss, 1.14 V and -40 C the codes it trained make symbol errors. Its eye at the
   preamp inputs is within 4.6 % of the transistors' at every corner.
-- With the slicer extracted the sampling margins at the preamp outputs are 8 to 28 mV under the
-  schematic's. Each preamp output drives 21 to 22 fF of wiring, the two latches' 20 um input
-  routes among it, and the bench's sampling phase was centred on the model, so it samples the
-  slower outputs early.
+- The schematic lane, whose slicers carry no sum-line wiring, keeps smaller eyes and margins at
+  the latch inputs than the extracted lane (29.7 against 30.7 mV at slow, 33.3 against 41.0 mV at
+  typical), although its preamp's pole is higher (about 2.0 against 1.4 GHz at typical). The
+  cause has not been traced.
 - In the lane a trim code moves its latch's trip point about 1.8 times as far at the preamp inputs
-  as the model's trim table divided by the preamp's DC gain (1.43 against 0.81 mV at typical). The
-  table is measured on a latch alone, driven from ideal sources; in the lane the latch sits behind
-  the preamp's 2.7 kohm outputs, and the difference has not been traced further. A trained trim
-  can therefore overshoot by a code or so; the largest residual in the extracted lanes is
-  0.88 mV.
+  as the model's trim table divided by the preamp's DC gain (1.43 against 0.81 mV at typical,
+  measured in CI before the preamp was resized, with 2.7 kohm loads). The table is measured on a
+  latch alone, driven from ideal sources, and in the lane the latch sits behind the preamp's
+  outputs. The difference has not been traced further. A trained trim can therefore overshoot by
+  a code or so, and the largest residual in the extracted lanes is 0.83 mV.
 - The extracted latches trip 3.6 to 5.5 mV from zero at the preamp inputs before trim, where the
   schematic's trip within 1.2 mV. The StrongARM's outputs still differ by 0.08 fF in their 2.5 fF
   to the supplies and by 0.03 fF in their couplings to the integrating nodes, and each per cent
@@ -622,9 +628,9 @@ Known limits
   far more than a process gradient can give over the 2.7 um between the halves' centroids.
 - The model bench, which judges training time and the margin at 1e-12, holds no slicer, so its
   preamp and DAC rigs load the preamp with the schematic slicer. The lane bench's own block runs
-  hold the extracted slicer, and there the margin at 1e-12 is 12.6 mV at slow where the model
-  bench gives 21.9 mV. The model bench leaves the slicer out because the planted trim fault
-  changes the StrongARM's schematic alone, and signoff refuses an extraction that no longer
+  hold the extracted slicer, and there the margin at 1e-12 is 23.0 mV at slow where the model
+  bench gives 18.2 to 22.6 mV. The model bench leaves the slicer out because the planted trim
+  fault changes the StrongARM's schematic alone, and signoff refuses an extraction that no longer
   matches its schematic.
 - The offset bench builds its three slicers from the schematic blocks, since 36 runs of three
   extracted slicers would take hours, so the residual offset row is the schematic's. The lane
@@ -632,11 +638,12 @@ Known limits
 - The threshold DAC's transfer is not linear. The step near code 0 is 1.44 to 2.14 mV at the
   preamp inputs, and wider codes reach further per code as the input pairs compress. Every code
   from -128 to 127 balances within the measurement's +-0.4 V at every corner (CI, lane).
-- The trim range is almost used up. On the offset bench (schematic blocks) the trims run from -30
-  to +31 over the 216 latch samples, and two took the top code. The extracted latches' systematic
-  offset takes four or five codes more at the negative end, so the three samples at -28 to -30
-  would need -33 to -35 on the drawn slicer and stop at -32, about 4 mV short, which is still
-  inside the 10 mV row.
+- The trim range is used up on some dies. On the offset bench (schematic blocks) the trims run
+  from -32 to +30 over the 216 latch samples, and the odd mid latch of sample 1 ends at -32, the
+  bottom code, at each of 0.2, 0.6 and 1.0 V, where the logic's calibration stops with a
+  saturated trim. Those dies would not train. The bench's own trim search has no such stop, so
+  their residual offsets are still inside the 10 mV row. The extracted latches' systematic offset takes four or
+  five codes more at the negative end (CI, offset and lane).
 - The lane runs without mismatch, so its offsets before and after trim show the trim's step and the
   latches' systematic offset only. Mismatch is judged on the offset bench.
 - The channel is a 74 cm board trace with its package (``doc/channel.rst``), and the eye is

@@ -384,7 +384,15 @@ Logic, model and benches
        which took 31.5 min, so it may read up to 7 min short. If the shortfall is the 1.7 to 2.8
        times CPU time noted above rather than idle cores, the model gives 32 to 36 min for these
        settings and 35 to 40 min for the last ones. In each case these settings save 2.5 to 4 min.
-     - Open until CI is run with these settings.
+     - CI then took 21 min 31 s on 8 cores (clean clone of commit ccdf493, empty HOME, nothing
+       else running), with the resized preamp and the crossed lanes in it. The receiver's
+       configuration took 892 s for its benches and 210 s for its faults, the crossed one 1262 s,
+       the slicer's 884 s for its benches and 665 s for DRC, and the tests 1039 s. The crossed
+       configuration's four lanes (552 to 658 CPU seconds each, at nice 10 beside the rest) now
+       set CI's length, and the lanes at the locked corners take 520 to 559 CPU seconds, about
+       1.0 CPU second a simulated bit. An earlier run of commit 4cbad1e, whose circuits and
+       benches are the same, took 58 min 18 s on this machine, its tests 52 min against 17 here,
+       which points to other work sharing its cores.
 
 Slicer layout
 -------------

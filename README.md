@@ -48,7 +48,7 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Slicer layout: DRC, LVS, planted missing via | clean, match, caught by LVS | | layout | CI, `signoff/slicer.toml` |
 | Slicer area, wiring capacitance | 152.7 x 182.4 um (27,848 um2), 1,980 fF | | layout | CI, `signoff/slicer.toml` |
 | Training time, reset release to done, 0.2 to 1.0 V | 54.4 to 55.4 us at every corner | at most 200 us | model | CI, model |
-| Margin at 1e-12, estimate with 0.91 to 1.30 mV rms noise and 0.22 to 0.42 ps rms jitter | 18.2 to 24.8 mV | at least 0 (stretch) | model on schematic blocks | CI, model |
+| Margin at 1e-12, estimate with 0.81 to 1.30 mV rms noise and 0.22 to 0.42 ps rms jitter | 18.2 to 24.8 mV | at least 0 (stretch) | model on schematic blocks | CI, model |
 | Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 2.70 mV | at most 10 mV (6 mV stretch) | schematic blocks with mismatch | CI, offset |
 | Offsets of the lane's latches before trim, and residuals under the trained trims | 3.62 to 5.46 mV, -0.40 to 0.83 mV | (printed) | slicers extracted | CI, lane |
 | CTLE boost at 1 GHz, loaded by three preamps | 6.54 dB fast, 6.90 dB typical, 7.18 dB slow | at least 6 dB | schematic | CI, ctle |
@@ -60,7 +60,7 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | model and RTL | CI, logic |
 | Logic after the stock OpenROAD flow: router violations, worst setup and hold slack at slow and fast with a 5 % derate | 0; 0.727 ns (slow), 0.096 ns (fast) | 0; at least 0, at least 0 | routed logic, OpenRCX parasitics | CI, flow |
 | Logic area | 81,670 um2 of cells at 44 % utilisation, 467 x 467 um die | | routed logic | CI, flow |
-| Lane simulation cost, 20 ps largest step | 2.0 to 2.3 CPU s per simulated bit | | slicers extracted | CI, lane |
+| Lane simulation cost, 20 ps largest step | 0.99 to 1.06 CPU s per simulated bit | | slicers extracted | CI, lane |
 
 CI stands for the bench's run in `.ci/run` on a clean clone (`signoff run` on each configuration).
 The datasheet (`doc/datasheet.rst`) sets the schematic and extracted figures side by side and lists
