@@ -391,9 +391,9 @@ Logic, model and benches
        configuration's four lanes (552 to 658 CPU seconds each, at nice 10 beside the rest) now
        set CI's length, and the lanes at the locked corners take 520 to 559 CPU seconds, about
        1.0 CPU second a simulated bit. A second run, of commit 1bba672 with the figures of the
-       first written into the documents, took 22 min 51 s. An earlier run of commit 4cbad1e, whose circuits and
-       benches are the same, took 58 min 18 s on this machine, its tests 52 min against 17 here,
-       which points to other work sharing its cores.
+       first written into the documents, took 22 min 51 s. An earlier run of commit 4cbad1e,
+       whose circuits and benches are the same, took 58 min 18 s on this machine, its tests
+       52 min against 17 here, which points to other work sharing its cores.
 
 Slicer layout
 -------------

@@ -42,7 +42,7 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Model eye against the transistors | 2.7 % slow, 4.6 % typical, 3.0 % fast | at most 20 % | model and extracted | CI, lane |
 | Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.37 pJ/bit (5.5 mW; preamps 0.80 pJ/bit) | at most 6 pJ/bit | slicers extracted | CI, lane |
 | Preamp gain at 1 GHz, 0.2 to 1.0 V | -1.03 dB at slow (smallest), 0.61 dB typical, 1.65 dB fast; -1.18 dB at ss, 1.14 V, -40 C | at least 3 dB (own row, open); 6 dB stretch | schematic | CI, preamp |
-| Preamp cross-coupled pair: loop gain at 10 MHz, hysteresis | 0.078 to 0.122; under 1e-8 mV | under 1 (bench); at most 1 mV (own row) | schematic | CI, preamp |
+| Preamp cross-coupled pair: loop gain at 10 MHz, hysteresis | 0.078 to 0.122; under 1e-8 mV | under 1 (bench); at most 1 mV (own row) | schematic | CI, preamp and crossed preamp |
 | Latch resolve time, +-20 mV at the slicer input, slow, 0.2 and 1.0 V | 436, 438 ps | at most 500 ps | slicer extracted | CI, latch |
 | The same on the slicer alone, every corner | 447 to 450 ps slow, 301 ps typical, 209 to 210 ps fast | at most 500 ps | Magic's extraction | CI, `signoff/slicer.toml` |
 | Slicer layout: DRC, LVS, planted missing via | clean, match, caught by LVS | | layout | CI, `signoff/slicer.toml` |
