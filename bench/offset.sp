@@ -1,4 +1,4 @@
-Residual input-referred offset of the six latches after trim, with mismatch
+Input-referred offset of the six latches before and after trim, with mismatch
 .include ip/preamp.sp
 .include ip/thr_dac.sp
 .include ip/sa_latch.sp
@@ -134,30 +134,46 @@ set nodes = ( xsae_hi xsao_hi xsae_mid xsao_mid xsae_lo xsao_lo )
 set parents = ( hi hi mid mid lo lo )
 let supply = @vdd[dc]
 
-* search on each slicer's input, in volts
-let span = 32e-3
-let knee = 0.5e-3
+* searches on each slicer's input, in volts
+let untrimmed_span = 64e-3
+let untrimmed_knee = 16e-3
+let untrimmed_resolution = 1e-3
+let untrimmed_probes = 20
+let residual_span = 32e-3
+let residual_knee = 0.5e-3
 * an interval ends below 0.4 mV, so each residual is its middle to within 0.2 mV
-let resolution = 0.4e-3
-let probes = 24
+let residual_resolution = 0.4e-3
+let residual_probes = 24
 
-* Rounds of 1 ns at which the sign bit and then bits 4 to 0 are read. The trim settles
-* with about 0.8 ns, so a trial of 16 or 8 codes gets 3.25 ns, one of 4 or 2 codes 2.25 ns
-* and one of a single code 1.25 ns, which leaves each within a fifth of a code. The
-* search starts as bit 0 is read.
-compose reads values 1 5 9 12 15 17
-let search_first = reads[5]
+* Rounds of 1 ns, counted from the first read at trim code 0, at which the sign bit and then
+* bits 4 to 0 are read. The trim settles with about 0.8 ns, so a trial of 16 or 8 codes gets
+* 3.25 ns, one of 4 or 2 codes 2.25 ns and one of a single code 1.25 ns, which leaves each
+* within a fifth of a code. The residual search starts as bit 0 is read.
+compose reads values 0 4 8 11 14 16
 
 * state of each latch, in the order of names
 let code = vector(6) * 0
 let applied = vector(6) * 0
 let decided = vector(6) * 0
 let garbled = vector(6) * 0
-let changed = vector(6) * 0
-let low = vector(6) * 0 - span
-let high = vector(6) * 0 + span
+let changed = vector(6) * 0 - 1
+let untrimmed = vector(6) * 0
+let untrimmed_open = vector(6) * 0
+let untrimmed_beyond = vector(6) * 0
+let untrimmed_garbled = vector(6) * 0
 let probe = vector(3) * 0
 let searching = vector(3) * 0 + 1
+
+* The trip points at trim code 0 are searched first, and the trim search begins once they
+* are found. Until then its first round lies beyond every round of the run.
+let span = untrimmed_span
+let knee = untrimmed_knee
+let resolution = untrimmed_resolution
+let low = vector(6) * 0 - span
+let high = vector(6) * 0 + span
+let search_first = 0
+let trim_first = 1e6
+let untrimmed_search = 1
 
 * Starting point of the segment nodes. Running, the mean of each over a clock period
 * equals that of its latch inputs, and a start away from it decays with about 16 ns,
@@ -186,7 +202,7 @@ reset
 * service 2k + 1 the odd ones 750 ps after theirs at k + 1 ns.
 save v(t_hi_e) v(t_hi_o) v(t_mid_e) v(t_mid_o) v(t_lo_e) v(t_lo_o)
 let service = 0
-let services = 2 * search_first + 4 * probes + 4
+let services = 2 * (2 * untrimmed_probes + 2 + reads[5] + 2 * residual_probes + 2)
 let pause = 1.25e-9
 let finish = pause + 0.5e-9 * services
 stop when time > $&pause
@@ -200,7 +216,7 @@ while service < services
   let bitstep = -1
   let index = 0
   while index < 6
-    if reads[index] = round
+    if trim_first + reads[index] = round
       let bitstep = index
     end
     let index = index + 1
@@ -254,12 +270,12 @@ while service < services
       end
     end
 
-    * Residual search. A probe is held for 2 ns from 250 ps before an even edge. The odd
-    * latch is judged 750 ps after the change and the even one 1.25 ns after it, each after
-    * its partner has decided at the same input, because 250 ps after a step neither the
-    * preamp's output nor the other latch's kick has settled to a tenth of a millivolt.
-    * A latch whose code changed less than 2.2 ns before the edge is not judged yet, and
-    * an interval narrows only if it holds the probe.
+    * Trip point search, at trim code 0 and then under the final trim. A probe is held for
+    * 2 ns from 250 ps before an even edge. The odd latch is judged 750 ps after the change
+    * and the even one 1.25 ns after it, each after its partner has decided at the same
+    * input, because 250 ps after a step neither the preamp's output nor the other latch's
+    * kick has settled to a tenth of a millivolt. A latch whose code changed less than 2.2 ns
+    * before the edge is not judged yet, and an interval narrows only if it holds the probe.
     let step = round - search_first
     if step > 0
       let slicer = floor(latch / 2)
@@ -327,7 +343,41 @@ while service < services
       let slicer = slicer + 1
     end
   end
-  if searching[0] = 0 and searching[1] = 0 and searching[2] = 0
+
+  * End of the search at trim code 0. Its results are kept, the inputs go back to zero and
+  * the trim search starts two rounds on, so both latches read the sign bit at least
+  * 1.25 ns after the step.
+  let waiting = searching[0] + searching[1] + searching[2]
+  if untrimmed_search = 1 and group = 0 and (waiting = 0 or step >= 2 * untrimmed_probes)
+    let latch = 0
+    while latch < 6
+      let untrimmed[latch] = (low[latch] + high[latch]) / 2
+      let untrimmed_open[latch] = high[latch] - low[latch] > resolution
+      let untrimmed_beyond[latch] = high[latch] >= span or low[latch] <= -span
+      let untrimmed_garbled[latch] = garbled[latch]
+      let latch = latch + 1
+    end
+    let slicer = 0
+    while slicer < 3
+      let position = slicer + 1
+      set slicer_name = $slicers[$&position]
+      alter vinp_{$slicer_name} dc = 0
+      alter vinn_{$slicer_name} dc = 0
+      let slicer = slicer + 1
+    end
+    let span = residual_span
+    let knee = residual_knee
+    let resolution = residual_resolution
+    let low = vector(6) * 0 - span
+    let high = vector(6) * 0 + span
+    let probe = vector(3) * 0
+    let searching = vector(3) * 0 + 1
+    let trim_first = round + 2
+    let search_first = trim_first + reads[5]
+    let untrimmed_search = 0
+    let waiting = 3
+  end
+  if waiting = 0
     break
   end
 
@@ -340,13 +390,35 @@ end
 
 * Results. An interval still open is counted at its far end, and a latch whose output
 * was ever neither high nor low at its full span.
+*
+* The logic's calibration ends its successive approximation at the code found here and then
+* keeps that code or the next one up, whichever reads nearer half ones. It stops as saturated
+* at -32 or +31. One trip point does not tell which of the two it keeps, so a search that
+* ends at -32, +30 or +31 counts as an end code.
 let worst = 0
+let ends = 0
 let latch = 0
 while latch < 6
   let position = latch + 1
   set name = $names[$&position]
+  let value = 1000 * untrimmed[latch]
+  echo "offset_{$name}_mv = $&value"
+  if untrimmed_beyond[latch] = 1
+    echo "latch $name: untrimmed trip point beyond the search's +-64 mV"
+  else
+    if untrimmed_open[latch] = 1
+      echo "latch $name: untrimmed trip point not resolved"
+    end
+  end
+  if untrimmed_garbled[latch] = 1
+    echo "latch $name: output neither high nor low at trim code 0"
+  end
+
   let value = code[latch]
   echo "trim_$name = $&value"
+  if value < -31.5 or value > 29.5
+    let ends = ends + 1
+  end
   let residual = (low[latch] + high[latch]) / 2
   let bound = abs(residual)
   if high[latch] - low[latch] > resolution
@@ -366,6 +438,7 @@ while latch < 6
   end
   let latch = latch + 1
 end
+echo "end_codes = $&ends"
 let worst = 1000 * worst
 echo "residual_mv = $&worst"
 .endc
