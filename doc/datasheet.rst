@@ -503,6 +503,24 @@ samples at each of 0.2, 0.6 and 1.0 V (CI, offset, on the schematic blocks with 
 models), each residual found to within 0.4 mV. The logic bench passes every case with no failure,
 and no output of the logic is unknown after reset in Icarus (CI, logic).
 
+Before it trims, the offset bench finds each latch's trip point at trim code 0 and threshold code
+0, bisected over +-64 mV at the preamp inputs to within 1 mV, and prints it as ``offset_hi_e_mv``
+and so on. This is the whole slicer's untrimmed offset (preamp, DAC and latch together) referred to
+the preamp inputs, which is the spread that the offsets drawn in the model and logic benches
+stand for. ``scripts/offset_spread.py`` reads the bench's run folders and prints the sigma over
+every latch, sample and common mode, taken about each latch position's own mean, together with
+those six means (the schematic's systematic part). For example, ``python3
+scripts/offset_spread.py build/signoff/pam4rx.sim.offset/spec/offset`` reads the runs that
+``signoff sim`` leaves.
+
+The bench also counts the latches whose trim would stop the logic's calibration. The logic keeps
+the highest trim that reads ones at least half the time, then measures that code and the next one
+up and keeps whichever reads nearer half, and it stops with a saturated trim if the search ends at
++31 or the kept code is -32 or +31. The bench's successive approximation ends on the same code as
+the logic's, but from one trip point it can't tell which of the two codes the logic keeps, so a
+search that ends at -32, +30 or +31 counts as an end code. The row ``offset_end_codes`` (the
+project's own) holds ``end_codes`` at 0 on every sample and common mode.
+
 ``signoff/pam4rx_crossed.toml`` runs the crossings that the locked corners leave out: the
 preamp bench at ss with 1.14 V and -40 C (slow_cold), ff with 1.26 V and 100 C (fast_hot), sf and fs
 with 1.14 V and 100 C, and sf and fs with 1.26 V and -40 C, and the lane with its training at

@@ -394,6 +394,15 @@ Logic, model and benches
        first written into the documents, took 22 min 51 s. An earlier run of commit 4cbad1e,
        whose circuits and benches are the same, took 58 min 18 s on this machine, its tests
        52 min against 17 here, which points to other work sharing its cores.
+   * - The offset bench passed dies on which the logic's calibration stops with a saturated trim.
+     - The bench's own trim search has no stop at the end codes, so the odd mid latch of sample 1
+       ended at -32 at every common mode with its residual still inside the 10 mV row. The bench
+       printed no offset before trim either, so the whole slicer's spread, which the trims must
+       cover, was not measured anywhere.
+     - The bench finds each latch's trip point at trim code 0 before it trims and counts the
+       trim searches that end at -32, +30 or +31, and the row ``offset_end_codes`` holds that
+       count at 0. ``scripts/offset_spread.py`` states the whole slicer's sigma from the bench's
+       runs.
 
 Slicer layout
 -------------

@@ -25,18 +25,21 @@ def read_run(log):
     if note:
         raise SpreadError(f"{log}: {note.group(0)}")
 
-    offsets = {}
+    printed = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (.*)$", text):
+        printed.setdefault(name, []).append(value)
+    tokens = {}
     for latch in LATCHES:
-        found = re.findall(rf"(?m)^offset_{latch}_mv = (.*)$", text)
-        if len(found) != 1:
-            raise SpreadError(f"{log}: {len(found)} lines of offset_{latch}_mv, one expected")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise SpreadError(f"{log}: offset_{latch}_mv is {found[0]!r}") from None
-        if not math.isfinite(value):
-            raise SpreadError(f"{log}: offset_{latch}_mv is {found[0]!r}")
-        offsets[latch] = value
+        values = printed.get(f"offset_{latch}_mv", [])
+        if len(values) != 1:
+            raise SpreadError(f"{log}: {len(values)} lines of offset_{latch}_mv, one expected")
+        tokens[latch] = values[0]
+    try:
+        offsets = {latch: float(token) for latch, token in tokens.items()}
+    except ValueError as error:
+        raise SpreadError(f"{log}: {error}") from None
+    if not all(map(math.isfinite, offsets.values())):
+        raise SpreadError(f"{log}: an offset is not finite: {tokens}")
     return offsets
 
 

@@ -14,6 +14,8 @@ SUPPLY = 1.2
 LSB = 1.1e-3          # trip shift a code, at the slicer input
 RESOLUTION = 0.4e-3   # the bench's search resolution
 SPAN = 32e-3          # the bench's search range each way
+UNTRIMMED_RESOLUTION = 1e-3
+UNTRIMMED_SPAN = 64e-3
 
 # Each stand-in latch trips at offset + LSB * code, with the code read from its six trim
 # bits, and its segment node is the same 200 kohm divider and 96 fF as in the cell.
@@ -89,8 +91,10 @@ def test_known_trims_and_residuals(tmp_path):
         code, trip = expected(offset)
         assert figures[f"trim_{latch}"] == code, latch
         assert figures[f"residual_{latch}_mv"] == pytest.approx(trip * 1e3, abs=RESOLUTION * 1e3 / 2 + 1e-3), latch
+        assert figures[f"offset_{latch}_mv"] == pytest.approx(offset * 1e3, abs=UNTRIMMED_RESOLUTION * 1e3 / 2), latch
         worst = max(worst, abs(trip))
     assert figures["residual_mv"] == pytest.approx(worst * 1e3, abs=RESOLUTION * 1e3 / 2 + 1e-3)
+    assert figures["end_codes"] == 0
 
 
 @pytest.mark.parametrize("latch", ["hi_e", "lo_o"])
@@ -105,12 +109,37 @@ def test_worst_latch_first_or_last(tmp_path, latch, offset):
     assert figures[f"trim_{latch}"] == code
     assert figures[f"residual_{latch}_mv"] == pytest.approx(trip * 1e3, abs=RESOLUTION * 1e3 / 2 + 1e-3)
     assert figures["residual_mv"] == pytest.approx(abs(trip) * 1e3, abs=RESOLUTION * 1e3 / 2 + 1e-3)
+    assert figures[f"offset_{latch}_mv"] == pytest.approx(offset * 1e3, abs=UNTRIMMED_RESOLUTION * 1e3 / 2)
+    assert figures["end_codes"] == 1
+
+
+# Codes +30 and -32 count as ends, because the logic may keep +31 or -32 from them, and +29 and
+# -31 do not. The same offsets on the first and the last latch, either way round.
+@pytest.mark.parametrize("first, last, ends", [
+    (-33.5e-3, -32.5e-3, 1), (-32.5e-3, -33.5e-3, 1),
+    (33.5e-3, 36e-3, 1), (36e-3, 33.5e-3, 1),
+    (-33.5e-3, 36e-3, 2), (33.5e-3, -32.5e-3, 0),
+])
+def test_end_codes(tmp_path, first, last, ends):
+    offsets = dict(OFFSETS, hi_e=first, lo_o=last)
+    returncode, log, figures = run(tmp_path, offsets)
+    assert returncode == 0 and "Error" not in log, log[-2000:]
+    assert [figures["trim_hi_e"], figures["trim_lo_o"]] == [expected(first)[0], expected(last)[0]]
+    assert figures["end_codes"] == ends
+
+
+def test_offset_beyond_the_search_is_noted(tmp_path):
+    returncode, log, figures = run(tmp_path, dict(OFFSETS, mid_e=UNTRIMMED_SPAN + 10e-3))
+    assert returncode == 0
+    assert "latch mid_e: untrimmed trip point beyond" in log
+    assert "latch mid_o: untrimmed" not in log
 
 
 def test_stuck_latch_fails_the_row(tmp_path):
     returncode, log, figures = run(tmp_path, OFFSETS, stuck={"mid_o": 0.0})
     assert returncode == 0
     assert figures["residual_mv"] >= SPAN * 1e3 - RESOLUTION * 1e3
+    assert "latch mid_o: untrimmed trip point beyond" in log
 
 
 def test_output_between_levels_fails_the_row(tmp_path):
