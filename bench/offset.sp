@@ -165,7 +165,7 @@ let probe = vector(3) * 0
 let searching = vector(3) * 0 + 1
 
 * The trip points at trim code 0 are searched first, and the trim search begins once they
-* are found. Until then its first round lies beyond every round of the run.
+* are found. Until then the trim search's first round lies beyond the end of the run.
 let span = untrimmed_span
 let knee = untrimmed_knee
 let resolution = untrimmed_resolution
@@ -404,7 +404,8 @@ while latch < 6
   let value = 1000 * untrimmed[latch]
   echo "offset_{$name}_mv = $&value"
   if untrimmed_beyond[latch] = 1
-    echo "latch $name: untrimmed trip point beyond the search's +-64 mV"
+    let value = 1000 * untrimmed_span
+    echo "latch $name: untrimmed trip point beyond the search's +-$&value mV"
   else
     if untrimmed_open[latch] = 1
       echo "latch $name: untrimmed trip point not resolved"

@@ -509,9 +509,11 @@ and so on. This is the whole slicer's untrimmed offset (preamp, DAC and latch to
 the preamp inputs, which is the spread that the offsets drawn in the model and logic benches
 stand for. ``scripts/offset_spread.py`` reads the bench's run folders and prints the sigma over
 every latch, sample and common mode, taken about each latch position's own mean, together with
-those six means (the schematic's systematic part). For example, ``python3
-scripts/offset_spread.py build/signoff/pam4rx.sim.offset/spec/offset`` reads the runs that
-``signoff sim`` leaves.
+those six means (the schematic's systematic part). The three common modes of a sample share its
+mismatch, so each mean is known only to about the sigma over the square root of the number of
+samples. For example, ``python3 scripts/offset_spread.py
+build/signoff/pam4rx.sim.offset/spec/offset`` reads the runs that ``signoff sim`` leaves, and
+run folders of one common mode given alone give that common mode's figures.
 
 The bench also counts the latches whose trim would stop the logic's calibration. The logic keeps
 the highest trim that reads ones at least half the time, then measures that code and the next one
@@ -659,9 +661,10 @@ Known limits
 - The trim range is used up on some dies. On the offset bench (schematic blocks) the trims run
   from -32 to +30 over the 216 latch samples, and the odd mid latch of sample 1 ends at -32, the
   bottom code, at each of 0.2, 0.6 and 1.0 V, where the logic's calibration stops with a
-  saturated trim. Those dies would not train. The bench's own trim search has no such stop, so
-  their residual offsets are still inside the 10 mV row. The extracted latches' systematic offset takes four or
-  five codes more at the negative end (CI, offset and lane).
+  saturated trim. Those dies would not train, although their residual offsets are still inside
+  the 10 mV row. The offset bench now counts such trims, and the row ``offset_end_codes`` that
+  holds the count at 0 stays open until the trim is wider. The extracted latches' systematic
+  offset takes four or five codes more at the negative end (CI, offset and lane).
 - The lane runs without mismatch, so its offsets before and after trim show the trim's step and the
   latches' systematic offset only. Mismatch is judged on the offset bench.
 - The channel is a 74 cm board trace with its package (``doc/channel.rst``), and the eye is

@@ -402,7 +402,9 @@ Logic, model and benches
      - The bench finds each latch's trip point at trim code 0 before it trims and counts the
        trim searches that end at -32, +30 or +31, and the row ``offset_end_codes`` holds that
        count at 0. ``scripts/offset_spread.py`` states the whole slicer's sigma from the bench's
-       runs.
+       runs. On the present trim the row fails in 4 of 36 runs, the odd mid latch of sample 1 at
+       -32 at each common mode and the even lo latch of sample 6 at +31 at 0.2 V (sim offset
+       typical, schematic blocks), and stays open until the trim is wider.
 
 Slicer layout
 -------------
