@@ -517,10 +517,10 @@ run folders of one common mode given alone give that common mode's figures.
 
 The bench also counts the latches whose trim would stop the logic's calibration. The logic keeps
 the highest trim that reads ones at least half the time, then measures that code and the next one
-up and keeps whichever reads nearer half, and it stops with a saturated trim if the search ends at
-+31 or the kept code is -32 or +31. The bench's successive approximation ends on the same code as
-the logic's, but from one trip point it can't tell which of the two codes the logic keeps, so a
-search that ends at -32, +30 or +31 counts as an end code. The row ``offset_end_codes`` (the
+up and keeps whichever reads nearer half, and it stops with a saturated trim if the search ends
+at +31 or the kept code is -32 or +31. The bench's successive approximation ends on the same code
+as the logic's, but from one trip point it can't tell which of the two codes the logic keeps, so
+a search that ends at -32, +30 or +31 counts as an end code. The row ``offset_end_codes`` (the
 project's own) holds ``end_codes`` at 0 on every sample and common mode.
 
 ``signoff/pam4rx_crossed.toml`` runs the crossings that the locked corners leave out: the
