@@ -597,6 +597,17 @@ module logic_tb;
         check_trained(found);
       end
 
+      "offset_reach": begin
+        release_reset();
+        wait_training();
+        read_all(found);
+        print_codes(found);
+        foreach (LATCH_NAMES[latch])
+          check($sformatf("inside_%s", LATCH_NAMES[latch]), found.trims[latch] > -32 && found.trims[latch] < 31,
+                $sformatf("trim %0d, end codes -32 and 31", found.trims[latch]));
+        check_trained(found);
+      end
+
       "trim_beyond": begin
         int latch;
         if (!$value$plusargs("latch=%d", latch)) $fatal(1, "logic_tb: trim_beyond needs +latch=N");

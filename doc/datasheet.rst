@@ -348,9 +348,23 @@ signed vertical margin at the decision over the pattern and the six latches, les
 sigma^2 = noise^2 + (slope x jitter)^2.
 
 The noise budget (``scripts/noise_budget.py``) takes the noise from ``.noise`` of the front end and
-preamp referred to the preamp inputs, the jitter from ``.noise`` of the clock buffer over its edge
-slope (an upper estimate), and the offset sigma from the kit's mismatch parameter of the latch's
-input pair referred through the preamp.
+preamp referred to the preamp inputs, and the jitter from ``.noise`` of the clock buffer over its
+edge slope (an upper estimate). The offset sigma is not simulated on the model bench. It is the
+whole slicer's (preamp and latch) at the preamp inputs, stated once in ``scripts/slicer_offset.py``
+as 10.0 mV from the spread of the trained trims on the offset bench (CI, offset, 12.4 codes at
+about 0.81 mV a code, schematic blocks with the kit's mismatch models), and the same value serves
+every corner. We used to refer the kit's mismatch of the latch's input pair through the preamp,
+which gave about 4 mV at typical and left out the preamp's own offset, the larger part. The same
+file holds the drawn slicer's systematic offset, 5.5 mV, the largest latch offset before trim in
+the extracted lanes (CI, lane, commit ccdf493).
+
+The model bench also prints trim_reach_sigma, the reach of the trims at the preamp inputs after the
+systematic offset, in units of that sigma. It takes the shorter end of each latch's trim table
+against code 0, divides by the preamp's DC gain at the bench's common mode, subtracts the
+systematic offset and divides by sigma, and keeps the worst of the six latches. For example, the
+typical trim range and gain of the parameter table below (CI, lane), 47.2 mV below and 46.7 mV
+above code 0 behind a gain of 1.70, reach 27.5 mV, which leaves (27.5 - 5.5) / 10 = 2.2 sigma.
+A row of our own asks for at least 4.5 sigma at every corner and common mode.
 
 Results
 -------
@@ -490,8 +504,7 @@ budget of the same run (CI, model). The model bench measures its blocks with the
 schematic, as the preamp's load and in the DAC's rig. The lane's own block runs hold the extracted
 slicer, and there the margin at 1e-12, with the lane's own offsets, is 23.0 mV at slow, 27.4 mV at
 typical and 28.0 mV at fast (CI, lane), against 18.2 to 24.8 mV on the model bench. Offsets in the
-model bench are drawn from a fixed seed with the budget's sigma (3.8 to 5.7 mV at the preamp
-inputs).
+model bench are drawn from a fixed seed with the whole slicer's sigma.
 
 The lane's transistor runs take 20 ps as their largest time step. Runs of the same lane at 10 ps,
 before its offset ramps were shortened and the preamp resized, gave a smallest eye of 65.7 mV at slow, 67.6 mV at typical
@@ -501,7 +514,8 @@ step changed, outside CI).
 The residual offset after trim on the mismatch bench is at most 2.70 mV over 12 fixed-seed
 samples at each of 0.2, 0.6 and 1.0 V (CI, offset, on the schematic blocks with the kit's mismatch
 models), each residual found to within 0.4 mV. The logic bench passes every case with no failure,
-and no output of the logic is unknown after reset in Icarus (CI, logic).
+and no output of the logic is unknown after reset in Icarus (CI, logic). The case offsets_4sigma,
+added since, is a listed miss (see the known limits).
 
 ``signoff/pam4rx_crossed.toml`` runs the crossings that the locked corners leave out: the
 preamp bench at ss with 1.14 V and -40 C (slow_cold), ff with 1.26 V and 100 C (fast_hot), sf and fs
@@ -573,7 +587,6 @@ Latch resolve at 20 mV (ps), regeneration tau    384, 52.4     264, 34.1     186
 First ck0 edge after symbol 0 leaves (ps)        281           248           225
 Noise at the preamp inputs (mV rms)              1.30          0.97          0.91
 Jitter (ps rms)                                  0.42          0.31          0.22
-Latch offset sigma at the preamp inputs (mV)     5.75          4.19          4.37
 Decision to data[15:0] (symbols)                 10            10            10
 ================================================ ============= ============= =============
 
@@ -644,6 +657,9 @@ Known limits
   saturated trim. Those dies would not train. The bench's own trim search has no such stop, so
   their residual offsets are still inside the 10 mV row. The extracted latches' systematic offset takes four or
   five codes more at the negative end (CI, offset and lane).
+- The trims do not reach 4.5 sigma of the whole slicer's offset after the systematic part, so the
+  row trim_reach_sigma is open. The logic bench's case offsets_4sigma, which trains with each
+  latch 4 sigma from the systematic part, stops on a saturated trim and is listed as a known miss.
 - The lane runs without mismatch, so its offsets before and after trim show the trim's step and the
   latches' systematic offset only. Mismatch is judged on the offset bench.
 - The channel is a 74 cm board trace with its package (``doc/channel.rst``), and the eye is

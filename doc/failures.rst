@@ -394,6 +394,22 @@ Logic, model and benches
        first written into the documents, took 22 min 51 s. An earlier run of commit 4cbad1e,
        whose circuits and benches are the same, took 58 min 18 s on this machine, its tests
        52 min against 17 here, which points to other work sharing its cores.
+   * - The model and logic benches trained against latch offsets of 3.8 to 5.7 mV sigma at the
+       preamp inputs (CI, model), while the trained trims of the offset bench spread by 12.4
+       codes, about 10 mV there.
+     - The sigma came from the kit's mismatch of the latch's input pair alone, referred through
+       the preamp. It left out the preamp's own offset, the larger part.
+     - Offsets are drawn with the whole slicer's sigma, stated in ``scripts/slicer_offset.py``
+       from the offset bench, and the model's cases were regenerated with it.
+   * - With that sigma the trims reach 1.74 to 3.44 sigma after the systematic part (sim model
+       at typical, slow and fast, each at 0.2, 0.6 and 1.0 V, schematic blocks), against 4.5 on
+       the project's own row, and a training with every latch 4 sigma from the systematic part
+       stops at hi_e with trim 31 and failure code 2 (logic bench, case offsets_4sigma).
+     - The 6-bit trim spans 43 to 50 mV each way at the latch. At fast and 0.6 V that is 22.9 mV
+       at the preamp inputs behind a gain of 1.89, where 4 sigma and the systematic part need
+       45.5 mV.
+     - Open until the trim is widened. The row stands in ``signoff/pending`` and the case is a
+       listed miss of the logic bench.
 
 Slicer layout
 -------------

@@ -699,8 +699,7 @@ def measure_blocks(corner, vcm, clock_delay, out, run=""):
         dac, rails = dac_job.result()
         noise = noise_job.result()
         trims, resolve, tau, latch_notes = latch_job.result()
-    gain_at_vcm = float(np.interp(vcm, [row[0] for row in table], [row[1] for row in table]))
-    offset = noise_budget.offset_sigma(corner, gain_at_vcm)
+    offset = noise_budget.offset_sigma()
 
     cms, gains, poles, delays, residuals = (np.array(column) for column in zip(*table))
     scalars = {

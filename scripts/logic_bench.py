@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+import slicer_offset
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/logic_cases.toml"
 BINARY = ROOT / "build/logic/sim/Vlogic_tb"
@@ -25,7 +27,7 @@ ARRAY_KEYS |= {f"dac_{slicer}" for slicer in SLICERS} | {f"trim_{latch}" for lat
 ARRAY_LENGTHS = {**{f"dac_{slicer}": 256 for slicer in SLICERS}, **{f"trim_{latch}": 64 for latch in LATCHES}}
 OFFSET_SEED = 1
 RUNS = {"normal", "centring", "densities", "dac_reach", "trim_beyond", "closed_eye", "stuck_idle",
-        "reset_midway", "symbol_order"}
+        "reset_midway", "symbol_order", "offset_reach"}
 PRBS7_PERIOD = 127
 
 
@@ -107,6 +109,26 @@ def draw_offsets(params, seed):
     """Six latch offsets from offset_sigma and a fixed seed, for a base file that leaves them to its caller."""
     draws = np.random.default_rng(seed).normal(0.0, params["offset_sigma"], len(LATCHES))
     return {f"offset_{latch}": float(value) for latch, value in zip(LATCHES, draws)}
+
+
+def spread_offsets(params, sigmas):
+    """Six latch offsets at the given multiples of offset_sigma about the slicer's systematic part,
+    which is placed on the side that the trims reach least, and that side's sign."""
+    if set(sigmas) != set(LATCHES):
+        raise BenchError(f"offset_sigmas names {', '.join(sorted(sigmas))}, not the six latches")
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in sigmas.values()):
+        raise BenchError("offset_sigmas holds a value that is no finite number")
+    if "offset_sigma" not in params:
+        raise BenchError("the base file holds no offset_sigma")
+    try:
+        reaches = [slicer_offset.end_reach(params[f"trim_{latch}"], preamp_gain(params)) for latch in LATCHES]
+    except ValueError as trouble:
+        raise BenchError(str(trouble)) from None
+    positive, negative = (min(reach[side] for reach in reaches) for side in (0, 1))
+    sign = 1.0 if positive <= negative else -1.0
+    offsets = {f"offset_{latch}": sign * (slicer_offset.SYSTEMATIC + float(sigmas[latch]) * params["offset_sigma"])
+               for latch in LATCHES}
+    return offsets, sign
 
 
 def write_params(path, params, note):
@@ -199,7 +221,13 @@ def derive(base, case):
     """Parameters of one case from its base file, with a line saying what changed."""
     params = dict(base)
     notes = []
-    if "offset_hi_e" not in params:
+    if "offset_sigmas" in case:
+        offsets, sign = spread_offsets(params, case["offset_sigmas"])
+        params.update(offsets)
+        notes.append(f"offsets about a systematic {sign * slicer_offset.SYSTEMATIC * 1e3:+.2f} mV with a sigma of "
+                     f"{params['offset_sigma'] * 1e3:.2f} mV: "
+                     + ", ".join(f"{latch} {offsets[f'offset_{latch}'] * 1e3:+.2f} mV" for latch in LATCHES))
+    elif "offset_hi_e" not in params:
         seed = case.get("offset_seed", OFFSET_SEED)
         params.update(draw_offsets(params, seed))
         notes.append(f"offsets drawn with seed {seed} and sigma {params['offset_sigma'] * 1e3:.2f} mV")

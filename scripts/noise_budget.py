@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from decks import ROOT, clock_load, deck, front_end, program, simulate  # noqa: E402
+import slicer_offset  # noqa: E402
+from decks import clock_load, deck, front_end, program, simulate  # noqa: E402
 
 # Noise below a PRBS7 period (63.5 ns) moves every decision of a run alike, like an offset,
 # so the bands start near its repetition rate.
@@ -15,8 +16,6 @@ NOISE_BAND = (10e6, 20e9)
 JITTER_BAND = (10e6, 100e9)
 NOISE_POINTS = 20              # a decade
 BALANCE_SPAN = 0.2             # volts either side of vdd / 2 searched for the clock input that puts ck0 there
-LATCH_CELL = ROOT / "ip" / "sa_latch.sp"
-INPUT_DEVICE = "xinp"
 
 
 @dataclass(frozen=True)
@@ -104,39 +103,9 @@ def clock_jitter(corner, common_mode, slope):
         f"{slope * 1e-9:.2f} V/ns at the latches; static, so it errs high"])
 
 
-def kit_mismatch(corner, parameter="sg13g2_lv_nmos_delvto_mm"):
-    """A Pelgrom coefficient (V m) from the kit's ngspice mismatch parameters beside the corner models."""
-    libraries = re.findall(r"(?m)^\.lib\s+(\S+)", corner.header.read_text())
-    for library in libraries:
-        path = Path(library).parent / "sg13g2_moslv_mismatch.lib"
-        if path.is_file():
-            found = re.search(rf"(?m)^\.param\s+{parameter}\s*=\s*(\S+)", path.read_text())
-            if found:
-                return float(found.group(1)) * 1e-6, path.name
-    raise SystemExit(f"{program()}: the kit's mismatch parameter {parameter} was not found")
-
-
-def device_area(cell=LATCH_CELL, device=INPUT_DEVICE):
-    """Gate area (m2) of a device of a cell, from its w, l and m."""
-    for line in Path(cell).read_text().splitlines():
-        if line.split()[:1] == [device]:
-            sizes = dict(re.findall(r"\b(w|l|m)=([0-9.]+)u?", line))
-            return float(sizes["w"]) * 1e-6 * float(sizes["l"]) * 1e-6 * float(sizes.get("m", 1))
-    raise SystemExit(f"{program()}: {device} is not in {cell}")
-
-
-def offset_sigma(corner, gain):
-    """Sigma of the threshold difference of the latch's input pair, over the preamp's DC gain."""
-    if not (math.isfinite(gain) and gain > 0):
-        raise SystemExit(f"{program()}: the preamp's gain {gain} cannot refer an offset to its input")
-    coefficient, source = kit_mismatch(corner)
-    area = device_area()
-    at_latch = math.sqrt(2) * coefficient / math.sqrt(area)
-    return Figure(at_latch / gain, [
-        f"offset_sigma: the latch input pair's threshold mismatch from the kit's ngspice mismatch parameter "
-        f"sg13g2_lv_nmos_delvto_mm ({coefficient * 1e9:.1f} mV um, {source}), sqrt(2) x that over "
-        f"sqrt(W L) = {math.sqrt(area) * 1e6:.3f} um gives {at_latch * 1e3:.2f} mV at the latch input, over the "
-        f"preamp's DC gain of {gain:.3f}; the regenerative pairs and the preamp's own offset are not included"])
+def offset_sigma():
+    """The whole slicer's offset sigma at the preamp inputs, as stated in slicer_offset."""
+    return Figure(slicer_offset.SIGMA, [f"offset_sigma: {slicer_offset.SOURCE}"])
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import measure  # noqa: E402
 import pam4  # noqa: E402
+import slicer_offset  # noqa: E402
 import tx  # noqa: E402
 from decks import (CLOCK_DELAY, CPU, LATCHES, ROOT, SLICERS, Corner, channel_and_transmitter,  # noqa: E402
                    deck, meters, node, receiver, rising_edges, simulate, transmitter)
@@ -51,8 +52,8 @@ DITHER_SAMPLES = 3            # decisions, about 2 mV of ramp at the preamp inpu
 # the read, and the next decision of that latch came out wrong once.
 UNDECIDED_MOST = 2
 
-# The model bench trains against offsets drawn with the budget's sigma; the lane bench against
-# the offsets of its own latches.
+# The model bench trains against offsets drawn with the whole slicer's sigma; the lane bench
+# against the offsets of its own latches.
 OFFSET_SEED = 1
 NOISE_SEED = 1
 
@@ -161,7 +162,7 @@ def trip_point(seen, decided, name):
 
 
 def seeded_offsets(sigma, seed=OFFSET_SEED):
-    """Six latch offsets drawn with the budget's sigma from a fixed seed."""
+    """Six latch offsets drawn with the given sigma from a fixed seed."""
     if not (np.isfinite(sigma) and sigma > 0):
         raise SystemExit(f"receiver: offset sigma {sigma} is not a positive number")
     return list(np.random.default_rng(seed).normal(0.0, sigma, len(LATCHES)))
@@ -327,15 +328,30 @@ def dac_reach(transfer, rail=blocks.REACH):
     return (int(top), transfer[top + 128] - transfer[128]), (int(bottom), transfer[bottom + 128] - transfer[128])
 
 
+def trim_reach_sigma(table):
+    """The trims' reach at the preamp inputs after the slicer's systematic offset, in units of the
+    file's offset sigma, from the corner's own trim tables and preamp gain."""
+    try:
+        gain = float(np.interp(table["vcm"], table["preamp_cm"], table["preamp_gain"]))
+        tables = {(slicer, phase): table[f"trim_{slicer}_{phase}"] for slicer, phase in LATCHES}
+        return slicer_offset.reach_in_sigma(tables, gain, table["offset_sigma"])
+    except KeyError as missing:
+        raise SystemExit(f"receiver: the parameter file lacks {missing}")
+    except ValueError as trouble:
+        raise SystemExit(f"receiver: trim reach: {trouble}")
+
+
 def model_bench(corner, parameters):
-    sigma = blocks.read_parameters(parameters)["offset_sigma"]
-    figures, ports = train(corner, parameters, seeded_offsets(sigma), "training")
+    table = blocks.read_parameters(parameters)
+    reach = trim_reach_sigma(table)
+    figures, ports = train(corner, parameters, seeded_offsets(table["offset_sigma"]), "training")
     print(f"train_us = {figures['train_us']:.2f}")
     print(f"train_fail_code = {int(figures['train_fail_code'])}")
     print(f"margin_1e12_mv = {figures['model_margin_1e12_mv']:.2f}")
     print(f"assumed_noise_rms_mv = {figures['model_noise_rms_mv']:.3f}")
     print(f"assumed_jitter_rms_ps = {figures['model_jitter_rms_ps']:.3f}")
     print(f"model_eye_height_mv = {figures['model_eye_height_mv']:.2f}")
+    print(f"trim_reach_sigma = {reach:.2f}")
     for name, value in ports.items():
         print(f"{name} = {twos_complement(value)}")
 

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import blocks  # noqa: E402
 import decks  # noqa: E402
 import noise_budget  # noqa: E402
+import slicer_offset  # noqa: E402
 
 UI = 500e-12
 
@@ -392,38 +393,10 @@ def test_parameter_text_refuses(scalars, arrays, header):
 
 # noise budget
 
-def test_offset_sigma_from_the_kit_coefficient(tmp_path):
-    models = tmp_path / "models"
-    models.mkdir()
-    (models / "cornerMOSlv.lib").write_text("* corner\n")
-    (models / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n")
-    header = tmp_path / "header.spice"
-    header.write_text(f"* typical\n.lib {models / 'cornerMOSlv.lib'} mos_tt\n")
-    corner = SimpleNamespace(header=header)
-    # sqrt(2) * 3.9 mV um over sqrt(2 um * 0.3 um), over a gain of 2
-    expected = math.sqrt(2) * 3.9e-3 / math.sqrt(0.6) / 2
-    figure = noise_budget.offset_sigma(corner, 2.0)
-    assert figure.value == pytest.approx(expected, rel=1e-6)
-    assert "sg13g2_lv_nmos_delvto_mm" in figure.notes[0]
-    assert noise_budget.offset_sigma(corner, 1.0).value == pytest.approx(2 * expected, rel=1e-6)
-    with pytest.raises(SystemExit):
-        noise_budget.offset_sigma(corner, -1.0)
-
-
-def test_kit_mismatch_must_be_found(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {tmp_path / 'cornerMOSlv.lib'} mos_tt\n")
-    with pytest.raises(SystemExit):
-        noise_budget.kit_mismatch(SimpleNamespace(header=header))
-
-
-def test_device_area_of_the_latch_input_pair(tmp_path):
-    assert noise_budget.device_area() == pytest.approx(2e-6 * 0.3e-6)
-    cell = tmp_path / "cell.sp"
-    cell.write_text("xother a b c d sg13_lv_nmos w=1u l=1u\nxinp a b c d sg13_lv_nmos w=4u l=0.5u ng=2 m=2\n")
-    assert noise_budget.device_area(cell) == pytest.approx(4e-6 * 0.5e-6 * 2)
-    with pytest.raises(SystemExit):
-        noise_budget.device_area(cell, "xmissing")
+def test_offset_sigma_is_the_whole_slicers():
+    figure = noise_budget.offset_sigma()
+    assert figure.value == slicer_offset.SIGMA
+    assert figure.notes[0].startswith("offset_sigma: ") and "offset bench" in figure.notes[0]
 
 
 def test_printed_values():

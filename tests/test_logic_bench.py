@@ -182,6 +182,68 @@ def test_offsets_drawn_when_the_base_leaves_them(tmp_path):
     assert np.allclose([doubled[f"offset_{latch}"] for latch in bench.LATCHES], 2 * drawn)
 
 
+SPREAD = {"hi_e": 4, "hi_o": -4, "mid_e": -4, "mid_o": 4, "lo_e": 4, "lo_o": -4}
+
+
+def spread_base(tmp_path, sigma=0.005):
+    text = "\n".join(line for line in params_text(rectangle(0.02)).splitlines() if not line.startswith("offset_"))
+    return bench.read_params(write(tmp_path, text + f"\noffset_sigma {sigma}\n"))
+
+
+def test_spread_offsets_known_answer(tmp_path):
+    params = spread_base(tmp_path)
+    # the trims reach 32 mV down and 31 mV up at the latch, so the systematic part goes negative
+    derived, notes = bench.derive(params, {"name": "spread", "run": "offset_reach", "offset_sigmas": SPREAD})
+    systematic = bench.slicer_offset.SYSTEMATIC
+    assert derived["offset_hi_e"] == pytest.approx(-(systematic + 0.020))
+    assert derived["offset_hi_o"] == pytest.approx(-(systematic - 0.020))
+    assert derived["offset_mid_o"] == pytest.approx(derived["offset_hi_e"])
+    assert "hi_e -25.50 mV" in notes[0] and "seed" not in notes[0]
+    doubled, _ = bench.derive(spread_base(tmp_path, 0.010), {"name": "spread", "run": "offset_reach",
+                                                              "offset_sigmas": SPREAD})
+    assert doubled["offset_lo_e"] == pytest.approx(-(systematic + 0.040))
+
+
+@pytest.mark.parametrize("stretched, sign", [("down", -1.0), ("up", 1.0)])
+def test_spread_offsets_take_the_side_the_trims_reach_least(tmp_path, stretched, sign):
+    params = spread_base(tmp_path)
+    codes = np.arange(-32, 32)
+    for latch in bench.LATCHES:
+        params[f"trim_{latch}"] = np.where((codes < 0) == (stretched == "down"), 2, 1) * codes * 1e-3
+    offsets, found = bench.spread_offsets(params, SPREAD)
+    assert found == sign
+    assert offsets["offset_hi_e"] == pytest.approx(sign * (bench.slicer_offset.SYSTEMATIC + 0.020))
+
+
+@pytest.mark.parametrize("latch", ["hi_e", "lo_o"])
+def test_spread_offsets_follow_the_shortest_latch(tmp_path, latch):
+    params = spread_base(tmp_path)
+    codes = np.arange(-32, 32)
+    for name in bench.LATCHES:
+        params[f"trim_{name}"] = np.where(codes < 0, 40 / 32, 50 / 31) * codes * 1e-3
+    assert bench.spread_offsets(params, SPREAD)[1] == 1.0
+    params[f"trim_{latch}"] = np.where(codes < 0, 60 / 32, 35 / 31) * codes * 1e-3
+    assert bench.spread_offsets(params, SPREAD)[1] == -1.0
+
+
+@pytest.mark.parametrize("sigmas", [
+    {key: value for key, value in SPREAD.items() if key != "mid_o"},
+    SPREAD | {"mid": 4},
+    SPREAD | {"lo_e": float("nan")},
+    SPREAD | {"lo_e": "4"},
+])
+def test_spread_offsets_refuse_a_garbled_list(tmp_path, sigmas):
+    with pytest.raises(bench.BenchError):
+        bench.spread_offsets(spread_base(tmp_path), sigmas)
+
+
+def test_spread_offsets_need_the_sigma(tmp_path):
+    params = spread_base(tmp_path)
+    del params["offset_sigma"]
+    with pytest.raises(bench.BenchError, match="offset_sigma"):
+        bench.spread_offsets(params, SPREAD)
+
+
 def test_offsets_all_or_none(tmp_path):
     text = params_text(rectangle(0.02)).replace("offset_hi_o 0.002\n", "")
     with pytest.raises(bench.BenchError, match="not all six"):
@@ -254,6 +316,12 @@ def test_case_table():
     assert len(names) == len(set(names))
     assert {case["run"] for case in cases} == bench.RUNS
     assert sum(bool(case.get("trace")) for case in cases) == 1
+
+
+def test_case_bases_carry_the_slicers_sigma():
+    for base in {case["base"] for case in bench.load_cases()}:
+        params = bench.read_params(Path(bench.CASES).parent / base)
+        assert params["offset_sigma"] == pytest.approx(bench.slicer_offset.SIGMA, rel=1e-5), base
 
 
 def test_case_table_refuses_unknown_run(tmp_path):

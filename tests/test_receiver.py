@@ -257,6 +257,45 @@ def test_seeded_offsets_repeat_and_scale_with_sigma():
         receiver.seeded_offsets(float("nan"))
 
 
+# trims' reach against the slicer's offset
+
+def reach_table(gain_at_vcm=2.0, sigma=10e-3):
+    """A parameter table whose trims reach 80 mV down and 60 mV up at the latch, gain 1 at 0.2 V and 3 at 1.0 V."""
+    trims = list(np.linspace(-80e-3, 0.0, 33)[:-1]) + list(np.linspace(0.0, 60e-3, 32))
+    table = {"vcm": 0.2 + 0.4 * (gain_at_vcm - 1.0), "preamp_cm": [0.2, 1.0], "preamp_gain": [1.0, 3.0],
+             "offset_sigma": sigma}
+    return table | {f"trim_{slicer}_{phase}": list(trims) for slicer, phase in receiver.LATCHES}
+
+
+def test_trim_reach_sigma_known_answer():
+    # 60 mV over a gain of 2 at 0.6 V is 30 mV at the preamp inputs, less 5.5 mV, over 10 mV
+    expected = (30e-3 - receiver.slicer_offset.SYSTEMATIC) / 10e-3
+    assert receiver.trim_reach_sigma(reach_table()) == pytest.approx(expected)
+    assert receiver.trim_reach_sigma(reach_table(sigma=20e-3)) == pytest.approx(expected / 2)
+    assert receiver.trim_reach_sigma(reach_table(gain_at_vcm=1.0)) == pytest.approx(
+        (60e-3 - receiver.slicer_offset.SYSTEMATIC) / 10e-3)
+
+
+def test_trim_reach_sigma_takes_the_worst_latch():
+    table = reach_table()
+    table["trim_lo_o"] = [2 * value for value in table["trim_lo_o"]]
+    table["trim_hi_e"] = [value / 2 for value in table["trim_hi_e"]]
+    assert receiver.trim_reach_sigma(table) == pytest.approx((15e-3 - receiver.slicer_offset.SYSTEMATIC) / 10e-3)
+
+
+@pytest.mark.parametrize("key, value", [("trim_mid_o", None), ("offset_sigma", None), ("preamp_gain", None),
+                                        ("offset_sigma", float("nan")), ("trim_hi_e", [0.0] * 63 + [float("nan")]),
+                                        ("preamp_gain", [-1.0, -3.0])])
+def test_trim_reach_sigma_refuses_a_missing_or_garbled_table(key, value):
+    table = reach_table()
+    if value is None:
+        del table[key]
+    else:
+        table[key] = value
+    with pytest.raises(SystemExit):
+        receiver.trim_reach_sigma(table)
+
+
 # eyes at the latch inputs
 
 def margin_case():

@@ -73,3 +73,14 @@ base = "params_typical_vcm0p6.txt"
 run = "dac_reach"
 seed = 21
 outer_level = 0.19
+
+# Every latch 4 sigma of the whole slicer's offset from the drawn slicer's systematic part, which
+# is placed on the side that the trims reach least. Each slicer has one latch on either side, and
+# 0.6 V has the largest preamp gain, so the least reach at the preamp inputs.
+[[case]]
+name = "offsets_4sigma"
+base = "params_typical_vcm0p6.txt"
+run = "offset_reach"
+seed = 22
+offset_sigmas = { hi_e = 4, hi_o = -4, mid_e = -4, mid_o = 4, lo_e = 4, lo_o = -4 }
+miss = "the trim reaches 27.5 mV at the preamp inputs, 2.2 sigma after the systematic part, so hi_e at -45.5 mV ends at code 31 and training fails with code 2"
