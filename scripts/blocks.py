@@ -699,7 +699,7 @@ def measure_blocks(corner, vcm, clock_delay, out, run=""):
         dac, rails = dac_job.result()
         noise = noise_job.result()
         trims, resolve, tau, latch_notes = latch_job.result()
-    offset = noise_budget.offset_sigma()
+    offset = noise_budget.offset_sigma(vcm)
 
     cms, gains, poles, delays, residuals = (np.array(column) for column in zip(*table))
     scalars = {

@@ -103,9 +103,13 @@ def clock_jitter(corner, common_mode, slope):
         f"{slope * 1e-9:.2f} V/ns at the latches; static, so it errs high"])
 
 
-def offset_sigma():
+def offset_sigma(vcm):
     """The whole slicer's offset sigma at the preamp inputs, as stated in slicer_offset."""
-    return Figure(slicer_offset.SIGMA, [f"offset_sigma: {slicer_offset.SOURCE}"])
+    try:
+        sigma = slicer_offset.sigma_at(vcm)
+    except ValueError as reason:
+        raise SystemExit(f"{program()}: {reason}")
+    return Figure(sigma, [f"offset_sigma: {slicer_offset.SOURCE}, {sigma * 1e3:.2f} mV at {vcm:g} V"])
 
 
 if __name__ == "__main__":

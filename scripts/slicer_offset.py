@@ -4,18 +4,28 @@ import math
 
 import numpy as np
 
-# Sigma of the whole slicer's offset. The CI offset bench (12 mismatch samples at typical, at 0.2,
-# 0.6 and 1.0 V) spreads the trained trims by 12.4 codes, at about 0.81 mV a code at the preamp
-# inputs. Most of it is the preamp's own offset, not the latch pair's. The model's cases in
-# tests/cases carry it as offset_sigma, so run make model-cases after changing it.
-SIGMA = 10.0e-3
+# Sigma of the whole slicer's offset at the preamp inputs, by common mode: the untrimmed trip points
+# of the offset bench (sim offset at typical, 12 mismatch samples at each common mode, schematic
+# blocks), as scripts/offset_spread.py prints them for each common mode alone. The spread is widest
+# at 0.2 V, where only the PMOS pair works. Between these points the sigma is interpolated. The
+# model's cases in tests/cases carry it as offset_sigma, so run make model-cases after changing it.
+SIGMA = ((0.2, 16.81e-3), (0.6, 12.03e-3), (1.0, 13.91e-3))
 
 # The drawn slicer's systematic offset: the largest latch offset before trim in the CI lane run of
 # commit ccdf493 (5.46 mV at slow, extracted). Every latch there trips on the same side.
 SYSTEMATIC = 5.5e-3
 
-SOURCE = ("the whole slicer's offset (preamp and latch) at the preamp inputs, from the spread of the trained "
-          "trims in the CI offset bench (12 mismatch samples at typical, 12.4 codes at about 0.81 mV a code)")
+SOURCE = ("the whole slicer's untrimmed offset (preamp, DAC and latch) at the preamp inputs, from the offset "
+          "bench's trip points at trim code 0 (12 mismatch samples at typical at each of 0.2, 0.6 and 1.0 V, "
+          "schematic blocks), interpolated in common mode")
+
+
+def sigma_at(common_mode):
+    """The whole slicer's offset sigma at a common mode inside the measured range."""
+    points, sigmas = zip(*SIGMA)
+    if not (math.isfinite(common_mode) and points[0] - 1e-9 <= common_mode <= points[-1] + 1e-9):
+        raise ValueError(f"common mode {common_mode} V lies outside the measured {points[0]} to {points[-1]} V")
+    return float(np.interp(common_mode, points, sigmas))
 
 
 def end_reach(table, gain):
@@ -35,7 +45,7 @@ def end_reach(table, gain):
     return -min(ends) / gain, max(ends) / gain
 
 
-def reach_in_sigma(tables, gain, sigma=SIGMA, systematic=SYSTEMATIC):
+def reach_in_sigma(tables, gain, sigma, systematic=SYSTEMATIC):
     """Trims' reach at the preamp inputs after the systematic part, in units of sigma: the worst
     latch and end."""
     if not tables:

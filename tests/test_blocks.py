@@ -394,9 +394,18 @@ def test_parameter_text_refuses(scalars, arrays, header):
 # noise budget
 
 def test_offset_sigma_is_the_whole_slicers():
-    figure = noise_budget.offset_sigma()
-    assert figure.value == slicer_offset.SIGMA
-    assert figure.notes[0].startswith("offset_sigma: ") and "offset bench" in figure.notes[0]
+    for vcm, sigma in slicer_offset.SIGMA:
+        figure = noise_budget.offset_sigma(vcm)
+        assert figure.value == pytest.approx(sigma)
+        assert figure.notes[0].startswith("offset_sigma: ") and "offset bench" in figure.notes[0]
+
+
+def test_offset_sigma_between_and_beyond_the_measured_common_modes():
+    (low, first), (middle, second) = slicer_offset.SIGMA[:2]
+    assert noise_budget.offset_sigma((low + middle) / 2).value == pytest.approx((first + second) / 2)
+    for vcm in (low - 0.05, slicer_offset.SIGMA[-1][0] + 0.05, float("nan")):
+        with pytest.raises(SystemExit):
+            noise_budget.offset_sigma(vcm)
 
 
 def test_printed_values():

@@ -321,7 +321,8 @@ def test_case_table():
 def test_case_bases_carry_the_slicers_sigma():
     for base in {case["base"] for case in bench.load_cases()}:
         params = bench.read_params(Path(bench.CASES).parent / base)
-        assert params["offset_sigma"] == pytest.approx(bench.slicer_offset.SIGMA, rel=1e-5), base
+        expected = bench.slicer_offset.sigma_at(params["vcm"])
+        assert params["offset_sigma"] == pytest.approx(expected, rel=1e-5), base
 
 
 def test_case_table_refuses_unknown_run(tmp_path):

@@ -70,3 +70,13 @@ def test_reach_in_sigma_takes_the_worst_latch_in_either_order(order):
 def test_reach_in_sigma_refuses_garbled_input(trims, gain, sigma, systematic):
     with pytest.raises(ValueError):
         slicer_offset.reach_in_sigma(trims, gain, sigma, systematic)
+
+
+def test_sigma_at_interpolates_in_common_mode(monkeypatch):
+    monkeypatch.setattr(slicer_offset, "SIGMA", ((0.2, 20e-3), (0.6, 10e-3), (1.0, 12e-3)))
+    assert slicer_offset.sigma_at(0.2) == pytest.approx(20e-3)
+    assert slicer_offset.sigma_at(0.4) == pytest.approx(15e-3)
+    assert slicer_offset.sigma_at(0.8) == pytest.approx(11e-3)
+    for outside in (0.1, 1.1, float("nan")):
+        with pytest.raises(ValueError):
+            slicer_offset.sigma_at(outside)
