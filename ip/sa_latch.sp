@@ -26,8 +26,8 @@ xpcin intn clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ as the outputs
 xcmp inp inmid vss rhigh w=0.5u l=73.5u b=0 m=1 $ 200 kohm; the two latches' dividers take 3 % off the preamp's DC gain
 xcmn inn inmid vss rhigh w=0.5u l=73.5u b=0 m=1 $ matches xcmp
 xcmc inmid vss cap_cmim w=8u l=8u $ 96 fF holds the segment gate against its own kick
-xseg split inmid tail vss sg13_lv_nmos w=4u l=0.25u ng=8 $ twice the pair current keeps the steering linear over +-40 mV; 0.25 um flattens the step over common mode
-xstp intp steerp split vss sg13_lv_nmos w=2u l=0.16u ng=4 $ half the segment each, same current density as the input pair; 0.16 um for the flattest step over the corners
+xseg split inmid tail vss sg13_lv_nmos w=6u l=0.25u ng=8 $ 1.5 times the pair's width reaches +-104 mV at fast where 4 um stopped at +-81 mV; 0.25 um flattens the step over common mode
+xstp intp steerp split vss sg13_lv_nmos w=2u l=0.16u ng=4 $ 0.16 um for the flattest step over the corners
 xstn intn steern split vss sg13_lv_nmos w=2u l=0.16u ng=4 $ matches xstp
 
 * trim bit complements
@@ -89,10 +89,10 @@ xlp45 rungp4 steerp vss rhigh w=0.5u l=18.4u b=0 m=1 $ R
 xlp5 tbuf5 steerp vss rhigh w=0.5u l=36.8u b=0 m=1 $ 2R, sign bit true
 
 * steering bias
-xatn steern center vss rhigh w=0.5u l=36.8u b=0 m=25 $ 25 parallel 2R take 1/13.5 of the ladder swing, 1.3 to 1.5 mV a code at the latch input
-xatp steerp center vss rhigh w=0.5u l=36.8u b=0 m=25 $ matches xatn
-xcsn steern vss cap_cmim w=8u l=8u $ 96 fF; without it the splitter's kick takes 5 % off the range
-xcsp steerp vss cap_cmim w=8u l=8u $ matches xcsn
+xatn steern center vss rhigh w=0.5u l=36.8u b=0 m=10 $ 10 parallel 2R take 1/6 of the ladder swing; 25 gave only +-44 mV at fast
+xatp steerp center vss rhigh w=0.5u l=36.8u b=0 m=10 $ matches xatn
+xcsn steern vss cap_cmim w=5.6u l=5.6u $ 47 fF; without it the splitter's kick takes 5 % off the range, and more would settle slower than 0.8 ns behind the weaker attenuator
+xcsp steerp vss cap_cmim w=5.6u l=5.6u $ matches xcsn
 xcfd vdd center vss rhigh w=0.5u l=3.7u b=0 m=1 $ 10 kohm, about 20 uA for the stack and both ladders
 xcs1 center center stack vss sg13_lv_nmos w=0.5u l=1u ng=1 $ two diodes hold the centre at 0.96 to 1.03 V over the corners; a vdd divider would move it with the supply and about double the step's spread
 xcs2 stack stack vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ matches xcs1

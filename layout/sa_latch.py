@@ -62,6 +62,7 @@ BUS = 6.5
 INPUT_X = 1.7
 OUTP_Y = 11.73
 OUTN_Y = 12.47
+SEGMENT_FINGER = 0.75
 
 
 def draw_core(layout):
@@ -122,10 +123,10 @@ def draw_core(layout):
         box(core, "metal2", dummy.gates[0] - 0.15, 0.2, dummy.gates[0] + 0.15, top + 0.55)
         via(core, dummy.gates[0], 0.2, 1, 2)
 
-    seg_y = T2 + 0.5 + 0.51
+    seg_y = T2 + SEGMENT_FINGER + 0.51
     for side in (-1, 1):
         x0 = -7.97 if side < 0 else 5.15
-        seg = Mos(core, "nmos", 0.25, 0.5, 4, x0, T2)
+        seg = Mos(core, "nmos", 0.25, SEGMENT_FINGER, 4, x0, T2)
         for i, x in enumerate(seg.strips):
             if i % 2 == 0:
                 strip(core, x, 3.2, T2 + 0.1)
@@ -248,9 +249,10 @@ WIDTH = CORE_X + 15.3
 RAIL_IN, RAIL_OUT = 9.3, 10.9
 TWO_R, ONE_R = 36.8, 18.4
 LADDER_FOOT = 12.0
-ATTEN_FOOT = 53.2
+ATTEN_FOOT = 54.0
+ATTEN_PAIRS = 10
 TRACK_EVEN, TRACK_ODD = 49.9, 50.7
-TRACK_NEAR, TRACK_FAR = 51.5, 52.3
+TRACK_NEAR, TRACK_FAR, TRACK_CENTER = 51.5, 52.3, 53.1
 TRUNK_STEERP, TRUNK_STEERN, TRUNK_CENTER = 17.0, 17.7, 18.4
 LOOP_X = 19.2
 MIM_X = 27.5
@@ -323,19 +325,20 @@ def draw_ladder(cell, side):
 
 
 def draw_atten(cell, side):
-    """Twenty-five interleaved bars; the far ends all go to center."""
-    near_net = "steerp" if side > 0 else "steern"
-    for k in range(25):
-        x = column(k)
-        near, far = bar(cell, x, ATTEN_FOOT, TWO_R, side)
-        net = near_net if k % 2 == 0 else ("steern" if side > 0 else "steerp")
-        track = TRACK_NEAR if net == near_net else TRACK_FAR
+    """Ten 2R bars, each folded into two R bars joined at their far ends, the nets alternating."""
+    for pair in range(ATTEN_PAIRS):
+        x = column(2 * pair)
+        track = TRACK_NEAR if pair % 2 == 0 else TRACK_FAR
+        near, far = bar(cell, x, ATTEN_FOOT, ONE_R, side)
+        bar(cell, x + PITCH, ATTEN_FOOT, ONE_R, side)
         track_via(cell, x + 0.25, near, flip(track, side))
-    y = side * (ATTEN_FOOT + TWO_R + 0.5)
-    box(cell, "metal1", column(0), y - 0.2, column(24) + 0.5, y + 0.2)
+        track_via(cell, x + PITCH + 0.25, near, flip(TRACK_CENTER, side))
+        y = far + side * 0.22
+        box(cell, "metal1", x, y - 0.2, x + PITCH + 0.5, y + 0.2)
     for track in (TRACK_NEAR, TRACK_FAR):
         box(cell, "metal2", 0.3, side * track - 0.15, WIDTH - 0.3, side * track + 0.15)
-    return y
+    y = side * TRACK_CENTER
+    box(cell, "metal2", 0.3, y - 0.15, column(2 * ATTEN_PAIRS - 1) + 0.8, y + 0.15)
 
 
 def draw_buffers(cell):
@@ -369,17 +372,17 @@ def draw_buffers(cell):
     return outputs
 
 
-def draw_mim(cell, mx, my):
-    """cap_cmim with both plates brought up on the band side; returns the plate stacks and footprint."""
-    child = sg13.device(cell.layout(), "cmim", w="8u", l="8u")
+def draw_mim(cell, mx, my, size):
+    """Square cap_cmim with both plates brought up on the band side; returns the plate stacks and footprint."""
+    child = sg13.device(cell.layout(), "cmim", w=fmt(size), l=fmt(size))
     sg13.place(cell, child, mx, my)
-    top = (mx + 6.9, my + 9.6)
-    bottom = (mx + 0.4, my + 9.5)
-    box(cell, "topmetal1", mx + 6.08, my + 7.0, mx + 7.72, my + 10.42)
+    top = (mx + size - 1.1, my + size + 1.6)
+    bottom = (mx + 0.4, my + size + 1.5)
+    box(cell, "topmetal1", mx + size - 1.92, my + size - 1.0, mx + size - 0.28, my + size + 2.42)
     via(cell, top[0], top[1], 3, 6)
-    box(cell, "metal5", mx - 0.6, my + 8.0, mx + 1.4, my + 10.4)
+    box(cell, "metal5", mx - 0.6, my + size, mx + 1.4, my + size + 2.4)
     via(cell, bottom[0], bottom[1], 2, 5)
-    footprint = pya.DBox(mx - 0.6, my - 0.6, mx + 8.6, my + 10.42)
+    footprint = pya.DBox(mx - 0.6, my - 0.6, mx + size + 0.6, my + size + 2.42)
     return top, bottom, footprint
 
 
@@ -423,22 +426,20 @@ def draw(layout):
             metal2(cell, [(drain, start), (drain, jog), (x, jog), (x, y)])
 
     # trim inputs from the bottom edge
-    bottom = -(ATTEN_FOOT + TWO_R + 1.6)
+    bottom = -(ATTEN_FOOT + ONE_R + 1.6)
     for bit in range(6):
         _, (pad_x, pad_y) = buffers[("bar", bit)]
         via(cell, pad_x, pad_y, 1, 3)
         metal3(cell, [(pad_x, pad_y), (pad_x, bottom + 0.3)])
         port(f"t{bit}", pad_x, bottom + 0.3)
 
-    # attenuator rows and the centre trunk
-    center_top = draw_atten(cell, 1)
-    center_bottom = draw_atten(cell, -1)
-    for y in (center_top, center_bottom):
-        via(cell, TRUNK_CENTER, y, 1, 3)
-    # steering trunks, Metal2 through the band below the input lines
+    # attenuator rows, then the steering and centre trunks, Metal2 through the band below the
+    # input lines
+    draw_atten(cell, 1)
+    draw_atten(cell, -1)
     band = RAIL_OUT + 0.5
     for x, y_top, y_bottom in ((TRUNK_STEERP, TRACK_NEAR, -TRACK_FAR), (TRUNK_STEERN, TRACK_FAR, -TRACK_NEAR),
-                               (TRUNK_CENTER, center_top, center_bottom)):
+                               (TRUNK_CENTER, TRACK_CENTER, -TRACK_CENTER)):
         via(cell, x, y_top, 2, 3)
         via(cell, x, y_bottom, 2, 3)
         metal3(cell, [(x, y_top), (x, band)])
@@ -505,13 +506,13 @@ def draw(layout):
     metal2(cell, [(diodes.strips[2], diodes.bottom - 0.51), (TRUNK_CENTER, diodes.bottom - 0.51)])
     via(cell, TRUNK_CENTER, diodes.bottom - 0.51, 2, 3)
 
-    # MIM column below the band: xcsn, xcsp, xcmc
+    # MIM column below the band: xcsn, xcsp, xcmc, each hung from the same top line
     vss_x = MIM_X - 1.2
     mid_feed_x = MIM_X - 1.9
     via(cell, vss_x, -RAIL_IN - 0.8, 1, 2)
-    for index, name in enumerate(("xcsn", "xcsp", "xcmc")):
-        my = -21.42 - index * 12.5
-        top, plate, _ = draw_mim(cell, MIM_X, my)
+    for index, (name, size) in enumerate((("xcsn", 5.6), ("xcsp", 5.6), ("xcmc", 8.0))):
+        my = -13.42 - index * 12.5 - size
+        top, plate, _ = draw_mim(cell, MIM_X, my, size)
         metal2(cell, [(vss_x, -RAIL_IN - 0.8), (vss_x, plate[1]), plate])
         if name == "xcsn":
             via(cell, top[0], top[1], 2, 3)
