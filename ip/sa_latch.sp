@@ -91,8 +91,8 @@ xlp5 tbuf5 steerp vss rhigh w=0.5u l=36.8u b=0 m=1 $ 2R, sign bit true
 * steering bias
 xatn steern center vss rhigh w=0.5u l=36.8u b=0 m=10 $ 10 parallel 2R take 1/6 of the ladder swing; 25 gave only +-44 mV at fast
 xatp steerp center vss rhigh w=0.5u l=36.8u b=0 m=10 $ matches xatn
-xcsn steern vss cap_cmim w=5.6u l=5.6u $ 47 fF; without it the splitter's kick takes 5 % off the range, and more would settle slower than 0.8 ns behind the weaker attenuator
-xcsp steerp vss cap_cmim w=5.6u l=5.6u $ matches xcsn
+xcsn steern vss cap_cmim w=8u l=8u $ 96 fF holds the steering gates against the splitter's kick; 47 fF settled twice as fast but left 6.9 against 4.6 mV of residual on the offset bench
+xcsp steerp vss cap_cmim w=8u l=8u $ matches xcsn
 xcfd vdd center vss rhigh w=0.5u l=3.7u b=0 m=1 $ 10 kohm, about 20 uA for the stack and both ladders
 xcs1 center center stack vss sg13_lv_nmos w=0.5u l=1u ng=1 $ two diodes hold the centre at 0.96 to 1.03 V over the corners; a vdd divider would move it with the supply and about double the step's spread
 xcs2 stack stack vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ matches xcs1

@@ -372,17 +372,17 @@ def draw_buffers(cell):
     return outputs
 
 
-def draw_mim(cell, mx, my, size):
-    """Square cap_cmim with both plates brought up on the band side; returns the plate stacks and footprint."""
-    child = sg13.device(cell.layout(), "cmim", w=fmt(size), l=fmt(size))
+def draw_mim(cell, mx, my):
+    """cap_cmim with both plates brought up on the band side; returns the plate stacks and footprint."""
+    child = sg13.device(cell.layout(), "cmim", w="8u", l="8u")
     sg13.place(cell, child, mx, my)
-    top = (mx + size - 1.1, my + size + 1.6)
-    bottom = (mx + 0.4, my + size + 1.5)
-    box(cell, "topmetal1", mx + size - 1.92, my + size - 1.0, mx + size - 0.28, my + size + 2.42)
+    top = (mx + 6.9, my + 9.6)
+    bottom = (mx + 0.4, my + 9.5)
+    box(cell, "topmetal1", mx + 6.08, my + 7.0, mx + 7.72, my + 10.42)
     via(cell, top[0], top[1], 3, 6)
-    box(cell, "metal5", mx - 0.6, my + size, mx + 1.4, my + size + 2.4)
+    box(cell, "metal5", mx - 0.6, my + 8.0, mx + 1.4, my + 10.4)
     via(cell, bottom[0], bottom[1], 2, 5)
-    footprint = pya.DBox(mx - 0.6, my - 0.6, mx + size + 0.6, my + size + 2.42)
+    footprint = pya.DBox(mx - 0.6, my - 0.6, mx + 8.6, my + 10.42)
     return top, bottom, footprint
 
 
@@ -506,13 +506,13 @@ def draw(layout):
     metal2(cell, [(diodes.strips[2], diodes.bottom - 0.51), (TRUNK_CENTER, diodes.bottom - 0.51)])
     via(cell, TRUNK_CENTER, diodes.bottom - 0.51, 2, 3)
 
-    # MIM column below the band: xcsn, xcsp, xcmc, each hung from the same top line
+    # MIM column below the band: xcsn, xcsp, xcmc
     vss_x = MIM_X - 1.2
     mid_feed_x = MIM_X - 1.9
     via(cell, vss_x, -RAIL_IN - 0.8, 1, 2)
-    for index, (name, size) in enumerate((("xcsn", 5.6), ("xcsp", 5.6), ("xcmc", 8.0))):
-        my = -13.42 - index * 12.5 - size
-        top, plate, _ = draw_mim(cell, MIM_X, my, size)
+    for index, name in enumerate(("xcsn", "xcsp", "xcmc")):
+        my = -21.42 - index * 12.5
+        top, plate, _ = draw_mim(cell, MIM_X, my)
         metal2(cell, [(vss_x, -RAIL_IN - 0.8), (vss_x, plate[1]), plate])
         if name == "xcsn":
             via(cell, top[0], top[1], 2, 3)
