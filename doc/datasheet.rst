@@ -54,7 +54,8 @@ preamp          Rail-to-rail front end after the asynchronous comparator of Lim 
 thr_dac         Sign and seven bits of current steered into the preamp's outputs, unit cell
                 0.63 uA, input-referred step 1.7 to 2.4 mV.
 sa_latch        StrongARM latch with an NMOS input pair and a 6-bit trim (R-2R ladders drive a
-                steering pair into the integrating nodes), step about 1.4 mV at its input.
+                steering pair into the integrating nodes through an attenuator), about 4 to
+                5 mV a code near code 0 and at least +-100 mV at its input.
 sr_latch        NAND SR latch, holding each decision for one clock period.
 clk_buf         Inverter chains with cross-coupled inverters between the 0 and 180 degree rails.
 therm2gray      msb = t_mid and lsb = t_lo xor t_hi, with the obs select.
@@ -66,6 +67,48 @@ divider         Divides by 2, 4 and 8 with an asynchronous reset; the half-rate 
 bias            Mirrors the 20 uA reference into each preamp (20 uA drawn) and each DAC (10 uA
                 pushed).
 =============== ============================================================================
+
+StrongARM trim
+~~~~~~~~~~~~~~
+
+Each latch carries its own offset trim. Two R-2R ladders turn the code into two voltages, one the
+complement of the other, and an attenuator of 2R bars to a centre held near 1.0 V by two diodes
+scales their difference down onto the gates of a steering pair. The pair takes its current from a
+segment of the latch's tail and adds it to the integrating nodes, so the trim acts inside the
+latch at the input pair's own current density. Code 0 is no trim.
+
+The trim has to cover the whole slicer's offset, not the latch's alone. On the offset bench the
+preamp's mismatch dominates, about 9 to 11 mV sigma at the preamp inputs, and the drawn slicer
+adds a systematic 4 to 5.5 mV, so the first trim (+-44 to +-50 mV at the latch input) ended
+some mismatch samples at an end code, where the calibration stops with a saturated trim. We
+widened it to reach 4.5 sigma plus the systematic part at every corner, at least +-100 mV at the
+latch input. The attenuator has 10 bars a side instead of 25, which passes 1/6 of the ladders'
+swing instead of 1/13.5, and the segment is 6 um wide instead of 4 um. The wider segment is
+needed because with 4 um the steering pair runs out of current at +-81 mV at fast. The transfer
+compresses towards the end codes, where the pair steers most of the segment's current, but it
+stays monotonic, and the model takes the measured table code by code.
+
+================ ============== ================= ============== =================
+Corner           Step at code 0 Range             Smallest step  Range before
+                 (mV)           (mV)              (mV)           (mV)
+================ ============== ================= ============== =================
+slow             4.8            -127.6 to 127.0   2.1            -50.8 to 49.6
+typical          4.4            -116.2 to 115.9   1.7            -47.1 to 46.5
+fast             4.2            -105.2 to 104.8   1.5            -44.2 to 43.1
+================ ============== ================= ============== =================
+
+The trim at the latch input, from one schematic latch swept over all 64 codes with the model
+bench's latch rig (``sweep_latch`` in ``scripts/blocks.py``, outside the benches) at a latch input
+common mode of 0.65 V at slow and 0.68 V otherwise. These runs had 47 fF on the steering gates,
+which moves the range by under 0.5 mV against the 96 fF drawn.
+
+The steering gates keep their 96 fF. With the attenuator's resistance 2.2 times higher they
+settle with about 1.5 ns instead of 0.8 ns, and 47 fF would have kept 0.8 ns, but the splitter's
+kick then moved the trip points between the offset bench's trim search and its residual search,
+and the worst residual of 12 samples at typical and 0.2 V rose from 4.6 to 6.9 mV. The trim
+draws about 20 uA from vdd at code 0 and up to 31 uA at the end codes, and the larger segment
+leaves the latch's resolve time where it was (432 to 434 ps against 436 to 438 ps on the latch
+bench at slow, ``signoff sim signoff/pam4rx.toml latch --corner slow``, slicer extracted).
 
 Changes from the published comparator
 -------------------------------------
@@ -151,9 +194,10 @@ preamp          55.2 x 68.4     3,778      385          PMOS pair common-centroi
                                                         and mirrors in mirrored pairs
 thr_dac         48.5 x 59.0     2,864      468          279 units in 18 rows, common-centroid by
                                                         rows, dummy rows and fingers all round
-sa_latch        37.7 x 182.4    6,867      540          the two halves mirror images, input and
+sa_latch        37.7 x 147.1    5,540      407          the two halves mirror images, input and
                                                         steering pairs side by side, ladders
-                                                        mirrored, attenuator bars interleaved
+                                                        mirrored, attenuator's folded bars
+                                                        interleaved
 sr_latch        5.3 x 3.4       18         4.8          the two halves mirror images
 slicer          152.7 x 182.4   27,848     1,980        (the whole, with its own wiring)
 =============== =============== ========== ============ ===========================================
@@ -161,7 +205,12 @@ slicer          152.7 x 182.4   27,848     1,980        (the whole, with its own
 Areas and wiring are the figures of ``signoff run signoff/slicer.toml`` (``slicer.area_um2`` and
 ``slicer.wiring_fF``), and for each block those of the same checks on the block alone, run while
 it was drawn and not in CI. Wiring counts every extracted capacitor, supplies included. The
-trim's two ladders and its 50 attenuator bars take most of each latch's height.
+trim's two ladders and its attenuator take most of each latch's height. Each of the attenuator's
+2R bars is drawn as two R bars joined at their far ends, so its rows above and below the ladders
+are half as tall. With the attenuator's 25 straight bars a side the latch was 182.4 um tall and
+the slicer 152.7 x 182.4 um (27,848 um2). With 10 folded bars a side they are 147.1 um tall, and
+the slicer is 152.7 x 147.1 um (22,465 um2, 1,713 fF of wiring), from ``signoff run
+signoff/slicer.toml`` on the drawn slicer, outside CI.
 
 .. image:: plots/slicer_layout.png
 

@@ -159,6 +159,21 @@ StrongARM latch
      - Bits 0 to 4 drive one ladder true and the sign bit inverted, the other ladder takes the
        complements with its termination to vdd, so the code is used as it stands and code 0 is no
        trim.
+   * - The trims ran out on the offset bench: codes from -32 to +30 over 216 latches, and the
+       odd mid latch of sample 1 at -32 at every common mode.
+     - The whole slicer's offset, mostly the preamp's, is 9 to 11 mV sigma at the preamp inputs,
+       and +-44 to +-50 mV at the latch input covered only about 2.6 sigma of it.
+     - The attenuator has 10 bars a side instead of 25, and the segment is 6 um, which gives
+       +-105 to +-127 mV.
+   * - With only the attenuator cut to 10 bars the range reached +-81 mV at fast, with the end
+       steps a third of the middle ones.
+     - The 4 um segment's current was nearly all steered at the end codes.
+     - The segment is 6 um wide.
+   * - With 47 fF on the steering gates, which kept the trim's 0.8 ns settling behind the weaker
+       attenuator, the offset bench's worst residual at typical and 0.2 V rose to 6.9 mV.
+     - The splitter's kick on the steering gates moved the trip points between the bench's trim
+       search and its residual search.
+     - The gates keep 96 fF, 4.6 mV on the same samples.
 
 Clocks and back end
 -------------------
