@@ -75,7 +75,7 @@ Each latch carries its own offset trim. Two R-2R ladders turn the code into two 
 complement of the other, and an attenuator of 2R bars to a centre held near 1.0 V by two diodes
 scales their difference down onto the gates of a steering pair. The pair takes its current from a
 segment of the latch's tail and adds it to the integrating nodes, so the trim acts inside the
-latch at the input pair's own current density. Code 0 is no trim.
+latch rather than on its inputs. Code 0 is no trim.
 
 The trim has to cover the whole slicer's offset, not the latch's alone. On the offset bench the
 preamp's mismatch dominates, about 9 to 11 mV sigma at the preamp inputs, and the drawn slicer
@@ -86,29 +86,33 @@ latch input. The attenuator has 10 bars a side instead of 25, which passes 1/6 o
 swing instead of 1/13.5, and the segment is 6 um wide instead of 4 um. The wider segment is
 needed because with 4 um the steering pair runs out of current at +-81 mV at fast. The transfer
 compresses towards the end codes, where the pair steers most of the segment's current, but it
-stays monotonic, and the model takes the measured table code by code.
+stays monotonic, and the model takes the measured table code by code. On the offset bench the
+trims now end between -13 and +11, with a sigma of 4.4 codes over 216 latches at typical, so
+4.5 sigma and the systematic part take about 22 of the 32 codes each way (``signoff sim
+signoff/pam4rx.toml offset --corner typical --samples 12 --at vcm=0.2`` and so on, schematic
+blocks with the kit's mismatch).
 
-================ ============== ================= ============== =================
-Corner           Step at code 0 Range             Smallest step  Range before
-                 (mV)           (mV)              (mV)           (mV)
-================ ============== ================= ============== =================
-slow             4.8            -127.6 to 127.0   2.1            -50.8 to 49.6
-typical          4.4            -116.2 to 115.9   1.7            -47.1 to 46.5
-fast             4.2            -105.2 to 104.8   1.5            -44.2 to 43.1
-================ ============== ================= ============== =================
+======== ============== ================= ============== ==========================
+Corner   Step at code 0 Range (mV)        Smallest step  Before: step at code 0,
+         (mV)                             (mV)           range (mV)
+======== ============== ================= ============== ==========================
+slow     4.8            -127.5 to 126.6   2.1            1.58, -50.0 to 49.4
+typical  4.5            -116.8 to 116.4   1.7            1.49, -47.2 to 46.7
+fast     4.2            -106.4 to 105.9   1.4            1.38, -43.9 to 43.2
+======== ============== ================= ============== ==========================
 
-The trim at the latch input, from one schematic latch swept over all 64 codes with the model
-bench's latch rig (``sweep_latch`` in ``scripts/blocks.py``, outside the benches) at a latch input
-common mode of 0.65 V at slow and 0.68 V otherwise. These runs had 47 fF on the steering gates,
-which moves the range by under 0.5 mV against the 96 fF drawn.
+The trim at the latch input, from the model bench's own latch sweep of all 64 codes on the
+schematic latch, the worst of 0.2, 0.6 and 1.0 V (``signoff sim signoff/pam4rx.toml model
+--corner slow`` and so on, outside CI). The earlier trim's figures are CI's, from the lane bench's
+block runs. The logic trains in 54.4 to 55.0 us at every corner and common mode on these tables.
 
 The steering gates keep their 96 fF. With the attenuator's resistance 2.2 times higher they
-settle with about 1.5 ns instead of 0.8 ns, and 47 fF would have kept 0.8 ns, but the splitter's
-kick then moved the trip points between the offset bench's trim search and its residual search,
-and the worst residual of 12 samples at typical and 0.2 V rose from 4.6 to 6.9 mV. The trim
-draws about 20 uA from vdd at code 0 and up to 31 uA at the end codes, and the larger segment
-leaves the latch's resolve time where it was (432 to 434 ps against 436 to 438 ps on the latch
-bench at slow, ``signoff sim signoff/pam4rx.toml latch --corner slow``, slicer extracted).
+settle with about 1.5 ns instead of 0.8 ns (runs outside the benches), and 47 fF would have kept
+0.8 ns, but the splitter's kick then moved the trip points between the offset bench's trim search
+and its residual search, and the worst residual of 12 samples at typical and 0.2 V rose from 4.6
+to 6.9 mV. The larger segment leaves the latch's resolve time where it was, 432 to 434 ps against
+436 to 438 ps on the latch bench at slow (``signoff sim signoff/pam4rx.toml latch --corner
+slow``, slicer extracted).
 
 Changes from the published comparator
 -------------------------------------
@@ -687,12 +691,12 @@ Known limits
 - The threshold DAC's transfer is not linear. The step near code 0 is 1.44 to 2.14 mV at the
   preamp inputs, and wider codes reach further per code as the input pairs compress. Every code
   from -128 to 127 balances within the measurement's +-0.4 V at every corner (CI, lane).
-- The trim range is used up on some dies. On the offset bench (schematic blocks) the trims run
-  from -32 to +30 over the 216 latch samples, and the odd mid latch of sample 1 ends at -32, the
-  bottom code, at each of 0.2, 0.6 and 1.0 V, where the logic's calibration stops with a
-  saturated trim. Those dies would not train. The bench's own trim search has no such stop, so
-  their residual offsets are still inside the 10 mV row. The extracted latches' systematic offset takes four or
-  five codes more at the negative end (CI, offset and lane).
+- The offset bench's trim search reads each bit from a single decision, and its codes end up to
+  two or three codes from the best one. Its residual therefore grows with the trim's step, which
+  near code 0 is about three times that of the first trim. Over 12 samples at typical the worst
+  residual is 4.6, 4.6 and 5.5 mV at 0.2, 0.6 and 1.0 V, against 2.7 mV before the trim was
+  widened (the same offset runs as under Blocks). The logic's calibration reads 256 samples for
+  each bit and keeps the nearer of two codes.
 - The lane runs without mismatch, so its offsets before and after trim show the trim's step and the
   latches' systematic offset only. Mismatch is judged on the offset bench.
 - The channel is a 74 cm board trace with its package (``doc/channel.rst``), and the eye is

@@ -20,9 +20,10 @@ xpcip intp clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ as the outputs
 xpcin intn clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ as the outputs
 
 * Trim current. A segment biased at the inputs' own common mode feeds a steering pair
-* into the integrating nodes. Both run at the input pair's current density, so the
-* steering pair refers its gate difference to the input by a ratio that holds from weak
-* to strong inversion and over 0.6 to 0.8 V of common mode.
+* into the integrating nodes. The segment runs at the input pair's current density and
+* the steering pair at 1.5 times it, so the steering pair refers its gate difference to
+* the input by a ratio that moves little from weak to strong inversion and over 0.6 to
+* 0.8 V of common mode.
 xcmp inp inmid vss rhigh w=0.5u l=73.5u b=0 m=1 $ 200 kohm; the two latches' dividers take 3 % off the preamp's DC gain
 xcmn inn inmid vss rhigh w=0.5u l=73.5u b=0 m=1 $ matches xcmp
 xcmc inmid vss cap_cmim w=8u l=8u $ 96 fF holds the segment gate against its own kick
