@@ -166,8 +166,8 @@ StrongARM latch
      - The attenuator has 10 bars a side instead of 25, and the segment is 6 um, which gives
        +-105 to +-127 mV.
    * - With only the attenuator cut to 10 bars the range reached +-81 mV at fast, with the end
-       steps a third of the middle ones.
-     - The 4 um segment's current was nearly all steered at the end codes.
+       steps half the middle ones.
+     - The 4 um segment's current was mostly steered to one side at the end codes.
      - The segment is 6 um wide.
    * - With 47 fF on the steering gates, which kept the trim's 0.8 ns settling behind the weaker
        attenuator, the offset bench's worst residual at typical and 0.2 V rose to 6.9 mV.
