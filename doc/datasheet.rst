@@ -93,8 +93,8 @@ signoff/pam4rx.toml offset --corner typical --samples 12 --at vcm=0.2`` and so o
 blocks with the kit's mismatch).
 
 ======== ============== ================= ============== ==========================
-Corner   Step at code 0 Range (mV)        Smallest step  Before: step at code 0,
-         (mV)                             (mV)           range (mV)
+Corner   Step at code 0 Range (mV)        Smallest step  Before: step and range
+         (mV)                             (mV)           (mV)
 ======== ============== ================= ============== ==========================
 slow     4.8            -127.5 to 126.6   2.1            1.58, -50.0 to 49.4
 typical  4.5            -116.8 to 116.4   1.7            1.49, -47.2 to 46.7
@@ -106,13 +106,13 @@ schematic latch, the worst of 0.2, 0.6 and 1.0 V (``signoff sim signoff/pam4rx.t
 --corner slow`` and so on, outside CI). The earlier trim's figures are CI's, from the lane bench's
 block runs. The logic trains in 54.4 to 55.0 us at every corner and common mode on these tables.
 
-The steering gates keep their 96 fF. With the attenuator's resistance 2.2 times higher they
-settle with about 1.5 ns instead of 0.8 ns (runs outside the benches), and 47 fF would have kept
-0.8 ns, but the splitter's kick then moved the trip points between the offset bench's trim search
-and its residual search, and the worst residual of 12 samples at typical and 0.2 V rose from 4.6
-to 6.9 mV. The larger segment leaves the latch's resolve time where it was, 432 to 434 ps against
-436 to 438 ps on the latch bench at slow (``signoff sim signoff/pam4rx.toml latch --corner
-slow``, slicer extracted).
+The steering gates keep their 96 fF. Behind 2.2 times the source resistance (8.3 against
+3.7 kohm) they settle with about 1.5 ns instead of 0.8 ns (runs outside the benches). 47 fF would
+have kept 0.8 ns, but the splitter's kick then moved the trip points between the offset bench's
+trim search and its residual search, and the worst residual of 12 samples at typical and 0.2 V
+rose from 4.6 to 6.9 mV. The larger segment leaves the latch's resolve time where it was, 432 to
+434 ps against 436 to 438 ps on the latch bench at slow (``signoff sim signoff/pam4rx.toml latch
+--corner slow``, slicer extracted).
 
 Changes from the published comparator
 -------------------------------------
