@@ -54,7 +54,8 @@ preamp          Rail-to-rail front end after the asynchronous comparator of Lim 
 thr_dac         Sign and seven bits of current steered into the preamp's outputs, unit cell
                 0.63 uA, input-referred step 1.7 to 2.4 mV.
 sa_latch        StrongARM latch with an NMOS input pair and a 6-bit trim (R-2R ladders drive a
-                steering pair into the integrating nodes), step about 1.4 mV at its input.
+                steering pair into the integrating nodes through an attenuator), about 4 to
+                5 mV a code near code 0 and at least +-100 mV at its input.
 sr_latch        NAND SR latch, holding each decision for one clock period.
 clk_buf         Inverter chains with cross-coupled inverters between the 0 and 180 degree rails.
 therm2gray      msb = t_mid and lsb = t_lo xor t_hi, with the obs select.
@@ -66,6 +67,52 @@ divider         Divides by 2, 4 and 8 with an asynchronous reset; the half-rate 
 bias            Mirrors the 20 uA reference into each preamp (20 uA drawn) and each DAC (10 uA
                 pushed).
 =============== ============================================================================
+
+StrongARM trim
+~~~~~~~~~~~~~~
+
+Each latch carries its own offset trim. Two R-2R ladders turn the code into two voltages, one the
+complement of the other, and an attenuator of 2R bars to a centre held near 1.0 V by two diodes
+scales their difference down onto the gates of a steering pair. The pair takes its current from a
+segment of the latch's tail and adds it to the integrating nodes, so the trim acts inside the
+latch rather than on its inputs. Code 0 is no trim.
+
+The trim has to cover the whole slicer's offset, not the latch's alone. On the offset bench the
+preamp's mismatch dominates, about 9 to 11 mV sigma at the preamp inputs, and the drawn slicer
+adds a systematic 4 to 5.5 mV, so the first trim (+-44 to +-50 mV at the latch input) ended
+some mismatch samples at an end code, where the calibration stops with a saturated trim. We
+widened it to reach 4.5 sigma plus the systematic part at every corner, at least +-100 mV at the
+latch input. The attenuator has 10 bars a side instead of 25, which passes 1/6 of the ladders'
+swing instead of 1/13.5, and the segment is 6 um wide instead of 4 um. The wider segment is
+needed because with 4 um the steering pair runs out of current at +-81 mV at fast. The transfer
+compresses towards the end codes, where the pair steers most of the segment's current, but it
+stays monotonic, and the model takes the measured table code by code. On the offset bench the
+trims now end between -13 and +11, with a sigma of 4.4 codes over 216 latches at typical, so
+4.5 sigma and the systematic part take about 22 of the 32 codes each way (``signoff sim
+signoff/pam4rx.toml offset --corner typical --samples 12 --at vcm=0.2`` and so on, schematic
+blocks with the kit's mismatch).
+
+======== ============== ================= ============== ==========================
+Corner   Step at code 0 Range (mV)        Smallest step  Before: step and range
+         (mV)                             (mV)           (mV)
+======== ============== ================= ============== ==========================
+slow     4.8            -127.5 to 126.6   2.1            1.58, -50.0 to 49.4
+typical  4.5            -116.8 to 116.4   1.7            1.49, -47.2 to 46.7
+fast     4.2            -106.4 to 105.9   1.4            1.38, -43.9 to 43.2
+======== ============== ================= ============== ==========================
+
+The trim at the latch input, from the model bench's own latch sweep of all 64 codes on the
+schematic latch, the worst of 0.2, 0.6 and 1.0 V (``signoff sim signoff/pam4rx.toml model
+--corner slow`` and so on, outside CI). The earlier trim's figures are CI's, from the lane bench's
+block runs. The logic trains in 54.4 to 55.0 us at every corner and common mode on these tables.
+
+The steering gates keep their 96 fF. Behind 2.2 times the source resistance (8.3 against
+3.7 kohm) they settle with about 1.5 ns instead of 0.8 ns (runs outside the benches). 47 fF would
+have kept 0.8 ns, but the splitter's kick then moved the trip points between the offset bench's
+trim search and its residual search, and the worst residual of 12 samples at typical and 0.2 V
+rose from 4.6 to 6.9 mV. The larger segment leaves the latch's resolve time where it was, 432 to
+434 ps against 436 to 438 ps on the latch bench at slow (``signoff sim signoff/pam4rx.toml latch
+--corner slow``, slicer extracted).
 
 Changes from the published comparator
 -------------------------------------
@@ -151,9 +198,10 @@ preamp          55.2 x 68.4     3,778      385          PMOS pair common-centroi
                                                         and mirrors in mirrored pairs
 thr_dac         48.5 x 59.0     2,864      468          279 units in 18 rows, common-centroid by
                                                         rows, dummy rows and fingers all round
-sa_latch        37.7 x 182.4    6,867      540          the two halves mirror images, input and
+sa_latch        37.7 x 147.1    5,540      407          the two halves mirror images, input and
                                                         steering pairs side by side, ladders
-                                                        mirrored, attenuator bars interleaved
+                                                        mirrored, attenuator's folded bars
+                                                        interleaved
 sr_latch        5.3 x 3.4       18         4.8          the two halves mirror images
 slicer          152.7 x 182.4   27,848     1,980        (the whole, with its own wiring)
 =============== =============== ========== ============ ===========================================
@@ -161,7 +209,12 @@ slicer          152.7 x 182.4   27,848     1,980        (the whole, with its own
 Areas and wiring are the figures of ``signoff run signoff/slicer.toml`` (``slicer.area_um2`` and
 ``slicer.wiring_fF``), and for each block those of the same checks on the block alone, run while
 it was drawn and not in CI. Wiring counts every extracted capacitor, supplies included. The
-trim's two ladders and its 50 attenuator bars take most of each latch's height.
+trim's two ladders and its attenuator take most of each latch's height. Each of the attenuator's
+2R bars is drawn as two R bars joined at their far ends, so its rows above and below the ladders
+are half as tall. With the attenuator's 25 straight bars a side the latch was 182.4 um tall and
+the slicer 152.7 x 182.4 um (27,848 um2). With 10 folded bars a side they are 147.1 um tall, and
+the slicer is 152.7 x 147.1 um (22,465 um2, 1,713 fF of wiring), from ``signoff run
+signoff/slicer.toml`` on the drawn slicer, outside CI.
 
 .. image:: plots/slicer_layout.png
 
@@ -671,13 +724,12 @@ Known limits
 - The threshold DAC's transfer is not linear. The step near code 0 is 1.44 to 2.14 mV at the
   preamp inputs, and wider codes reach further per code as the input pairs compress. Every code
   from -128 to 127 balances within the measurement's +-0.4 V at every corner (CI, lane).
-- The trim range is used up on some dies. On the offset bench (schematic blocks) the trims run
-  from -32 to +30 over the 216 latch samples, and the odd mid latch of sample 1 ends at -32, the
-  bottom code, at each of 0.2, 0.6 and 1.0 V, where the logic's calibration stops with a
-  saturated trim. Those dies would not train, although their residual offsets are still inside
-  the 10 mV row. The offset bench now counts such trims, and the row ``offset_end_codes`` that
-  holds the count at 0 stays open until the trim is wider. The extracted latches' systematic
-  offset takes four or five codes more at the negative end (CI, offset and lane).
+- The offset bench's trim search reads each bit from a single decision, and its codes end up to
+  two or three codes from the best one. Its residual therefore grows with the trim's step, which
+  near code 0 is about three times that of the first trim. Over 12 samples at typical the worst
+  residual is 4.6, 4.6 and 5.5 mV at 0.2, 0.6 and 1.0 V, against 2.7 mV before the trim was
+  widened (the same offset runs as under Blocks). The logic's calibration reads 256 samples for
+  each bit and keeps the nearer of two codes.
 - The trims do not reach 4.5 sigma of the whole slicer's offset after the systematic part, so the
   row trim_reach_sigma is open. The logic bench's case offsets_4sigma, which trains with each
   latch 4 sigma from the systematic part, stops on a saturated trim and is listed as a known miss.
