@@ -3,6 +3,7 @@ Latch resolve time, clock edge to SR output, for +-20 mV at the slicer input
 .include ip/thr_dac.sp
 .include ip/sa_latch.sp
 .include ip/sr_latch.sp
+.include ip/clk_buf.sp
 .include ip/bias.sp
 .include ip/slicer.sp
 .include ip/therm2gray.sp
@@ -17,11 +18,22 @@ vdd vdd 0 {vdd}
 iref vdd iref 20u
 xbias iref ipre_hi ipre_mid ipre_lo idac_hi idac_mid idac_lo vdd 0 bias
 
-* clocks, full swing through 50 ohm
-vck0 ck0src 0 pulse(0 {vdd} 0.48n 40p 40p 460p 1n)
-vck180 ck180src 0 pulse({vdd} 0 0.48n 40p 40p 460p 1n)
-rck0 ck0src ck0 50
-rck180 ck180src ck180 50
+* Clocks through clk_buf, with the slicer under test at the far end of both rails. The other two
+* slicers' pins and the divider's hang on inner nets of clk_buf's rail estimate, reached by the
+* names that ngspice gives them when it flattens xclk. The source leads by the 137 ps that clk_buf
+* takes at slow, so ck0 crosses vdd/2 at the slicer 250 ps after an input change, as it did when
+* the bench drove the slicer directly.
+vckp ckpsrc 0 pulse(0 {vdd} 0.343n 40p 40p 460p 1n)
+vckn cknsrc 0 pulse({vdd} 0 0.343n 40p 40p 460p 1n)
+rckp ckpsrc ckp 50
+rckn cknsrc ckn 50
+xclk ckp ckn ck0 ck180 vdd 0 clk_buf
+cpin0lo xclk.ck0_lo 0 19.4f $ lo slicer's ck0 pin, 17.8 to 19.4 fF by charge over swing, extracted slicer
+cpin0mid xclk.ck0_mid 0 19.4f $ mid slicer's ck0 pin, as cpin0lo
+cpin0div xclk.ck0_div 0 6f $ divider's ck0 gates, 2.8 to 3.0 fF by charge over swing, and its own 3 fF wire
+cpin180lo xclk.ck180_lo 0 19.4f $ lo slicer's ck180 pin, as cpin0lo
+cpin180mid xclk.ck180_mid 0 19.4f $ mid slicer's ck180 pin, as cpin0lo
+cpin180div xclk.ck180_div 0 6f $ divider's ck180 gates, as cpin0div
 
 * Input at the corner's common mode, +20 mV from 0.25 ns and -20 mV from 1.25 ns, every
 * 2 ns. Each latch then sees the two polarities on alternate samples, and every change
@@ -50,5 +62,13 @@ cqo qo 0 3f $ wire-load estimate, route to the decoder
 .meas tran odd_rise trig v(ck180) val={vdd/2} rise=9 targ v(qo) val={vdd/2} rise=1 td=9n
 .meas tran odd_fall trig v(ck180) val={vdd/2} rise=10 targ v(qo) val={vdd/2} fall=1 td=10n
 .meas tran resolve_ps param='1e12 * max(max(even_rise, even_fall), max(odd_rise, odd_fall))'
+
+* delay through clk_buf and the slowest 20 to 80 % edge at the slicer's pins
+.meas tran buffer_delay trig v(ckp) val={vdd/2} rise=9 targ v(ck0) val={vdd/2} rise=9
+.meas tran ck0_rise trig v(ck0) val={0.2 * vdd} rise=9 targ v(ck0) val={0.8 * vdd} rise=9
+.meas tran ck0_fall trig v(ck0) val={0.8 * vdd} fall=9 targ v(ck0) val={0.2 * vdd} fall=9
+.meas tran ck180_rise trig v(ck180) val={0.2 * vdd} rise=9 targ v(ck180) val={0.8 * vdd} rise=9
+.meas tran ck180_fall trig v(ck180) val={0.8 * vdd} fall=9 targ v(ck180) val={0.2 * vdd} fall=9
+.meas tran edge_ps param='1e12 * max(max(ck0_rise, ck0_fall), max(ck180_rise, ck180_fall))'
 
 .end

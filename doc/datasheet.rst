@@ -57,12 +57,15 @@ sa_latch        StrongARM latch with an NMOS input pair and a 6-bit trim (R-2R l
                 steering pair into the integrating nodes), step about 1.4 mV at its input.
 sr_latch        NAND SR latch, holding each decision for one clock period.
 clk_buf         Inverter chains with cross-coupled inverters between the 0 and 180 degree rails.
+                The netlist carries the rails' wire-load estimate, and ck0 and ck180 are the
+                far slicer's pins (see Clock rails).
 therm2gray      msb = t_mid and lsb = t_lo xor t_hi, with the obs select.
 dff, demux14    Static master-slave flip-flops; 1:2 at 500 MHz, then 1:2 at 250 MHz per stream.
                 The first stage samples 710 to 950 ps after the latch edge of its stream.
 divider         Divides by 2, 4 and 8 with an asynchronous reset; the half-rate toggle is built
                 once for each clock phase. Each ck500 pin follows it through three inverters,
                 two of them small delay stages that the quarter-rate toggle does not wait for.
+                Every net carries a wire-load estimate.
 bias            Mirrors the 20 uA reference into each preamp (20 uA drawn) and each DAC (10 uA
                 pushed).
 =============== ============================================================================
@@ -178,6 +181,65 @@ on the latch's outputs is worth about 1 mV at its input. The core was redrawn as
 halves, the SR latch's inputs were moved apart (their coupling fell from 0.67 to 0.08 fF) and the
 slicer's supply tongues were kept clear of them. The residual systematic offset is listed under
 the known limits, and the trims take it out like any other offset.
+
+Clock rails
+-----------
+
+clk_buf drives ck0 and ck180 along the row of three slicers. The divider sits between the buffer
+and the first slicer and taps both rails there. The rails are not drawn yet, so ``ip/clk_buf.sp``
+carries an estimate of their wiring, and every bench that holds clk_buf sees its slicers at the
+far end.
+
+We take each rail as Metal4, 1 um wide, with a vss shield 2 um away on either side. Magic's
+extraction rules for the kit at high resistance and capacitance give the figures below. The
+fringe is not reduced for the shields, so the capacitance errs high.
+
+============================================== ===================
+Quantity                                       Value
+============================================== ===================
+Metal4 area capacitance to substrate           9.7 aF/um2
+Metal4 fringe capacitance, each edge           32.0 aF/um
+Metal4 sidewall to a shield 2 um away          27.3 aF/um
+Metal4 sheet resistance                        0.103 ohm/sq
+Rail, per um of length                         0.128 fF, 0.103 ohm
+Stub to a slicer's pin, Metal3, 0.5 x 92 um    10.8 fF, 19 ohm
+============================================== ===================
+
+The rail runs 20 um past the divider and then 153 um, one slicer's width, to each slicer in turn
+(lo, mid, hi), 479 um in all. A slicer's clock pins sit on its sides 92 um below its top edge, so
+each is reached by a stub down the gap between two slicers. A rail then carries 94 fF of wire,
+where the earlier estimate was 40 fF for 200 um. The far end lags the driver by about 5 ps, so
+the netlist holds the rail as RC sections with a node at each tap.
+
+The pins load the rail as well. A charge-over-swing run on the extracted slicer
+(``build/extracted/slicer_merged.spice``, outside the benches) gives 17.8 fF on each clock pin at
+slow, 18.5 fF at typical and 19.4 fF at fast. The divider's gates take 2.8 to 3.0 fF, besides its
+own 3 fF of wire. Each rail therefore drives about 150 fF, and the drivers were doubled for it.
+The slowest 20 to 80 % edge at the far slicer is then 62 ps at slow (sim latch slow, slicer
+extracted), under the 80 ps that the drawn buffer must meet. The input stage grew 1.75 times, which
+keeps the delay through the buffer within 2 ps of what it was at every corner, because the lane's
+sampling phase was centred with that delay. The duty error stays under 0.2 % and the skew between
+ck0 falling and ck180 rising under 1.2 ps at every corner, and the buffer takes about 0.08 pJ/bit
+more at typical, most of it to charge the longer rail (runs of clk_buf with capacitors for its
+pins, outside the benches).
+
+The latch bench clocks the slicer through clk_buf from an ideal 1 GHz source with 40 ps edges
+through 50 ohm. The slicer under test sits at the far end of both rails, and the other two
+slicers' pins (19.4 fF each) and the divider (6 fF) hang on the rail's inner nodes at their
+places. The source leads by the buffer's delay at slow, so the slicer's clock pin sees the input
+change 250 ps before an even sample, as before. The bench prints the far-end edge (``edge_ps``)
+and the delay through the buffer (``buffer_delay``) beside the resolve time, which is still
+measured from the latch's own clock pin. In the lane and in the model's clock run every slicer or
+latch hangs on ck0 and ck180 themselves, at the far end, which is the pessimistic place.
+
+Every net of the divider carries a wire-load estimate too, Metal2 at about 0.2 fF/um over the
+length the net runs inside the block. A hop to the next stage gets 1 fF, the nets between master
+and slave 2 to 3 fF, rst and rstb 8 fF across the three toggles, and ck500e_pre and ck500eb_pre
+5 fF, since they also clock the quarter-rate toggle. That toggle's share moved off ck500e and
+ck500eb, which keep 21 fF for two demultiplexers. With these loads the first inverters and the
+delay stages are 0.13 um long, and ck500e rises 950 ps after its ck0 edge at slow, 817 ps at
+typical and 724 ps at fast (runs of clk_buf, divider and demultiplexers outside the benches), as
+before.
 
 Logic
 -----

@@ -5,9 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 the plan and worked concrete cases through it. A second review of the plan added two cases (S1 and
 S2), and a review of the first transistor lane four more (L1 to L4). The cases E1 to E4 were found
 by the runs of the drawn slicer's extraction and of the back end against it, and are kept here
-with the others. A review of the built receiver found B1 to B6, of which B3 and B6 are taken up
-here. B1 (trim range), B2 (the model at the decision), B4 (the latch clock) and B5 (divider wire
-loads) are still open. The table keeps every finding with its severity, the fix, and the test or run
+with the others. A review of the built receiver found B1 to B6, of which B3, B4, B5 and B6 are
+taken up here. B1 (trim range) and B2 (the model at the decision) are still open. The table keeps every finding with its severity, the fix, and the test or run
 that covers it.
 
 .. list-table::
@@ -182,6 +181,27 @@ that covers it.
        hysteresis of an up and down DC sweep at every corner and crossing, with known-answer
        tests in ``tests/test_preamp_bench.py``. Rows preamp_gain_1ghz (open), preamp_hysteresis
        and the stretch row in ``signoff/pam4rx.toml``, and the same rows at the crossings.
+   * - B4
+     - The latch benches drove ck0 and ck180 with ideal 40 ps edges through 50 ohm, where clk_buf
+       gives 75 ps edges at slow into a rail estimated at 40 fF for 200 um, and three drawn
+       slicers and the divider need at least 460 um.
+     - risks latch_resolve and slicer_resolve
+     - ``ip/clk_buf.sp`` carries the rails' wire-load estimate from the kit's Magic rules (Metal4,
+       479 um with a stub to each slicer's pins, 94 fF), and the drivers are twice as wide, so the
+       far slicer sees 62 ps edges at slow. The latch bench clocks the slicer through clk_buf, with
+       the slicer at the far end and the other two slicers' pins and the divider at their places.
+     - latch_resolve (``signoff/pam4rx.toml``) and slicer_resolve (``signoff/slicer.toml``, which
+       lists clk_buf without a layout and keeps the row pending until it is drawn), both from the
+       latch's own clock pin. The bench prints the far-end edge and the delay through the buffer,
+       with known-answer tests in ``tests/test_latch_bench.py``.
+   * - B5
+     - ck500e_pre, ck500eb_pre, ck500o_pre, ck500ob_pre and the divider's *_mid nets carried no
+       wire load, and the 25 fF that covered the quarter-rate stage stayed on ck500e.
+     - rule: schematics are simulated with estimated wire loads
+     - Every net of the divider carries a wire-load estimate, and the quarter-rate stage's moved to
+       ck500e_pre and ck500eb_pre. The first inverters and the delay stages are 0.13 um long, so
+       the ck500 pins rise where they did.
+     - The back-end bench at every corner, and the model bench's latency search.
    * - B6
      - At ss, 1.14 V and -40 C the lane trained on the model and then made 14 symbol errors in
        127 at 0.2 V and 5 at 1.0 V, each an outer level read as the inner one, and the residual

@@ -203,6 +203,21 @@ Clocks and back end
        and 90 ps at fast, and the quarter-rate toggle is clocked ahead of them, so ck250 and the
        data latency do not move. The stimulus now decides late next to each threshold and early
        (a 300 mV input at fast) elsewhere, and the bench prints the first stage's setup and hold.
+   * - With its rails estimated for three drawn slicers and the divider, the clock buffer gave
+       104 ps edges (20 to 80 %) at the far slicer at slow, over the drawn buffer's 80 ps row, and
+       latch_resolve rose to 453 and 455 ps (sim latch slow).
+     - The drivers were sized for 40 fF of rail (200 um), and the rail with its stubs to the slicers'
+       pins carries 94 fF.
+     - Drivers twice as wide and an input stage 1.75 times as wide, with the same P/N ratios: 62 ps
+       at slow, and the delay through the buffer within 2 ps of what it was at every corner.
+   * - With a wire load on every inner net of the divider, ck500e rose 1048 ps after its ck0 edge
+       at slow, 106 ps later than before. The model's latency search then took the next ck0 edge
+       as the source (data_latency 8, training stopped), and the back-end bench paired each ck500
+       edge with the wrong decision (setup -766 ps).
+     - The 0.2 um long first inverters and delay stages drove 1 to 5 fF more each, the most on
+       ck500e_pre, which also clocks the quarter-rate toggle.
+     - First inverters and delay stages at 0.13 um, the delay stages 0.3 um wide and xen 0.8 um:
+       ck500e at 950 ps and ck500o at 939 ps at slow, within 10 ps of before at every corner.
 
 Logic, model and benches
 ------------------------
@@ -394,6 +409,11 @@ Logic, model and benches
        first written into the documents, took 22 min 51 s. An earlier run of commit 4cbad1e,
        whose circuits and benches are the same, took 58 min 18 s on this machine, its tests
        52 min against 17 here, which points to other work sharing its cores.
+   * - Once the latch bench clocked the slicer through clk_buf, ``signoff/slicer.toml`` failed
+       slicer_resolve although every value was under 500 ps.
+     - clk_buf is listed there as a cell with no layout yet, so signoff holds the row met only on
+       the schematic.
+     - The row stands in ``signoff/pending`` with its figure until clk_buf and its rails are drawn.
 
 Slicer layout
 -------------

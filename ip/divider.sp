@@ -47,32 +47,32 @@ xbskn sq ck180 bs1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, holds bs1 fr
 xbskp sq ck0 bs1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, holds bs1 from the other polarity
 
 * half-rate outputs
-* Each ck500 pin is driven through two extra inverters, small and 0.2 um long, which move the
-* first demultiplexer stage's sample past a decision that takes the latch its full 500 ps at
-* slow. The quarter-rate toggle is clocked from the first inverter, ahead of that delay, so ck250
-* and the data latency stay where they were.
-xen ck500e_pre mqb vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1 $ also clocks the quarter-rate toggle, so twice xon
-xep ck500e_pre mqb vdd vdd sg13_lv_pmos w=1.2u l=0.2u ng=1 $ twice the nmos
-xemn ck500e_mid ck500e_pre vss vss sg13_lv_nmos w=0.2u l=0.2u ng=1 $ delay stage, small and long
-xemp ck500e_mid ck500e_pre vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 $ twice the nmos
+* Each ck500 pin is driven through two extra inverters, which move the first demultiplexer stage's
+* sample past a decision that takes the latch its full 500 ps at slow. The quarter-rate toggle is
+* clocked from the first inverter, ahead of that delay, so ck250 and the data latency stay where
+* they were.
+xen ck500e_pre mqb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ also clocks the quarter-rate toggle and its 5 fF wire, so wider than xon
+xep ck500e_pre mqb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ twice the nmos
+xemn ck500e_mid ck500e_pre vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ delay stage, small
+xemp ck500e_mid ck500e_pre vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the nmos
 xeon ck500e ck500e_mid vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ two demultiplexers and the route
 xeop ck500e ck500e_mid vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ twice the nmos
-xebn ck500eb_pre mq vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1 $ as xen
-xebp ck500eb_pre mq vdd vdd sg13_lv_pmos w=1.2u l=0.2u ng=1 $ twice the nmos
-xebmn ck500eb_mid ck500eb_pre vss vss sg13_lv_nmos w=0.2u l=0.2u ng=1 $ as xemn
-xebmp ck500eb_mid ck500eb_pre vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 $ twice the nmos
+xebn ck500eb_pre mq vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ as xen
+xebp ck500eb_pre mq vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ twice the nmos
+xebmn ck500eb_mid ck500eb_pre vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as xemn
+xebmp ck500eb_mid ck500eb_pre vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the nmos
 xebon ck500eb ck500eb_mid vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ as xeon
 xebop ck500eb ck500eb_mid vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ twice the nmos
-xon ck500o_pre sq vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 $ first inverter
-xop ck500o_pre sq vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 $ twice the nmos
-xomn ck500o_mid ck500o_pre vss vss sg13_lv_nmos w=0.2u l=0.2u ng=1 $ as xemn
-xomp ck500o_mid ck500o_pre vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 $ twice the nmos
+xon ck500o_pre sq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ first inverter
+xop ck500o_pre sq vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the nmos
+xomn ck500o_mid ck500o_pre vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as xemn
+xomp ck500o_mid ck500o_pre vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the nmos
 xoon ck500o ck500o_mid vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ as xeon
 xoop ck500o ck500o_mid vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ twice the nmos
-xobn ck500ob_pre sqb vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 $ as xon
-xobp ck500ob_pre sqb vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 $ twice the nmos
-xobmn ck500ob_mid ck500ob_pre vss vss sg13_lv_nmos w=0.2u l=0.2u ng=1 $ as xemn
-xobmp ck500ob_mid ck500ob_pre vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 $ twice the nmos
+xobn ck500ob_pre sqb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as xon
+xobp ck500ob_pre sqb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the nmos
+xobmn ck500ob_mid ck500ob_pre vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as xemn
+xobmp ck500ob_mid ck500ob_pre vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the nmos
 xobon ck500ob ck500ob_mid vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ as xeon
 xobop ck500ob ck500ob_mid vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ twice the nmos
 
@@ -141,12 +141,54 @@ xwo4n ck125 w3 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ the logic's clock root a
 xwo4p ck125 w3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 $ twice the nmos
 
 * divided clock wire-load estimates
-cwe ck500e vss 25f $ wire-load estimate, two demultiplexers
-cweb ck500eb vss 25f $ wire-load estimate, two demultiplexers
+cwe ck500e vss 21f $ wire-load estimate, two demultiplexers
+cweb ck500eb vss 21f $ wire-load estimate, two demultiplexers
 cwo ck500o vss 25f $ wire-load estimate, two demultiplexers
 cwob ck500ob vss 25f $ wire-load estimate, two demultiplexers
 cwq ck250 vss 40f $ wire-load estimate, four demultiplexers and the word-rate stage
 cwqb ck250b vss 40f $ wire-load estimate, four demultiplexers and the word-rate stage
 cww ck125 vss 30f $ wire-load estimate, route to the edge of the logic
+
+* Inner wire-load estimates, Metal2 at about 0.2 fF/um (the kit's Magic rules at high C, 0.2 um
+* wide with a neighbour 0.5 um away). The quarter-rate toggle's 4 fF sits on ck500e_pre and
+* ck500eb_pre, which clock it, and no longer on ck500e and ck500eb. Stack nodes (amx, bmy, asy,
+* bsx, qmx, qsy, wmx, wsy) are shared diffusion and carry no wire.
+cwck0 ck0 vss 3f $ wire-load estimate, 15 um to the eight ck0 gates of the half-rate toggle
+cwck180 ck180 vss 3f $ wire-load estimate, 15 um to the eight ck180 gates of the half-rate toggle
+cwrst rst vss 8f $ wire-load estimate, 40 um across the three toggles
+cwrstb rstb vss 8f $ wire-load estimate, 40 um across the three toggles
+cwam1 am1 vss 1f $ wire-load estimate, 5 um inside the master
+cwbm1 bm1 vss 1f $ wire-load estimate, 5 um inside the master
+cwas1 as1 vss 1f $ wire-load estimate, 5 um inside the slave
+cwbs1 bs1 vss 1f $ wire-load estimate, 5 um inside the slave
+cwmq mq vss 3f $ wire-load estimate, 15 um to the slave, a keeper and the ck500eb_pre inverter
+cwmqb mqb vss 3f $ wire-load estimate, 15 um to the slave, a keeper and the ck500e_pre inverter
+cwsq sq vss 3f $ wire-load estimate, 15 um back to the master, a keeper and the ck500o_pre inverter
+cwsqb sqb vss 3f $ wire-load estimate, 15 um back to the master, a keeper and the ck500ob_pre inverter
+cwep ck500e_pre vss 5f $ wire-load estimate, 25 um to its delay stage and the quarter-rate toggle
+cwebp ck500eb_pre vss 5f $ wire-load estimate, 25 um to its delay stage and the quarter-rate toggle
+cwop ck500o_pre vss 1f $ wire-load estimate, 5 um to its delay stage
+cwobp ck500ob_pre vss 1f $ wire-load estimate, 5 um to its delay stage
+cwem ck500e_mid vss 1f $ wire-load estimate, 5 um to the output inverter
+cwebm ck500eb_mid vss 1f $ wire-load estimate, 5 um to the output inverter
+cwom ck500o_mid vss 1f $ wire-load estimate, 5 um to the output inverter
+cwobm ck500ob_mid vss 1f $ wire-load estimate, 5 um to the output inverter
+cwqm1 qm1 vss 1f $ wire-load estimate, 5 um inside the quarter-rate master
+cwqmq qmq vss 2f $ wire-load estimate, 10 um to the feedback inverter and the slave gate
+cwqmf qmf vss 1f $ wire-load estimate, 5 um inside the quarter-rate master
+cwqs1 qs1 vss 1f $ wire-load estimate, 5 um inside the quarter-rate slave
+cwqsq qsq vss 2f $ wire-load estimate, 10 um to the feedback inverter and the ck250 buffer
+cwqsf qsf vss 2f $ wire-load estimate, 10 um back to the master and to the ck250b buffer
+cwqo qo vss 1f $ wire-load estimate, 5 um to the ck250 output inverter
+cwqob qob vss 1f $ wire-load estimate, 5 um to the ck250b output inverter
+cwwm1 wm1 vss 1f $ wire-load estimate, 5 um inside the word-rate master
+cwwmq wmq vss 2f $ wire-load estimate, 10 um to the feedback inverter and the slave gate
+cwwmf wmf vss 1f $ wire-load estimate, 5 um inside the word-rate master
+cwws1 ws1 vss 1f $ wire-load estimate, 5 um inside the word-rate slave
+cwwsq wsq vss 2f $ wire-load estimate, 10 um to the feedback inverter and the output chain
+cwwsf wsf vss 2f $ wire-load estimate, 10 um back to the master
+cww1 w1 vss 1f $ wire-load estimate, 5 um inside the output chain
+cww2 w2 vss 1f $ wire-load estimate, 5 um inside the output chain
+cww3 w3 vss 1f $ wire-load estimate, 5 um inside the output chain
 
 .ends divider

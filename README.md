@@ -106,14 +106,15 @@ configuration in `signoff/`.
 
 In CI the receiver's configuration ends in `SIGNOFF OPEN`: its one open row is the preamp's gain
 at 1 GHz, and the three planted faults are caught. The crossed configuration is open on the
-preamp's gain and flatness and on the lane at ss, 1.14 V and -40 C, and the slicer's ends in
-`SIGNOFF PASS`. Every open row stands in `signoff/pending` with its best figure.
+preamp's gain and flatness and on the lane at ss, 1.14 V and -40 C. The slicer's is open on its
+resolve time, which its latch bench measures through the clock buffer, until clk_buf is drawn.
+Every open row stands in `signoff/pending` with its best figure.
 
 | Configuration | What it judges |
 |---|---|
 | `signoff/pam4rx.toml` | the specification's locked rows (`signoff/pam4rx.limits.toml`, a copy of the lock), and the project's own rows on the preamp's peaking, gain at 1 GHz and hysteresis, and on the back end |
 | `signoff/pam4rx_crossed.toml` | crossings of process, supply and temperature outside the locked corners: the preamp's gain, flatness, peaking and hysteresis at six, and the lane with its training at ss, 1.14 V, -40 C and ff, 1.26 V, 100 C, at 0.2 and 1.0 V |
-| `signoff/slicer.toml` | the drawn slicer alone: DRC, LVS and extraction of `layout/slicer.py`, its resolve time on the extraction (`signoff/slicer.limits.toml`, a copy of the lock), and a planted missing via that LVS must refuse |
+| `signoff/slicer.toml` | the drawn slicer alone: DRC, LVS and extraction of `layout/slicer.py`, its resolve time on the extraction, clocked through the schematic clk_buf (`signoff/slicer.limits.toml`, a copy of the lock), and a planted missing via that LVS must refuse |
 
 ## Layout of the repository
 
