@@ -217,11 +217,12 @@ slow, 18.5 fF at typical and 19.4 fF at fast. The divider's gates take 2.8 to 3.
 own 3 fF of wire. Each rail therefore drives about 150 fF, and the drivers were doubled for it.
 The slowest 20 to 80 % edge at the far slicer is then 62 ps at slow (sim latch slow, slicer
 extracted), under the 80 ps that the drawn buffer must meet. The input stage grew 1.75 times, which
-keeps the delay through the buffer within 2 ps of what it was at every corner, because the lane's
+keeps the delay through the buffer within 4 ps of what it was at every corner, because the lane's
 sampling phase was centred with that delay. The duty error stays under 0.2 % and the skew between
-ck0 falling and ck180 rising under 1.2 ps at every corner, and the buffer takes about 0.08 pJ/bit
-more at typical, most of it to charge the longer rail (runs of clk_buf with capacitors for its
-pins, outside the benches).
+ck0 falling and ck180 rising under 1.2 ps at every corner (runs of clk_buf with capacitors for its
+pins, outside the benches). The buffer then takes 0.203 pJ/bit at typical against 0.120 before,
+about half of the increase to charge the longer rail, and the receiver 1.462 pJ/bit (sim lane
+typical, slicers extracted).
 
 The latch bench clocks the slicer through clk_buf from an ideal 1 GHz source with 40 ps edges
 through 50 ohm. The slicer under test sits at the far end of both rails, and the other two
@@ -229,8 +230,10 @@ slicers' pins (19.4 fF each) and the divider (6 fF) hang on the rail's inner nod
 places. The source leads by the buffer's delay at slow, so the slicer's clock pin sees the input
 change 250 ps before an even sample, as before. The bench prints the far-end edge (``edge_ps``)
 and the delay through the buffer (``buffer_delay``) beside the resolve time, which is still
-measured from the latch's own clock pin. In the lane and in the model's clock run every slicer or
-latch hangs on ck0 and ck180 themselves, at the far end, which is the pessimistic place.
+measured from the latch's own clock pin. Against the ideal clock the real edge costs the latches
+about 10 ps at slow, 446 and 449 ps against 436 and 438 ps at 0.2 and 1.0 V (sim latch slow). In
+the lane and in the model's clock run every slicer or latch hangs on ck0 and ck180 themselves, at
+the far end, which is the pessimistic place.
 
 Every net of the divider carries a wire-load estimate too, Metal2 at about 0.2 fF/um over the
 length the net runs inside the block. A hop to the next stage gets 1 fF, the nets between master
