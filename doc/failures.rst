@@ -209,7 +209,7 @@ Clocks and back end
      - The drivers were sized for 40 fF of rail (200 um), and the rail with its stubs to the slicers'
        pins carries 94 fF.
      - Drivers twice as wide and an input stage 1.75 times as wide, with the same P/N ratios: 62 ps
-       at slow, and the delay through the buffer within 2 ps of what it was at every corner.
+       at slow, and the delay through the buffer within 4 ps of what it was at every corner.
    * - With a wire load on every inner net of the divider, ck500e rose 1048 ps after its ck0 edge
        at slow, 106 ps later than before. The model's latency search then took the next ck0 edge
        as the source (data_latency 8, training stopped), and the back-end bench paired each ck500
