@@ -185,10 +185,10 @@ the known limits, and the trims take it out like any other offset.
 Clock rails
 -----------
 
-clk_buf drives ck0 and ck180 along the row of three slicers. The divider sits between the buffer
-and the first slicer and taps both rails there. The rails are not drawn yet, so ``ip/clk_buf.sp``
-carries an estimate of their wiring, and every bench that holds clk_buf sees its slicers at the
-far end.
+clk_buf drives ck0 and ck180 along a channel above the row of three slicers. The divider sits
+between the buffer and the first slicer and taps both rails there. The rails are not drawn yet, so
+``ip/clk_buf.sp`` carries an estimate of their wiring, and every bench that holds clk_buf sees its
+slicers at the far end.
 
 We take each rail as Metal4, 1 um wide, with a vss shield 2 um away on either side. Magic's
 extraction rules for the kit at high resistance and capacitance give the figures below. The
@@ -207,9 +207,9 @@ Stub to a slicer's pin, Metal3, 0.5 x 92 um    10.8 fF, 19 ohm
 
 The rail runs 20 um past the divider and then 153 um, one slicer's width, to each slicer in turn
 (lo, mid, hi), 479 um in all. A slicer's clock pins sit on its sides 92 um below its top edge, so
-each is reached by a stub down the gap between two slicers. A rail then carries 94 fF of wire,
-where the earlier estimate was 40 fF for 200 um. The far end lags the driver by about 5 ps, so
-the netlist holds the rail as RC sections with a node at each tap.
+each is reached by a stub down a narrow gap between neighbouring slicers. A rail then carries 94 fF
+of wire, where the earlier estimate was 40 fF for 200 um. The far end lags the driver by about
+5 ps, so the netlist holds the rail as RC sections with a node at each tap.
 
 The pins load the rail as well. A charge-over-swing run on the extracted slicer
 (``build/extracted/slicer_merged.spice``, outside the benches) gives 17.8 fF on each clock pin at
