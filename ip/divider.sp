@@ -141,8 +141,8 @@ xwo4n ck125 w3 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ the logic's clock root a
 xwo4p ck125 w3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 $ twice the nmos
 
 * divided clock wire-load estimates
-cwe ck500e vss 21f $ wire-load estimate, two demultiplexers
-cweb ck500eb vss 21f $ wire-load estimate, two demultiplexers
+cwe ck500e vss 25f $ wire-load estimate, two demultiplexers
+cweb ck500eb vss 25f $ wire-load estimate, two demultiplexers
 cwo ck500o vss 25f $ wire-load estimate, two demultiplexers
 cwob ck500ob vss 25f $ wire-load estimate, two demultiplexers
 cwq ck250 vss 40f $ wire-load estimate, four demultiplexers and the word-rate stage
@@ -150,9 +150,9 @@ cwqb ck250b vss 40f $ wire-load estimate, four demultiplexers and the word-rate 
 cww ck125 vss 30f $ wire-load estimate, route to the edge of the logic
 
 * Inner wire-load estimates, Metal2 at about 0.2 fF/um (the kit's Magic rules at high C, 0.2 um
-* wide with a neighbour 0.5 um away). The quarter-rate toggle's 4 fF sits on ck500e_pre and
-* ck500eb_pre, which clock it, and no longer on ck500e and ck500eb. Stack nodes (amx, bmy, asy,
-* bsx, qmx, qsy, wmx, wsy) are shared diffusion and carry no wire.
+* wide with a neighbour 0.5 um away). The quarter-rate toggle's wire sits on ck500e_pre and
+* ck500eb_pre, which clock it. Stack nodes (amx, bmy, asy, bsx, qmx, qsy, wmx, wsy) are shared
+* diffusion and carry no wire.
 cwck0 ck0 vss 3f $ wire-load estimate, 15 um to the eight ck0 gates of the half-rate toggle
 cwck180 ck180 vss 3f $ wire-load estimate, 15 um to the eight ck180 gates of the half-rate toggle
 cwrst rst vss 8f $ wire-load estimate, 40 um across the three toggles
