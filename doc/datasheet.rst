@@ -291,11 +291,11 @@ the far end, which is the pessimistic place.
 Every net of the divider carries a wire-load estimate too, Metal2 at about 0.2 fF/um over the
 length the net runs inside the block. A hop to the next stage gets 1 fF, the nets between master
 and slave 2 to 3 fF, rst and rstb 8 fF across the three toggles, and ck500e_pre and ck500eb_pre
-5 fF, since they also clock the quarter-rate toggle. That toggle's share moved off ck500e and
-ck500eb, which keep 21 fF for two demultiplexers. With these loads the first inverters and the
-delay stages are 0.13 um long, and ck500e rises 950 ps after its ck0 edge at slow, 817 ps at
-typical and 724 ps at fast (runs of clk_buf, divider and demultiplexers outside the benches), as
-before.
+5 fF, since they also clock the quarter-rate toggle. The four ck500 pins keep 25 fF each for two
+demultiplexers and their route. With these loads the first inverters and the delay stages are
+0.13 um long, which puts the first demultiplexer stage's sample where it was: its setup and hold
+against the latch decisions are 161.5 and 387.7 ps at slow, 128.0 and 470.2 ps at typical and
+101.4 and 522.5 ps at fast (sim backend, schematic).
 
 Logic
 -----
