@@ -198,7 +198,7 @@ that covers it.
      - ck500e_pre, ck500eb_pre, ck500o_pre, ck500ob_pre and the divider's *_mid nets carried no
        wire load, and the 25 fF that covered the quarter-rate stage stayed on ck500e.
      - rule: schematics are simulated with estimated wire loads
-     - Every net of the divider carries a wire-load estimate, and the quarter-rate stage's moved to
+     - Every net of the divider carries a wire-load estimate, and the quarter-rate stage's load moved to
        ck500e_pre and ck500eb_pre. The first inverters and the delay stages are 0.13 um long, so
        the ck500 pins rise where they did.
      - The back-end bench at every corner, and the model bench's latency search.
