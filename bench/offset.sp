@@ -146,10 +146,11 @@ let residual_resolution = 0.4e-3
 let residual_probes = 24
 
 * Rounds of 1 ns, counted from the first read at trim code 0, at which the sign bit and then
-* bits 4 to 0 are read. The trim settles with about 0.8 ns, so a trial of 16 or 8 codes gets
-* 3.25 ns, one of 4 or 2 codes 2.25 ns and one of a single code 1.25 ns, which leaves each
-* within a fifth of a code. The residual search starts as bit 0 is read.
-compose reads values 0 4 8 11 14 16
+* bits 4 to 0 are read. The steering gates settle to 90 % of a step in 3.3 ns and to 98.75 %
+* in 5.4 ns at slow, so a trial of 16 codes gets 6.25 ns, one of 8 codes 5.25 ns, one of 4 or 2
+* codes 4.25 ns and one of a single code 3.25 ns, which leaves each within a fifth of a code.
+* The residual search starts as bit 0 is read.
+compose reads values 0 7 13 18 23 27
 
 * state of each latch, in the order of names
 let code = vector(6) * 0
@@ -274,8 +275,9 @@ while service < services
     * 2 ns from 250 ps before an even edge. The odd latch is judged 750 ps after the change
     * and the even one 1.25 ns after it, each after its partner has decided at the same
     * input, because 250 ps after a step neither the preamp's output nor the other latch's
-    * kick has settled to a tenth of a millivolt. A latch whose code changed less than 2.2 ns
-    * before the edge is not judged yet, and an interval narrows only if it holds the probe.
+    * kick has settled to a tenth of a millivolt. A latch whose code changed less than 4.2 ns
+    * before the edge is not judged yet, since its last step of one code settles to 95 % by then
+    * at slow, and an interval narrows only if it holds the probe.
     let step = round - search_first
     if step > 0
       let slicer = floor(latch / 2)
@@ -286,7 +288,7 @@ while service < services
       if group = 0 and step - 2 * floor(step / 2) = 0
         let judged = 1
       end
-      if now - 0.75e-9 < changed[latch] + 2.2e-9
+      if now - 0.75e-9 < changed[latch] + 4.2e-9
         let judged = 0
       end
       if judged = 1 and searching[slicer] = 1

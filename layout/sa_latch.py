@@ -62,7 +62,7 @@ BUS = 6.5
 INPUT_X = 1.7
 OUTP_Y = 11.73
 OUTN_Y = 12.47
-SEGMENT_FINGER = 0.75
+SEGMENT_FINGER = 1.25
 
 
 def draw_core(layout):
@@ -147,7 +147,7 @@ def draw_core(layout):
         box(core, "metal2", side * 0.5, BUS - 0.25, side * 2.2, BUS + 0.25)
 
     # steering pair side by side on the split node
-    steer = Mos(core, "nmos", 0.16, 0.5, 8, -2.31, T3)
+    steer = Mos(core, "nmos", 0.16, 0.325, 8, -2.31, T3)
     for i, x in enumerate(steer.strips):
         if i % 2 == 0:
             via(core, x, T3 + 0.25, 1, 2)
