@@ -86,36 +86,37 @@ adds a systematic 4 to 5.5 mV, so the first trim (+-44 to +-50 mV at the latch i
 some mismatch samples at an end code, where the calibration stops with a saturated trim. We
 widened it to reach 4.5 sigma plus the systematic part at every corner, at least +-100 mV at the
 latch input. The attenuator has 10 bars a side instead of 25, which passes 1/6 of the ladders'
-swing instead of 1/13.5, and the segment is 6 um wide instead of 4 um. The wider segment is
-needed because with 4 um the steering pair runs out of current at +-81 mV at fast. The transfer
-compresses towards the end codes, where the pair steers most of the segment's current, but it
-stays monotonic, and the model takes the measured table code by code. On the offset bench the
-trims now end between -13 and +11, with a sigma of 4.4 codes over 216 latches at typical, so
-4.5 sigma and the systematic part take about 22 of the 32 codes each way (``signoff sim
-signoff/pam4rx.toml offset --corner typical --samples 12 --at vcm=0.2`` and so on, schematic
-blocks with the kit's mismatch).
+swing instead of 1/13.5, and the segment is 10 um wide instead of 4 um. The segment sets how
+far the trim reaches, because towards the end codes the steering pair takes nearly all of its
+current. With 4 um the trim stopped at +-81 mV at fast, and with 6 um at +-106 mV, which left
+the fast corner at about 4.2 sigma. A wider segment alone also raises the step at code 0, so
+the steering pair was narrowed from 2 to 1.3 um, which keeps that step within 5 % of the 6 um
+segment's. The transfer still compresses towards the end codes, but it stays monotonic, and
+the model takes the measured table code by code.
 
 ======== ============== ================= ============== ==========================
 Corner   Step at code 0 Range (mV)        Smallest step  Before: step and range
          (mV)                             (mV)           (mV)
 ======== ============== ================= ============== ==========================
-slow     4.8            -127.5 to 126.6   2.1            1.58, -50.0 to 49.4
-typical  4.5            -116.8 to 116.4   1.7            1.49, -47.2 to 46.7
-fast     4.2            -106.4 to 105.9   1.4            1.38, -43.9 to 43.2
+slow     4.9            -136.9 to 136.0   2.2            1.58, -50.0 to 49.4
+typical  4.6            -124.1 to 124.2   1.25           1.49, -47.2 to 46.7
+fast     4.4            -118.2 to 117.2   2.0            1.38, -43.9 to 43.2
 ======== ============== ================= ============== ==========================
 
-The trim at the latch input, from the model bench's own latch sweep of all 64 codes on the
-schematic latch, the worst of 0.2, 0.6 and 1.0 V (``signoff sim signoff/pam4rx.toml model
---corner slow`` and so on, outside CI). The earlier trim's figures are CI's, from the lane bench's
-block runs. The logic trains in 54.4 to 55.0 us at every corner and common mode on these tables.
+The trim at the latch input on the schematic latch, outside CI. The typical row is the model
+bench's own sweep of all 64 codes, the worst of 0.2, 0.6 and 1.0 V (``make model-cases``). The
+slow and fast rows come from the same latch rig run on codes -32 to -30, -3 to 2 and 29 to 31
+at 0.2 V (slow) and 1.0 V (fast), so their smallest step is that of the end codes. The earlier
+trim's figures are CI's, from the lane bench's block runs.
 
 The steering gates keep their 96 fF. Behind 2.2 times the source resistance (8.3 against
 3.7 kohm) they settle with about 1.5 ns instead of 0.8 ns (runs outside the benches). 47 fF would
 have kept 0.8 ns, but the splitter's kick then moved the trip points between the offset bench's
 trim search and its residual search, and the worst residual of 12 samples at typical and 0.2 V
-rose from 4.6 to 6.9 mV. The larger segment leaves the latch's resolve time where it was, 432 to
-434 ps against 436 to 438 ps on the latch bench at slow (``signoff sim signoff/pam4rx.toml latch
---corner slow``, slicer extracted).
+rose from 4.6 to 6.9 mV. The 10 um segment and the narrower steering pair leave the latch's
+resolve time where it was. On the latch rig at slow and 0.2 V it is 324 and 380 ps for +-20 mV
+against 324 and 381 ps with the 6 um segment, and ``signoff run signoff/slicer.toml`` gives 451
+to 453 ps for slicer_resolve at slow on the schematic.
 
 Changes from the published comparator
 -------------------------------------
@@ -651,8 +652,10 @@ The bench also counts the latches whose trim would stop the logic's calibration.
 the highest trim that reads ones at least half the time, then measures that code and the next one
 up and keeps whichever reads nearer half, and it stops with a saturated trim if the search ends
 at +31 or the kept code is -32 or +31. The bench's successive approximation ends on the same code
-as the logic's, but from one trip point it can't tell which of the two codes the logic keeps, so
-a search that ends at -32, +30 or +31 counts as an end code. The row ``offset_end_codes`` (the
+as the logic's. Each bit's trial is read 4 to 7 rounds of 1 ns after it is applied, because the
+trim's steering gates take 3.3 ns to settle to 90 % of a step at slow, and a trial of 16 codes
+gets 6.25 ns. The residual search judges a latch only 4.2 ns after its last change. From one
+trip point the bench can't tell which of the two codes the logic keeps, so a search that ends at -32, +30 or +31 counts as an end code. The row ``offset_end_codes`` (the
 project's own) holds ``end_codes`` at 0 on every sample and common mode.
 
 ``signoff/pam4rx_crossed.toml`` runs the crossings that the locked corners leave out: the
@@ -789,15 +792,11 @@ Known limits
 - The threshold DAC's transfer is not linear. The step near code 0 is 1.44 to 2.14 mV at the
   preamp inputs, and wider codes reach further per code as the input pairs compress. Every code
   from -128 to 127 balances within the measurement's +-0.4 V at every corner (CI, lane).
-- The offset bench's trim search reads each bit from a single decision, and its codes end up to
-  two or three codes from the best one. Its residual therefore grows with the trim's step, which
-  near code 0 is about three times that of the first trim. Over 12 samples at typical the worst
-  residual is 4.6, 4.6 and 5.5 mV at 0.2, 0.6 and 1.0 V, against 2.7 mV before the trim was
-  widened (the same offset runs as under Blocks). The logic's calibration reads 256 samples for
-  each bit and keeps the nearer of two codes.
-- The trims do not reach 4.5 sigma of the whole slicer's offset after the systematic part, so the
-  row trim_reach_sigma is open. The logic bench's case offsets_4sigma, which trains with each
-  latch 4 sigma from the systematic part, stops on a saturated trim and is listed as a known miss.
+- The offset bench's trim search ends on the highest code whose trip point lies below zero, as
+  the logic's own search does, and it does not go on to keep the nearer of that code and the next
+  one up. Its residual therefore lies within one step of zero on one side, and one step at the
+  preamp inputs is 3.3 to 6.2 mV at typical and 0.2 V, where the preamp's gain is lowest. The
+  logic's calibration reads 256 samples for each bit and keeps the nearer of the two codes.
 - The lane runs without mismatch, so its offsets before and after trim show the trim's step and the
   latches' systematic offset only. Mismatch is judged on the offset bench.
 - The channel is a 74 cm board trace with its package (``doc/channel.rst``), and the eye is

@@ -174,6 +174,13 @@ StrongARM latch
      - The splitter's kick on the steering gates moved the trip points between the bench's trim
        search and its residual search.
      - The gates keep 96 fF, 4.6 mV on the same samples.
+   * - On the wider trim the fast corner reached about 4.2 sigma of the whole slicer's offset,
+       short of 4.5 at every common mode.
+     - The 6 um segment's current was nearly all steered to one side at the end codes, so the
+       ends reached +-106 mV at fast against 4.2 mV a code near code 0.
+     - The segment is 10 um and the steering pair 1.3 um instead of 2 um, which gives +-117 mV at
+       fast for a step at code 0 of 4.2 to 4.4 mV (scratch latch sweeps of the model bench's
+       latch rig, schematic latch).
 
 Clocks and back end
 -------------------
@@ -456,6 +463,13 @@ Logic, model and benches
      - clk_buf is listed there as a cell with no layout yet, so signoff holds the row met only on
        the schematic.
      - The row stands in ``signoff/pending`` with its figure until clk_buf and its rails are drawn.
+   * - On the wider trim the offset bench's trim searches ended two or three codes from the
+       logic's code, and the worst residual rose from 2.7 to 5.5 mV.
+     - The bench read each bit 1.25 to 3.25 ns after its trial, written for steering gates that
+       settled with 0.8 ns. Behind the weaker attenuator they take 3.3 ns to 90 % of a step at slow.
+     - The bits are read 7, 6, 5, 5 and 4 rounds apart and the residual search waits 4.2 ns after
+       the last change. On samples 1 and 2 at typical and 0.2 V each search then ends where a
+       residual search one code up or down shows the sign change.
 
 Slicer layout
 -------------
