@@ -6,10 +6,11 @@ import numpy as np
 
 # Sigma of the whole slicer's offset at the preamp inputs, by common mode: the untrimmed trip points
 # of the offset bench (sim offset at typical, 12 mismatch samples at each common mode, schematic
-# blocks), as scripts/offset_spread.py prints them for each common mode alone. The spread is widest
-# at 0.2 V, where only the PMOS pair works. Between these points the sigma is interpolated. The
-# model's cases in tests/cases carry it as offset_sigma, so run make model-cases after changing it.
-SIGMA = ((0.2, 16.81e-3), (0.6, 12.03e-3), (1.0, 13.91e-3))
+# blocks with the 10 um trim segment), as scripts/offset_spread.py prints them for each common mode
+# alone. The spread is widest at 0.2 V, where only the PMOS pair works, and the same bench at fast
+# gives 18.7, 13.4 and 15.4 mV. Between these points the sigma is interpolated. The model's cases
+# in tests/cases carry it as offset_sigma, so run make model-cases after changing it.
+SIGMA = ((0.2, 18.86e-3), (0.6, 13.77e-3), (1.0, 15.96e-3))
 
 # The drawn slicer's systematic offset: the largest latch offset before trim in the CI lane run of
 # commit ccdf493 (5.46 mV at slow, extracted). Every latch there trips on the same side.

@@ -83,4 +83,3 @@ base = "params_typical_vcm0p6.txt"
 run = "offset_reach"
 seed = 22
 offset_sigmas = { hi_e = 4, hi_o = -4, mid_e = -4, mid_o = 4, lo_e = 4, lo_o = -4 }
-miss = "the trim reaches 27.5 mV at the preamp inputs, 2.2 sigma after the systematic part, so hi_e at -45.5 mV ends at code 31 and training fails with code 2"
