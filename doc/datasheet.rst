@@ -81,18 +81,24 @@ segment of the latch's tail and adds it to the integrating nodes, so the trim ac
 latch rather than on its inputs. Code 0 is no trim.
 
 The trim has to cover the whole slicer's offset, not the latch's alone. On the offset bench the
-preamp's mismatch dominates, about 9 to 11 mV sigma at the preamp inputs, and the drawn slicer
-adds a systematic 4 to 5.5 mV, so the first trim (+-44 to +-50 mV at the latch input) ended
-some mismatch samples at an end code, where the calibration stops with a saturated trim. We
-widened it to reach 4.5 sigma plus the systematic part at every corner, at least +-100 mV at the
-latch input. The attenuator has 10 bars a side instead of 25, which passes 1/6 of the ladders'
-swing instead of 1/13.5, and the segment is 10 um wide instead of 4 um. The segment sets how
-far the trim reaches, because towards the end codes the steering pair takes nearly all of its
-current. With 4 um the trim stopped at +-81 mV at fast, and with 6 um at +-106 mV, which left
-the fast corner at about 4.2 sigma. A wider segment alone also raises the step at code 0, so
-the steering pair was narrowed from 2 to 1.3 um, which keeps that step within 5 % of the 6 um
-segment's. The transfer still compresses towards the end codes, but it stays monotonic, and
-the model takes the measured table code by code.
+preamp's mismatch dominates, and the drawn slicer adds a systematic 4 to 5.5 mV, so the first trim
+(+-44 to +-50 mV at the latch input) ended some mismatch samples at an end code, where the
+calibration stops with a saturated trim. We widened it about 2.5 times. The attenuator has 10 bars
+a side instead of 25, which passes 1/6 of the ladders' swing instead of 1/13.5, and the segment is
+10 um wide instead of 4 um. The segment sets how far the trim reaches, because towards the end
+codes the steering pair takes nearly all of its current. With 4 um the trim stopped at +-81 mV at
+fast, and with 6 um at +-106 mV. A wider segment alone also raises the step at code 0, so the
+steering pair was narrowed from 2 to 1.3 um, which keeps that step within 5 % of the 6 um
+segment's. The transfer still compresses towards the end codes, but it stays monotonic, and the
+model takes the measured table code by code.
+
+Note that the segment's current comes out of the latch's tail, so the input pair gets less of it
+and the latch's own offset grows with the segment. With the 10 um segment the whole slicer's sigma
+at the preamp inputs is 18.9, 13.8 and 16.0 mV at 0.2, 0.6 and 1.0 V, against 16.8, 12.0 and
+13.9 mV with 4 um (sim offset typical, 12 samples at each common mode). The trims then reach 4.12
+sigma after the systematic part at fast and 0.6 V, short of the 4.5 that the row
+trim_reach_sigma asks for, and at least 4.68 at slow and typical (``doc/attempts/trim_reach_sigma``).
+No trim search of the offset bench ends at an end code, at typical or at fast.
 
 ======== ============== ================= ============== ==========================
 Corner   Step at code 0 Range (mV)        Smallest step  Before: step and range
@@ -207,7 +213,7 @@ sa_latch        37.7 x 147.1    5,540      407          the two halves mirror im
                                                         mirrored, attenuator's folded bars
                                                         interleaved
 sr_latch        5.3 x 3.4       18         4.8          the two halves mirror images
-slicer          152.7 x 182.4   27,848     1,980        (the whole, with its own wiring)
+slicer          152.7 x 147.1   22,465     1,714        (the whole, with its own wiring)
 =============== =============== ========== ============ ===========================================
 
 Areas and wiring are the figures of ``signoff run signoff/slicer.toml`` (``slicer.area_um2`` and
@@ -217,8 +223,7 @@ trim's two ladders and its attenuator take most of each latch's height. Each of 
 2R bars is drawn as two R bars joined at their far ends, so its rows above and below the ladders
 are half as tall. With the attenuator's 25 straight bars a side the latch was 182.4 um tall and
 the slicer 152.7 x 182.4 um (27,848 um2). With 10 folded bars a side they are 147.1 um tall, and
-the slicer is 152.7 x 147.1 um (22,465 um2, 1,713 fF of wiring), from ``signoff run
-signoff/slicer.toml`` on the drawn slicer, outside CI.
+the slicer is 152.7 x 147.1 um (22,465 um2, 1,714 fF of wiring, CI of ``signoff/slicer.toml``).
 
 .. image:: plots/slicer_layout.png
 
@@ -503,37 +508,41 @@ end.
 Figure (source)                                  slow           typical        fast           Run
 ================================================ ============== ============== ============== ============================
 PRBS7 symbol errors, 127 symbols (extracted)     0              0              0              CI, lane
-Smallest eye at the preamp inputs (mV, extr.)    65.2           66.9           69.3           CI, lane
-Smallest eye width (UI, extracted)               0.564          0.606          0.646          CI, lane
+Smallest eye at the preamp inputs (mV, extr.)    65.2           66.8           69.3           CI, lane
+Smallest eye width (UI, extracted)               0.564          0.606          0.644          CI, lane
 Model eye at the preamp inputs (mV), model       66.9           69.9           71.4           CI, lane
-Model against transistor eye height (%)          2.7            4.6            3.0            CI, lane
-Eye height at the latch inputs, hi, mid, lo      74.5, 77.7,    108.9, 115.1,  98.8, 113.2,   CI, lane
-(mV, extracted)                                  80.4           104.2          90.5
-Sampling margin hi, mid, lo (mV, extracted)      30.7, 34.9,    48.1, 54.6,    45.6, 52.0,    CI, lane
-                                                 37.2           41.0           40.3
-Model sampling margin hi, mid, lo (mV), model    44.8, 40.3,    58.3, 61.9,    56.6, 57.6,    CI, lane
-                                                 44.0           60.2           58.7
-Energy per bit (pJ), termination excluded, extr. 1.05           1.37           1.69           CI, lane
-Trained trims (hi, mid, lo; even, odd)           -4, -4; -4,    -4, -4; -4,    -4, -5; -5,    CI, lane
-                                                 -4; -4, -4     -4; -4, -4     -5; -4, -5
-Latch offsets before trim (mV, extracted)        4.95 to 5.46   3.62 to 4.11   3.82 to 4.75   CI, lane
-Residual offsets under the trained trims (mV)    0.31 to 0.83   -0.32 to 0.67  -0.40 to 0.07  CI, lane
-Trained thresholds (hi, mid, lo)                 51, -1, -51    65, 0, -66     62, -1, -63    CI, lane
+Model against transistor eye height (%)          2.6            4.6            3.0            CI, lane
+Eye height at the latch inputs, hi, mid, lo      74.8, 82.0,    107.5, 116.0,  97.7, 111.8,   CI, lane
+(mV, extracted)                                  81.2           106.9          90.1
+Sampling margin hi, mid, lo (mV, extracted)      31.1, 39.2,    45.0, 57.5,    45.4, 51.7,    CI, lane
+                                                 37.0           44.7           42.8
+Model sampling margin hi, mid, lo (mV), model    44.8, 43.7,    60.1, 62.5,    55.7, 57.2,    CI, lane
+                                                 45.0           56.7           56.4
+Energy per bit (pJ), termination excluded, extr. 1.14           1.47           1.79           CI, lane
+Trained trims (hi, mid, lo; even, odd)           -2, -2; -1,    -2, -2; -2,    -2, -2; -2,    CI, lane
+                                                 -2; -2, -2     -2; -2, -2     -2; -2, -2
+Latch offsets before trim (mV, extracted)        5.46 to 6.50   4.11 to 4.60   4.76 to 5.22   CI, lane
+Residual offsets under the trained trims (mV)    -2.26 to 1.35  -1.30 to       -1.34 to       CI, lane
+                                                                -0.81          -0.87
+Trained thresholds (hi, mid, lo)                 51, 0, -51     66, 1, -65     62, -1, -62    CI, lane
 Threshold DAC step near code 0 (mV, extracted)   2.14           1.49           1.44           CI, lane (codes -16, 16)
 Threshold DAC reach, last balanced codes (mV)    +305 (127),    +226 (127),    +210 (127),    CI, lane
                                                  -309 (-128)    -229 (-128)    -212 (-128)
-Training time (us), 0.2, 0.6 and 1.0 V, model    54.4 to 55.0   55.0 to 55.4   55.0           CI, model
-Margin at 1e-12 (mV), estimate, model            18.2 to 22.6   21.1 to 22.3   22.6 to 24.8   CI, model
+Training time (us), 0.2, 0.6 and 1.0 V, model    54.4 to 55.0   55.0           54.7 to 55.0   CI, model
+Margin at 1e-12 (mV), estimate, model            18.9 to 21.4   19.2 to 21.6   22.4 to 24.7   CI, model
+Trim reach less the systematic part (sigma)      5.55 to 7.25   4.68 to 4.94   4.12 to 4.17   CI, model
 CTLE boost at 1 GHz (dB, schematic)              7.18           6.90           6.54           CI, ctle
 Preamp gain at 1 GHz, 0.2 to 1.0 V (dB, sch.)    -1.03 to -0.30 0.61 to 2.81   1.65 to 4.40   CI, preamp
 Preamp gain spread over common mode (dB, sch.)   0.74           2.20           2.76           CI, preamp
 Preamp peaking up to 4 GHz (dB, schematic)       0              0              0              CI, preamp
 Cross-coupled pair's loop gain at 10 MHz (sch.)  0.097          0.086          0.085          CI, preamp
 Preamp hysteresis, DC sweep up and down (mV)     < 1e-8         < 1e-8         < 1e-8         CI, preamp
-Latch resolve, +-20 mV, 0.2, 1.0 V (ps, extr.)   436, 438       (not run)      (not run)      CI, latch
-Slicer alone, the same (ps, Magic's extraction)  447, 450       301, 301       210, 209       CI of signoff/slicer.toml
+Latch resolve, +-20 mV, 0.2, 1.0 V (ps, extr.)   441, 443       (not run)      (not run)      CI, latch
+Clock edge at the far slicer, 20 to 80 % (ps)    62.3           (not run)      (not run)      CI, latch
+Slicer alone, the same (ps, Magic's extraction)  451, 453       307, 306       214, 213       CI of signoff/slicer.toml
+The slicer bench's far-end clock edge (ps)       63.9           47.5           35.1           CI of signoff/slicer.toml
 Back end, wrong outputs (schematic)              0              0              0              CI, backend
-First demultiplexer stage setup, hold (ps, sch.) 155.7, 401     122.3, 481     94.4, 533      CI, backend
+First demultiplexer stage setup, hold (ps, sch.) 161.5, 388     128.0, 470     101.4, 523     CI, backend
 ================================================ ============== ============== ============== ============================
 
 The eye at the latch inputs is read from each preamp's output difference at its latches' clock
@@ -571,14 +580,14 @@ Group                       Blocks                                     slow   ty
                                                                        pJ/bit pJ/bit  pJ/bit typ.   (mW)
 =========================== ========================================== ====== ======= ====== ====== ===========
 Preamps                     three preamps                              0.544  0.796   1.027  3.18   6
-Latches                     six StrongARM latches with their trims,    0.118  0.136   0.180  0.54   1
+Latches                     six StrongARM latches with their trims,    0.124  0.143   0.175  0.57   1
                             six SR latches
 Threshold DACs              three DACs                                 0.152  0.167   0.180  0.67   0.8
 Bias                        bias block and the 20 uA reference         0.026  0.027   0.029  0.11   0.5
-Clock buffers               clock buffer (clk_buf)                     0.104  0.120   0.137  0.48   3
+Clock buffers               clock buffer (clk_buf)                     0.178  0.203   0.231  0.81   3
 Decoders, demultiplexers    two decoders, four demultiplexers          0.053  0.060   0.068  0.24   2
-Divider                     divider                                    0.056  0.063   0.071  0.25   0.5
-All                                                                    1.053  1.369   1.694  5.48   14
+Divider                     divider                                    0.063  0.071   0.080  0.28   0.5
+All                                                                    1.139  1.468   1.792  5.87   14
 =========================== ========================================== ====== ======= ====== ====== ===========
 
 Every group is under its target, and the receiver draws about two fifths of the budget's 14 mW.
@@ -590,8 +599,11 @@ Schematic against extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The same lane, once with the slicer as schematic (``sim lane C --schematic``, outside CI, three
-corners side by side on an otherwise idle machine) and once extracted (CI). The schematic slicer
-carries no sum-line wiring, since the lane's wiring estimate lives in the preamp bench alone.
+corners side by side on an otherwise idle machine) and once extracted (the CI run of commit
+ccdf493). Both columns are of the design before the wider trim and the clock rails, and they were
+not run again; the extracted lane's present figures are in the Results table. The schematic
+slicer carries no sum-line wiring, since the lane's wiring estimate lives in the preamp bench
+alone.
 
 ====================================== ============ ============ ============= ============ ============= ============
 Figure                                 slow, sch.   slow, extr.  typ., sch.    typ., extr.  fast, sch.    fast, extr.
@@ -630,11 +642,11 @@ before its offset ramps were shortened and the preamp resized, gave a smallest e
 and 70.1 mV at fast, 0.9 to 1.1 mV more, at 1.3 to 1.4 times the CPU time (sim lane C with the
 step changed, outside CI).
 
-The residual offset after trim on the mismatch bench is at most 2.70 mV over 12 fixed-seed
+The residual offset after trim on the mismatch bench is at most 5.48 mV over 12 fixed-seed
 samples at each of 0.2, 0.6 and 1.0 V (CI, offset, on the schematic blocks with the kit's mismatch
-models), each residual found to within 0.4 mV. The logic bench passes every case with no failure,
-and no output of the logic is unknown after reset in Icarus (CI, logic). The case offsets_4sigma,
-added since, is a listed miss (see the known limits).
+models), each residual found to within 0.4 mV, and no trim search of the 216 latches ends at an end
+code. The logic bench passes every case with no failure, the case offsets_4sigma among them, and
+no output of the logic is unknown after reset in Icarus (CI, logic).
 
 Before it trims, the offset bench finds each latch's trip point at trim code 0 and threshold code
 0, bisected over +-64 mV at the preamp inputs to within 1 mV, and prints it as ``offset_hi_e_mv``
@@ -706,8 +718,8 @@ the slicers extracted (CI, lane, typical).
 .. image:: plots/margin_scan.png
 
 The model's margin against sampling phase at typical and 0.6 V, at the trained codes, plain and at
-1e-12 (``make margin-scan`` on the parameter file of ``signoff sim signoff/pam4rx.toml model
---corner typical --at vcm=0.6``).
+1e-12 (``make margin-scan`` on the trained parameter file of the CI model run at typical and
+0.6 V).
 
 Model parameters by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -721,13 +733,15 @@ Parameter                                        slow          typical       fas
 ================================================ ============= ============= =============
 Pulse peak at the preamp inputs, level +1 (mV)   60.7          55.0          49.4
 Preamp DC gain at the lane's common mode         1.24          1.70          1.63
-Preamp pole (GHz), extracted slicer as its load  1.15          1.38          1.59
-Trim step at the latch input (mV)                1.58          1.49          1.38
-Trim range at the latch input (mV)               -50.0 to 49.4 -47.2 to 46.7 -43.9 to 43.2
-Latch resolve at 20 mV (ps), regeneration tau    384, 52.4     264, 34.1     186, 23.2
-First ck0 edge after symbol 0 leaves (ps)        281           248           225
+Preamp pole (GHz), extracted slicer as its load  1.15          1.40          1.66
+Trim step at the latch input, code 0 (mV)        4.87          4.62          4.40
+Trim range at the latch input (mV)               -136.9 to     -124.1 to     -118.2 to
+                                                 136.6         124.4         117.4
+Latch resolve at 20 mV (ps), regeneration tau    380, 53.5     261, 35.2     184, 26.3
+First ck0 edge after symbol 0 leaves (ps)        285           251           229
 Noise at the preamp inputs (mV rms)              1.30          0.97          0.91
-Jitter (ps rms)                                  0.42          0.31          0.22
+Jitter (ps rms)                                  0.32          0.20          0.14
+Offset sigma at the preamp inputs (mV), stated   18.86         13.77         15.96
 Decision to data[15:0] (symbols)                 10            10            10
 ================================================ ============= ============= =============
 
@@ -752,10 +766,10 @@ Known limits
   and -40 C (``doc/attempts/preamp_gain_flatness_crossed``).
 - The back-end bench drives the SR latches from stand-ins for the StrongARM outputs, not from the
   extracted slicer. Next to a threshold the stand-ins decide as late as the latch_resolve row
-  allows (the SR output crosses 500 ps after its clock pin, against the extracted latch's 447 to
-  450 ps at slow), and elsewhere as early as the extracted slicer does at fast with 300 mV in
+  allows (the SR output crosses 500 ps after its clock pin, against the extracted latch's 451 to
+  453 ps at slow), and elsewhere as early as the extracted slicer does at fast with 300 mV in
   (150 ps). Both timings are kept at every corner, so the setup figures at typical and fast are
-  pessimistic. The first demultiplexer stage keeps at least 94 ps of setup and 401 ps of hold,
+  pessimistic. The first demultiplexer stage keeps at least 101 ps of setup and 388 ps of hold,
   against the flip-flop's own 9 ps and 14 ps at slow. At ss, 1.14 V and -40 C, a crossing that
   signoff does not run, the same deck gave 125 ps of setup and no wrong output.
 - The model's one-pole preamp has no overdrive recovery, kickback, clock skew or sampling
@@ -772,10 +786,10 @@ Known limits
   latch alone, driven from ideal sources, and in the lane the latch sits behind the preamp's
   outputs. The difference has not been traced further. A trained trim can therefore overshoot by
   a code or so, and the largest residual in the extracted lanes is 0.83 mV.
-- The extracted latches trip 3.6 to 5.5 mV from zero at the preamp inputs before trim, where the
+- The extracted latches trip 4.1 to 6.5 mV from zero at the preamp inputs before trim, where the
   schematic's trip within 1.2 mV. The StrongARM's outputs still differ by 0.08 fF in their 2.5 fF
   to the supplies and by 0.03 fF in their couplings to the integrating nodes, and each per cent
-  of output imbalance is worth about 1 mV. The trims take it out at -4 or -5, four or five codes
+  of output imbalance is worth about 1 mV. The trims take it out at -1 or -2, one or two codes
   of the range.
 - The StrongARM's input pair and steering pair are drawn side by side, not common-centroid. The
   interleaved pair put intp and intn on wiring 7 % apart, which gave +12 mV of systematic offset,
@@ -797,6 +811,14 @@ Known limits
   one up. Its residual therefore lies within one step of zero on one side, and one step at the
   preamp inputs is 3.3 to 6.2 mV at typical and 0.2 V, where the preamp's gain is lowest. The
   logic's calibration reads 256 samples for each bit and keeps the nearer of the two codes.
+- The trims reach 4.12 sigma of the whole slicer's offset after the systematic part at fast and
+  0.6 V, under the 4.5 of the row trim_reach_sigma. The trim's segment takes its current from the
+  latch's tail, so a wider segment reaches further but also raises the latch's own offset, and a
+  wider input pair lowers the offset but halves the reach (``doc/attempts/trim_reach_sigma``). The
+  row judges the model's trim table, measured on a latch alone, and in the lane a code moves the
+  trip point further than that table says, so the figure is likely pessimistic. No trim of the offset bench's 36 mismatch runs ends at an end
+  code, at typical or at fast, and the logic bench trains with every latch 4 sigma from the
+  systematic part.
 - The lane runs without mismatch, so its offsets before and after trim show the trim's step and the
   latches' systematic offset only. Mismatch is judged on the offset bench.
 - The channel is a 74 cm board trace with its package (``doc/channel.rst``), and the eye is

@@ -5,9 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 the plan and worked concrete cases through it. A second review of the plan added two cases (S1 and
 S2), and a review of the first transistor lane four more (L1 to L4). The cases E1 to E4 were found
 by the runs of the drawn slicer's extraction and of the back end against it, and are kept here
-with the others. A review of the built receiver found B1 to B6, of which B3, B4, B5 and B6 are
-taken up here. B1 (trim range) and B2 (the model at the decision) are still open. The table keeps every finding with its severity, the fix, and the test or run
-that covers it.
+with the others. A review of the built receiver found B1 to B6, of which B1, B3, B4, B5 and B6
+are taken up here, and B2 (the model at the decision) is still open. The table keeps every finding
+with its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,22 @@ that covers it.
        same way would let it hold the extraction.
      - The lane bench's own block runs hold the extracted slicer, and it prints the model's margin
        at 1e-12 on them (model_margin_1e12_mv, with the lane's own offsets) at every corner.
+   * - B1
+     - The offset bench ended the odd mid latch of sample 1 at -32, the bottom trim code, at every
+       common mode, where the logic's calibration stops with a saturated trim. The model and logic
+       benches drew offsets from the latch pair's mismatch alone (3.8 to 5.7 mV sigma), while the
+       whole slicer's spread was about three times that, mostly the preamp's own.
+     - blocks training_time and every PRBS row on such dies
+     - The trim reaches about 2.5 times as far, by an attenuator of 10 bars a side, a 10 um
+       segment and a 1.3 um steering pair, and the latch is 35 um shorter. The offset bench finds
+       each latch's trip point before trim and counts trim searches that end at an end code. The
+       model and logic benches draw offsets with the whole slicer's sigma from that bench
+       (``scripts/slicer_offset.py``). At fast the trims reach 4.12 sigma after the systematic
+       part, short of 4.5 (``doc/attempts/trim_reach_sigma``).
+     - Rows offset_end_codes (every mismatch sample and common mode) and trim_reach_sigma (open,
+       model bench at every corner and common mode) in ``signoff/pam4rx.toml``, the logic bench's
+       case offsets_4sigma, and known-answer tests in ``tests/test_offset_bench.py``,
+       ``tests/test_offset_spread.py`` and ``tests/test_slicer_offset.py``.
    * - B3
      - The cross-coupled pair (mn9, mn10) of the published positive-feedback load had been
        removed, a change beyond the three that the specification names, and the preamp gave -1.0
@@ -195,8 +211,9 @@ that covers it.
        latch's own clock pin. The bench prints the far-end edge and the delay through the buffer,
        with known-answer tests in ``tests/test_latch_bench.py``.
    * - B5
-     - ck500e_pre, ck500eb_pre, ck500o_pre, ck500ob_pre and the divider's *_mid nets carried no
-       wire load, and the 25 fF that covered the quarter-rate stage stayed on ck500e.
+     - ck500e_pre, ck500eb_pre, ck500o_pre, ck500ob_pre and the four delay-stage nets (ck500e_mid
+       and so on) carried no wire load, and the 25 fF that covered the quarter-rate stage stayed
+       on ck500e.
      - rule: schematics are simulated with estimated wire loads
      - Every net of the divider carries a wire-load estimate, and the quarter-rate stage's load moved to
        ck500e_pre and ck500eb_pre. The first inverters and the delay stages are 0.13 um long, so

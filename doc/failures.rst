@@ -431,6 +431,14 @@ Logic, model and benches
        first written into the documents, took 22 min 51 s. An earlier run of commit 4cbad1e,
        whose circuits and benches are the same, took 58 min 18 s on this machine, its tests
        52 min against 17 here, which points to other work sharing its cores.
+   * - CI's length with the offset bench's untrimmed search, the retimed trim search and the
+       clock rails.
+     - The offset bench now bisects each latch's untrimmed trip point before it trims and gives
+       each trim trial up to 6.25 ns to settle, so each sample runs longer than before.
+     - CI took 26 min 5 s on 8 cores (clean clone of commit d285f79, empty HOME, nothing else
+       running). The receiver's configuration took 1241 s for its benches and 240 s for its
+       faults, the crossed one 1533 s, the slicer's 1158 s for its benches and 407 s for DRC, and
+       the tests 1343 s. The crossed configuration's lanes still set CI's length.
    * - The offset bench passed dies on which the logic's calibration stops with a saturated trim.
      - The bench's own trim search has no stop at the end codes, so the odd mid latch of sample 1
        ended at -32 at every common mode with its residual still inside the 10 mV row. The bench

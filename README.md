@@ -35,36 +35,38 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Figure | Value | Limit | From | Run |
 |---|---|---|---|---|
 | PRBS7 symbol errors (127 symbols, 254 bits) on the trained codes | 0 at typical, slow and fast | 0 | slicers extracted | CI, lane |
-| The same at ss, 1.14 V, -40 C and at ff, 1.26 V, 100 C, 0.2 and 1.0 V | 19 and 10 at ss, 0 and 0 at ff | 0 (own row, open) | slicers extracted | CI, crossed lane |
+| The same at ss, 1.14 V, -40 C and at ff, 1.26 V, 100 C, 0.2 and 1.0 V | 7 and 3 at ss, 0 and 0 at ff | 0 (own row, open) | slicers extracted | CI, crossed lane |
 | Smallest eye at the preamp inputs, slow | 65.2 mV, 0.564 UI | at least 50 mV, 0.3 UI | slicers extracted | CI, lane |
-| Smallest sampling margin at the latch inputs (hi, mid, lo) | 30.7, 34.9, 37.2 mV slow; 48.1, 54.6, 41.0 mV typical; 45.6, 52.0, 40.3 mV fast | (printed) | slicers extracted | CI, lane |
-| Eye height at the latch inputs (hi, mid, lo) | 74.5, 77.7, 80.4 mV slow; 108.9, 115.1, 104.2 mV typical; 98.8, 113.2, 90.5 mV fast | (printed) | slicers extracted | CI, lane |
-| Model eye against the transistors | 2.7 % slow, 4.6 % typical, 3.0 % fast | at most 20 % | model and extracted | CI, lane |
-| Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.37 pJ/bit (5.5 mW; preamps 0.80 pJ/bit) | at most 6 pJ/bit | slicers extracted | CI, lane |
+| Smallest sampling margin at the latch inputs (hi, mid, lo) | 31.1, 39.2, 37.0 mV slow; 45.0, 57.5, 44.7 mV typical; 45.4, 51.7, 42.8 mV fast | (printed) | slicers extracted | CI, lane |
+| Eye height at the latch inputs (hi, mid, lo) | 74.8, 82.0, 81.2 mV slow; 107.5, 116.0, 106.9 mV typical; 97.7, 111.8, 90.1 mV fast | (printed) | slicers extracted | CI, lane |
+| Model eye against the transistors | 2.6 % slow, 4.6 % typical, 3.0 % fast | at most 20 % | model and extracted | CI, lane |
+| Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.47 pJ/bit (5.9 mW; preamps 0.80 pJ/bit, clock buffer 0.20 pJ/bit) | at most 6 pJ/bit | slicers extracted | CI, lane |
 | Preamp gain at 1 GHz, 0.2 to 1.0 V | -1.03 dB at slow (smallest), 0.61 dB typical, 1.65 dB fast; -1.18 dB at ss, 1.14 V, -40 C | at least 3 dB (own row, open); 6 dB stretch | schematic | CI, preamp |
 | Preamp cross-coupled pair: loop gain at 10 MHz, hysteresis | 0.078 to 0.122; under 1e-8 mV | under 1 (bench); at most 1 mV (own row) | schematic | CI, preamp and crossed preamp |
-| Latch resolve time, +-20 mV at the slicer input, slow, 0.2 and 1.0 V | 436, 438 ps | at most 500 ps | slicer extracted | CI, latch |
-| The same on the slicer alone, every corner | 447 to 450 ps slow, 301 ps typical, 209 to 210 ps fast | at most 500 ps | Magic's extraction | CI, `signoff/slicer.toml` |
+| Latch resolve time, +-20 mV at the slicer input, slow, 0.2 and 1.0 V, clocked through clk_buf (62 ps edges at the far end) | 441, 443 ps | at most 500 ps | slicer extracted | CI, latch |
+| The same on the slicer alone, every corner | 451 to 453 ps slow, 306 to 307 ps typical, 213 to 214 ps fast | at most 500 ps (open until clk_buf is drawn) | Magic's extraction, schematic clk_buf | CI, `signoff/slicer.toml` |
 | Slicer layout: DRC, LVS, planted missing via | clean, match, caught by LVS | | layout | CI, `signoff/slicer.toml` |
-| Slicer area, wiring capacitance | 152.7 x 182.4 um (27,848 um2), 1,980 fF | | layout | CI, `signoff/slicer.toml` |
-| Training time, reset release to done, 0.2 to 1.0 V | 54.4 to 55.4 us at every corner | at most 200 us | model | CI, model |
-| Margin at 1e-12, estimate with 0.81 to 1.30 mV rms noise and 0.22 to 0.42 ps rms jitter | 18.2 to 24.8 mV | at least 0 (stretch) | model on schematic blocks | CI, model |
-| Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 2.70 mV | at most 10 mV (6 mV stretch) | schematic blocks with mismatch | CI, offset |
-| Offsets of the lane's latches before trim, and residuals under the trained trims | 3.62 to 5.46 mV, -0.40 to 0.83 mV | (printed) | slicers extracted | CI, lane |
+| Slicer area, wiring capacitance | 152.7 x 147.1 um (22,465 um2), 1,714 fF | | layout | CI, `signoff/slicer.toml` |
+| Training time, reset release to done, 0.2 to 1.0 V | 54.4 to 55.0 us at every corner | at most 200 us | model | CI, model |
+| Margin at 1e-12, estimate with 0.81 to 1.30 mV rms noise and 0.15 to 0.32 ps rms jitter | 18.9 to 24.7 mV | at least 0 (stretch) | model on schematic blocks | CI, model |
+| Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 5.48 mV | at most 10 mV (6 mV stretch) | schematic blocks with mismatch | CI, offset |
+| Trim searches ending at an end code (-32, +30, +31), 12 mismatch samples at 0.2, 0.6 and 1.0 V | 0 of 216 | 0 (own row) | schematic blocks with mismatch | CI, offset |
+| Trim reach less the systematic offset, in sigma of the whole slicer's offset (18.9, 13.8, 16.0 mV at 0.2, 0.6, 1.0 V) | 4.12 at fast (smallest), 4.68 typical, 5.55 slow | at least 4.5 (own row, open) | model | CI, model |
+| Offsets of the lane's latches before trim, and residuals under the trained trims | 4.11 to 6.50 mV, -2.26 to 1.35 mV | (printed) | slicers extracted | CI, lane |
 | CTLE boost at 1 GHz, loaded by three preamps | 6.54 dB fast, 6.90 dB typical, 7.18 dB slow | at least 6 dB | schematic | CI, ctle |
 | Preamp gain spread over 0.2 to 1.0 V | 2.76 dB at fast (largest) | at most 3 dB at slow and fast | schematic | CI, preamp |
 | Preamp peaking up to 4 GHz, every common mode | 0 dB at every corner, at most 0.0001 dB at the crossings | at most 1 dB (own row) | schematic | CI, preamp |
 | Preamp gain spread at crossed corners | 2.00 to 3.20 dB (3.20 at ff, 1.26 V, 100 C) | at most 3 dB (open) | schematic | CI, crossed preamp |
 | Back end, wrong outputs for Gray and each obs setting, decisions at the 500 ps latch limit | 0 at every corner | 0 (own row) | schematic | CI, backend |
-| First demultiplexer stage, smallest setup and hold | 94.4 ps (fast), 401 ps (slow) | (printed) | schematic | CI, backend |
+| First demultiplexer stage, smallest setup and hold | 101.4 ps (fast), 387.7 ps (slow) | (printed) | schematic | CI, backend |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | model and RTL | CI, logic |
 | Logic after the stock OpenROAD flow: router violations, worst setup and hold slack at slow and fast with a 5 % derate | 0; 0.727 ns (slow), 0.096 ns (fast) | 0; at least 0, at least 0 | routed logic, OpenRCX parasitics | CI, flow |
 | Logic area | 81,670 um2 of cells at 44 % utilisation, 467 x 467 um die | | routed logic | CI, flow |
-| Lane simulation cost, 20 ps largest step | 0.99 to 1.06 CPU s per simulated bit | | slicers extracted | CI, lane |
+| Lane simulation cost, 20 ps largest step | 0.99 to 1.07 CPU s per simulated bit | | slicers extracted | CI, lane |
 
 CI stands for the bench's run in `.ci/run` on a clean clone (`signoff run` on each configuration).
 The datasheet (`doc/datasheet.rst`) sets the schematic and extracted figures side by side and lists
-the known limits, among them the extracted latches' systematic offset of 4 to 5 mV before trim and
+the known limits, among them the extracted latches' systematic offset of 4 to 6.5 mV before trim and
 the back end's stand-ins for the StrongARM outputs.
 
 The bench's sampling phase is fixed and was centred at typical with the model's margin scan. The
