@@ -680,21 +680,22 @@ extracted in the lanes.
 Figure (source)                                 slow_cold,    slow_cold,    fast_hot,     fast_hot,
                                                 0.2 V         1.0 V         0.2 V         1.0 V
 =============================================== ============= ============= ============= =============
-PRBS7 symbol errors, 127 symbols (extracted)    19            10            0             0
-Sampling margin hi, mid, lo (mV, extracted)     22.7, 39.0,   26.7, 42.5,   32.9, 40.1,   32.1, 43.6,
-                                                20.4          34.1          34.3          30.9
-Eye height at the latch inputs, hi, mid, lo     61.8, 94.0,   71.1, 92.5,   78.4, 81.3,   81.4, 87.3,
-(mV, extracted)                                 49.3          74.0          77.4          80.1
-Model sampling margin hi, mid, lo (mV), model   55.8, 48.2,   53.2, 50.2,   41.5, 41.5,   49.5, 48.4,
-                                                54.3          50.4          40.9          48.5
-Energy per bit (pJ, extracted)                  0.97          1.12          1.44          1.82
+PRBS7 symbol errors, 127 symbols (extracted)    7             3             0             0
+Sampling margin hi, mid, lo (mV, extracted)     27.5, 43.1,   27.6, 43.2,   36.2, 39.3,   32.7, 44.0,
+                                                15.2          35.1          34.3          32.0
+Eye height at the latch inputs, hi, mid, lo     67.0, 96.2,   72.5, 94.1,   79.9, 81.3,   81.9, 91.3,
+(mV, extracted)                                 44.1          74.9          78.0          82.1
+Model sampling margin hi, mid, lo (mV), model   51.6, 52.6,   54.0, 51.4,   38.7, 39.6,   48.9, 50.7,
+                                                54.4          51.8          40.7          48.9
+Energy per bit (pJ, extracted)                  1.05          1.20          1.54          1.91
 =============================================== ============= ============= ============= =============
 
 Over the six crossings the preamp's gain spread over common mode is 2.00 to 3.20 dB (3.20 at
 fast_hot, over the 3 dB row), its smallest gain at 1 GHz -1.18 dB (slow_cold) to 1.94 dB (sf_cold),
 its peaking at most 0.0001 dB, the pair's loop gain 0.078 to 0.122 and its hysteresis under 1e-8
 mV. At slow_cold every error is an outer level next to the opposite one read as the inner level,
-while every latch eye still keeps 20 mV or more at the clock edge. Runs of the extracted slicer
+while every sampling margin at the latch inputs keeps 15 mV or more at the clock edge. The lanes
+made 19 and 10 errors there before the wider trim and the clock rails. Runs of the extracted slicer
 alone (outside the benches) show its decision following its inputs until 37 to 55 ps after the
 clock edge at slow and 57 to 65 ps at slow_cold, so at slow_cold the decision is taken partly on
 the next symbol's transition (``doc/attempts/prbs_crossed``).
@@ -753,11 +754,11 @@ Known limits
   12 dB, and below unity at slow. With the drawn sum lines its gain-bandwidth at slow is about
   1.3 GHz, and the output pole is placed near 1 GHz there for the widest eye at the latches
   rather than for gain. The lane still decides every symbol at every corner, and its smallest
-  sampling margin is 30.7 mV with the slicer extracted (hi slicer, slow), where it was 14.9 mV
+  sampling margin is 31.1 mV with the slicer extracted (hi slicer, slow), where it was 14.9 mV
   without the cross-coupled pair. Three attempts are in ``doc/attempts/preamp_gain_1ghz``.
-- At ss, 1.14 V and -40 C the extracted lane makes 19 symbol errors in 127 with 0.2 V of common
-  mode and 10 with 1.0 V, each an outer level next to the opposite one read as the inner level,
-  although every latch eye keeps 20 mV or more at the clock edge. The StrongARM there still
+- At ss, 1.14 V and -40 C the extracted lane makes 7 symbol errors in 127 with 0.2 V of common
+  mode and 3 with 1.0 V, each an outer level next to the opposite one read as the inner level,
+  although every sampling margin at the latch inputs keeps 15 mV or more at the clock edge. The StrongARM there still
   follows its inputs 57 to 65 ps after the edge, into the next symbol's transition, and neither
   the model nor the bench's fixed clock phase knows it. At ff, 1.26 V and 100 C the lane makes
   no error (``doc/attempts/prbs_crossed``).

@@ -438,7 +438,9 @@ Logic, model and benches
      - CI took 26 min 5 s on 8 cores (clean clone of commit d285f79, empty HOME, nothing else
        running). The receiver's configuration took 1241 s for its benches and 240 s for its
        faults, the crossed one 1533 s, the slicer's 1158 s for its benches and 407 s for DRC, and
-       the tests 1343 s. The crossed configuration's lanes still set CI's length.
+       the tests 1343 s. The crossed configuration's lanes still set CI's length. A second run,
+       of commit 3a5e1fc with the figures of the first written into the documents, took 26 min
+       15 s and printed the same figures.
    * - The offset bench passed dies on which the logic's calibration stops with a saturated trim.
      - The bench's own trim search has no stop at the end codes, so the odd mid latch of sample 1
        ended at -32 at every common mode with its residual still inside the 10 mV row. The bench
