@@ -27,7 +27,7 @@ xpcin intn clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ as the outputs
 xcmp inp inmid vss rhigh w=0.5u l=73.5u b=0 m=1 $ 200 kohm; the two latches' dividers take 3 % off the preamp's DC gain
 xcmn inn inmid vss rhigh w=0.5u l=73.5u b=0 m=1 $ matches xcmp
 xcmc inmid vss cap_cmim w=8u l=8u $ 96 fF holds the segment gate against its own kick
-xseg split inmid tail vss sg13_lv_nmos w=10u l=0.25u ng=8 $ reaches +-117 mV at fast where 6 um stopped at +-106 mV and 4 um at +-81 mV; 0.25 um flattens the step over common mode
+xseg split inmid tail vss sg13_lv_nmos w=10u l=0.25u ng=8 $ reaches +-117 mV at fast where 6 um stopped at +-106 mV and 4 um at +-81 mV, but takes most of the tail from xinp and xinn, so the slicer's offset sigma rose from 16.8 to 18.9 mV at 0.2 V; 0.25 um flattens the step over common mode
 xstp intp steerp split vss sg13_lv_nmos w=1.3u l=0.16u ng=4 $ narrower than the pair so the larger segment leaves the step at code 0 within 5 %; 0.16 um for the flattest step over the corners
 xstn intn steern split vss sg13_lv_nmos w=1.3u l=0.16u ng=4 $ matches xstp
 
