@@ -309,7 +309,10 @@ Logic
 The control logic (``rtl/``, top ``pam4rx_ctrl``) runs on ck125. The falling edge of ck125 takes the
 earlier window of eight symbols into the low half of the word and the rising edge completes it, so
 word[n] = b[n] with symbol 0 earliest. Reset is asserted asynchronously and released through a
-two-flop synchroniser, and training starts by itself after the release.
+two-flop synchroniser, and training starts by itself after the release. The codes are found at
+the temperature and supply of that training, and nothing tracks them afterwards. Training is
+restarted (CONTROL bit 0) once either has moved, because codes trained at 27 C and 1.2 V fail at
+-40 C and 1.26 V.
 
 =================== ========= ==================================================================
 Port                Direction Description

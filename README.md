@@ -35,7 +35,7 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Figure | Value | Limit | From | Run |
 |---|---|---|---|---|
 | PRBS7 symbol errors (127 symbols, 254 bits) on the trained codes | 0 at typical, slow and fast | 0 | slicers extracted | CI, lane |
-| The same at ss, 1.14 V, -40 C and at ff, 1.26 V, 100 C, 0.2 and 1.0 V | 7 and 3 at ss, 0 and 0 at ff | 0 (own row, open) | slicers extracted | CI, crossed lane |
+| The same at ss, 1.14 V, -40 C and at ff, 1.26 V, 100 C, 0.2 and 1.0 V | 7 and 3 at ss, 0 and 0 at ff | 0 (specification, open) | slicers extracted | CI, crossed lane |
 | Smallest eye at the preamp inputs, slow | 65.2 mV, 0.564 UI | at least 50 mV, 0.3 UI | slicers extracted | CI, lane |
 | Smallest sampling margin at the latch inputs (hi, mid, lo) | 31.1, 39.2, 37.0 mV slow; 45.0, 57.5, 44.7 mV typical; 45.4, 51.7, 42.8 mV fast | (printed) | slicers extracted | CI, lane |
 | Eye height at the latch inputs (hi, mid, lo) | 74.8, 82.0, 81.2 mV slow; 107.5, 116.0, 106.9 mV typical; 97.7, 111.8, 90.1 mV fast | (printed) | slicers extracted | CI, lane |
