@@ -480,6 +480,16 @@ Logic, model and benches
      - The bits are read 7, 6, 5, 5 and 4 rounds apart and the residual search waits 4.2 ns after
        the last change. On samples 1 and 2 at typical and 0.2 V each search then ends where a
        residual search one code up or down shows the sign change.
+   * - CI took 33 min 55 s on 8 cores (clean clone of commit 55a7eca, empty HOME) and then 30 min
+       34 s (commit 87b8965), over its 30 min, where commit d285f79 took 26 min 5 s. Circuits,
+       benches and logic are the same in all three.
+     - Not found. Against d285f79 the receiver's benches took 1628 and 1464 s (1241), its faults
+       285 and 251 s (240), the crossed configuration 1981 and 1795 s (1533), the slicer's benches
+       1517 and 1382 s (1158) and its DRC 868 and 274 s (407), and the tests 1672 and 1544 s
+       (1343). No other run of the project shared the machine, and the load from outside it was
+       not recorded. The crossed lanes set CI's length in each run.
+     - Not mended. The crossed lanes run at nice 10 on the cores that the receiver's chain
+       leaves, so a shorter CI needs cheaper lanes or another share of the cores.
 
 Slicer layout
 -------------
