@@ -126,9 +126,12 @@ def draw(layout):
     # because over the p-tap it covered only the qb riser and left qb 8 % heavier than q.
     stack(cell, tap_middle, 0.0, 1, 3, 0.4)
     stack(cell, n_middle, 0.0, 1, 3, 0.4)
+    # The two boxes are wider than 0.39 um and face each other over 1.5 um, so rule M3.e
+    # sets their space at 0.24 um; the vdd box gives up that width on its side.
     vss_right = n_middle + 0.2
-    ports["vdd"] = [sg13.box(cell, "metal3", vss_right - 3.21, -0.75, vss_right - 1.71, 0.75)]
-    ports["vss"] = [sg13.box(cell, "metal3", vss_right - 1.5, -0.75, vss_right, 0.75)]
+    vss_left = vss_right - 1.5
+    ports["vdd"] = [sg13.box(cell, "metal3", vss_right - 3.21, -0.75, vss_left - 0.24, 0.75)]
+    ports["vss"] = [sg13.box(cell, "metal3", vss_left, -0.75, vss_right, 0.75)]
 
     return cell, ports
 
