@@ -515,18 +515,18 @@ Smallest eye at the preamp inputs (mV, extr.)    65.2           66.8           6
 Smallest eye width (UI, extracted)               0.564          0.606          0.644          CI, lane
 Model eye at the preamp inputs (mV), model       66.9           69.9           71.4           CI, lane
 Model against transistor eye height (%)          2.6            4.6            3.0            CI, lane
-Eye height at the latch inputs, hi, mid, lo      74.8, 82.0,    107.5, 116.0,  97.7, 111.8,   CI, lane
-(mV, extracted)                                  81.2           106.9          90.1
-Sampling margin hi, mid, lo (mV, extracted)      31.1, 39.2,    45.0, 57.5,    45.4, 51.7,    CI, lane
-                                                 37.0           44.7           42.8
+Eye height at the latch inputs, hi, mid, lo      74.8, 82.0,    107.5, 115.9,  97.7, 111.8,   CI, lane
+(mV, extracted)                                  81.2           107.0          90.1
+Sampling margin hi, mid, lo (mV, extracted)      31.1, 39.2,    44.8, 57.5,    45.4, 51.7,    CI, lane
+                                                 37.0           44.8           42.9
 Model sampling margin hi, mid, lo (mV), model    44.8, 43.7,    60.1, 62.5,    55.7, 57.2,    CI, lane
                                                  45.0           56.7           56.4
 Energy per bit (pJ), termination excluded, extr. 1.14           1.47           1.79           CI, lane
-Trained trims (hi, mid, lo; even, odd)           -2, -2; -1,    -2, -2; -2,    -2, -2; -2,    CI, lane
+Trained trims (hi, mid, lo; even, odd)           -2, -2; -2,    -2, -2; -2,    -2, -2; -2,    CI, lane
                                                  -2; -2, -2     -2; -2, -2     -2; -2, -2
-Latch offsets before trim (mV, extracted)        5.46 to 6.50   4.11 to 4.60   4.76 to 5.22   CI, lane
-Residual offsets under the trained trims (mV)    -2.26 to 1.35  -1.30 to       -1.34 to       CI, lane
-                                                                -0.81          -0.87
+Latch offsets before trim (mV, extracted)        5.98 to 6.50   4.11 to 4.60   4.76 to 5.22   CI, lane
+Residual offsets under the trained trims (mV)    -2.26 to       -1.30 to       -1.34 to       CI, lane
+                                                 -1.74          -0.81          -0.87
 Trained thresholds (hi, mid, lo)                 51, 0, -51     66, 1, -65     62, -1, -62    CI, lane
 Threshold DAC step near code 0 (mV, extracted)   2.14           1.49           1.44           CI, lane (codes -16, 16)
 Threshold DAC reach, last balanced codes (mV)    +305 (127),    +226 (127),    +210 (127),    CI, lane
@@ -636,8 +636,8 @@ The model's margin at 1e-12 assumes 1.23 to 1.30 mV rms of noise and 0.42 ps rms
 0.97 to 1.16 mV and 0.31 ps at typical, and 0.81 to 1.01 mV and 0.22 ps at fast, all from the noise
 budget of the same run (CI, model). The model bench measures its blocks with the slicer as
 schematic, as the preamp's load and in the DAC's rig. The lane's own block runs hold the extracted
-slicer, and there the margin at 1e-12, with the lane's own offsets, is 23.0 mV at slow, 27.4 mV at
-typical and 28.0 mV at fast (CI, lane), against 18.2 to 24.8 mV on the model bench. Offsets in the
+slicer, and there the margin at 1e-12, with the lane's own offsets, is 24.4 mV at slow, 27.3 mV at
+typical and 27.1 mV at fast (CI, lane), against 18.9 to 24.7 mV on the model bench. Offsets in the
 model bench are drawn from a fixed seed with the whole slicer's sigma.
 
 The lane's transistor runs take 20 ps as their largest time step. Runs of the same lane at 10 ps,
@@ -683,12 +683,12 @@ extracted in the lanes.
 Figure (source)                                 slow_cold,    slow_cold,    fast_hot,     fast_hot,
                                                 0.2 V         1.0 V         0.2 V         1.0 V
 =============================================== ============= ============= ============= =============
-PRBS7 symbol errors, 127 symbols (extracted)    7             3             0             0
-Sampling margin hi, mid, lo (mV, extracted)     27.5, 43.1,   27.6, 43.2,   36.2, 39.3,   32.7, 44.0,
-                                                15.2          35.1          34.3          32.0
-Eye height at the latch inputs, hi, mid, lo     67.0, 96.2,   72.5, 94.1,   79.9, 81.3,   81.9, 91.3,
+PRBS7 symbol errors, 127 symbols (extracted)    7             2             0             0
+Sampling margin hi, mid, lo (mV, extracted)     27.5, 43.1,   31.7, 43.2,   36.2, 39.4,   32.7, 43.9,
+                                                15.2          35.1          34.3          32.1
+Eye height at the latch inputs, hi, mid, lo     67.0, 96.2,   74.9, 94.1,   79.9, 81.5,   82.5, 91.3,
 (mV, extracted)                                 44.1          74.9          78.0          82.1
-Model sampling margin hi, mid, lo (mV), model   51.6, 52.6,   54.0, 51.4,   38.7, 39.6,   48.9, 50.7,
+Model sampling margin hi, mid, lo (mV), model   51.6, 52.6,   50.9, 51.4,   38.7, 39.6,   48.9, 50.7,
                                                 54.4          51.8          40.7          48.9
 Energy per bit (pJ, extracted)                  1.05          1.20          1.54          1.91
 =============================================== ============= ============= ============= =============
@@ -760,7 +760,7 @@ Known limits
   sampling margin is 31.1 mV with the slicer extracted (hi slicer, slow), where it was 14.9 mV
   without the cross-coupled pair. Three attempts are in ``doc/attempts/preamp_gain_1ghz``.
 - At ss, 1.14 V and -40 C the extracted lane makes 7 symbol errors in 127 with 0.2 V of common
-  mode and 3 with 1.0 V, each an outer level next to the opposite one read as the inner level,
+  mode and 2 with 1.0 V, each an outer level next to the opposite one read as the inner level,
   although every sampling margin at the latch inputs keeps 15 mV or more at the clock edge. The StrongARM there still
   follows its inputs 57 to 65 ps after the edge, into the next symbol's transition, and neither
   the model nor the bench's fixed clock phase knows it. At ff, 1.26 V and 100 C the lane makes
@@ -800,8 +800,8 @@ Known limits
   far more than a process gradient can give over the 2.7 um between the halves' centroids.
 - The model bench, which judges training time and the margin at 1e-12, holds no slicer, so its
   preamp and DAC rigs load the preamp with the schematic slicer. The lane bench's own block runs
-  hold the extracted slicer, and there the margin at 1e-12 is 23.0 mV at slow where the model
-  bench gives 18.2 to 22.6 mV. The model bench leaves the slicer out because the planted trim
+  hold the extracted slicer, and there the margin at 1e-12 is 24.4 mV at slow where the model
+  bench gives 18.9 to 21.4 mV. The model bench leaves the slicer out because the planted trim
   fault changes the StrongARM's schematic alone, and signoff refuses an extraction that no longer
   matches its schematic.
 - The offset bench builds its three slicers from the schematic blocks, since 36 runs of three

@@ -228,7 +228,7 @@ with its severity, the fix, and the test or run that covers it.
        and 1.0 V. The residual ramp reads an undecided latch as undecided. The preamp's folding
        sources and cascodes keep 0.90 and 0.79 of the small-signal swing at an outer threshold at
        that crossing, against 0.80 and 0.61. The ff crossing makes no error. At ss and -40 C the
-       extracted lane still makes 7 and 3 errors (19 and 10 before the wider trim and the clock
+       extracted lane still makes 7 and 2 errors (19 and 10 before the wider trim and the clock
        rails) while every sampling margin at the latch inputs keeps 15 mV or more at the clock
        edge, so the decision is lost after the edge (``doc/attempts/prbs_crossed``).
      - ``signoff/pam4rx_crossed.toml``, lane at slow_cold and fast_hot with rows prbs_crossed

@@ -35,10 +35,10 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Figure | Value | Limit | From | Run |
 |---|---|---|---|---|
 | PRBS7 symbol errors (127 symbols, 254 bits) on the trained codes | 0 at typical, slow and fast | 0 | slicers extracted | CI, lane |
-| The same at ss, 1.14 V, -40 C and at ff, 1.26 V, 100 C, 0.2 and 1.0 V | 7 and 3 at ss, 0 and 0 at ff | 0 (specification, open) | slicers extracted | CI, crossed lane |
+| The same at ss, 1.14 V, -40 C and at ff, 1.26 V, 100 C, 0.2 and 1.0 V | 7 and 2 at ss, 0 and 0 at ff | 0 (specification, open) | slicers extracted | CI, crossed lane |
 | Smallest eye at the preamp inputs, slow | 65.2 mV, 0.564 UI | at least 50 mV, 0.3 UI | slicers extracted | CI, lane |
-| Smallest sampling margin at the latch inputs (hi, mid, lo) | 31.1, 39.2, 37.0 mV slow; 45.0, 57.5, 44.7 mV typical; 45.4, 51.7, 42.8 mV fast | (printed) | slicers extracted | CI, lane |
-| Eye height at the latch inputs (hi, mid, lo) | 74.8, 82.0, 81.2 mV slow; 107.5, 116.0, 106.9 mV typical; 97.7, 111.8, 90.1 mV fast | (printed) | slicers extracted | CI, lane |
+| Smallest sampling margin at the latch inputs (hi, mid, lo) | 31.1, 39.2, 37.0 mV slow; 44.8, 57.5, 44.8 mV typical; 45.4, 51.7, 42.9 mV fast | (printed) | slicers extracted | CI, lane |
+| Eye height at the latch inputs (hi, mid, lo) | 74.8, 82.0, 81.2 mV slow; 107.5, 115.9, 107.0 mV typical; 97.7, 111.8, 90.1 mV fast | (printed) | slicers extracted | CI, lane |
 | Model eye against the transistors | 2.6 % slow, 4.6 % typical, 3.0 % fast | at most 20 % | model and extracted | CI, lane |
 | Energy per bit, typical (clocks, divider and DACs in, termination out) | 1.47 pJ/bit (5.9 mW; preamps 0.80 pJ/bit, clock buffer 0.20 pJ/bit) | at most 6 pJ/bit | slicers extracted | CI, lane |
 | Preamp gain at 1 GHz, 0.2 to 1.0 V | -1.03 dB at slow (smallest), 0.61 dB typical, 1.65 dB fast; -1.18 dB at ss, 1.14 V, -40 C | at least 3 dB (own row, open); 6 dB stretch | schematic | CI, preamp |
@@ -52,7 +52,7 @@ ngspice on the drawn slicer's extraction (with the rest of the receiver as schem
 | Residual offset after trim, 12 mismatch samples at 0.2, 0.6 and 1.0 V | at most 5.48 mV | at most 10 mV (6 mV stretch) | schematic blocks with mismatch | CI, offset |
 | Trim searches ending at an end code (-32, +30, +31), 12 mismatch samples at 0.2, 0.6 and 1.0 V | 0 of 216 | 0 (own row) | schematic blocks with mismatch | CI, offset |
 | Trim reach less the systematic offset, in sigma of the whole slicer's offset (18.9, 13.8, 16.0 mV at 0.2, 0.6, 1.0 V) | 4.12 at fast (smallest), 4.68 typical, 5.55 slow | at least 4.5 (own row, open) | model | CI, model |
-| Offsets of the lane's latches before trim, and residuals under the trained trims | 4.11 to 6.50 mV, -2.26 to 1.35 mV | (printed) | slicers extracted | CI, lane |
+| Offsets of the lane's latches before trim, and residuals under the trained trims | 4.11 to 6.50 mV, -2.26 to -0.81 mV | (printed) | slicers extracted | CI, lane |
 | CTLE boost at 1 GHz, loaded by three preamps | 6.54 dB fast, 6.90 dB typical, 7.18 dB slow | at least 6 dB | schematic | CI, ctle |
 | Preamp gain spread over 0.2 to 1.0 V | 2.76 dB at fast (largest) | at most 3 dB at slow and fast | schematic | CI, preamp |
 | Preamp peaking up to 4 GHz, every common mode | 0 dB at every corner, at most 0.0001 dB at the crossings | at most 1 dB (own row) | schematic | CI, preamp |
