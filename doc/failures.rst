@@ -638,12 +638,10 @@ Slicer layout
        after the edge that reaches the next symbol.
      - Open (``signoff/pending``, prbs_crossed).
    * - A KLayout check of rule M3.e found the SR latch's vdd and vss boxes 0.21 um apart in both
-       latches. The kit's deck, which ``signoff run signoff/slicer.toml`` runs, reported no M3.e
-       violation.
-     - Both boxes are 1.5 um wide and face each other over 1.5 um, so the 0.24 um space of M3.e
-       applies, not the 0.21 um of M3.b. The deck's M3.e is a separation between Metal3 and its
-       own wide part, and on this slicer it reports nothing for this pair, where a plain Metal3
-       space check of 0.24 um over runs longer than 1.0 um finds it.
-     - The vdd box ends 0.24 um short of the vss box. A space check of 0.24 um over runs longer
-       than 1.0 um beside a line wider than 0.39 um, run on Metal1 to Metal5 of the slicer, finds
-       no pair.
+       latches, where the kit's deck, which ``signoff run signoff/slicer.toml`` runs, reported
+       nothing.
+     - Both boxes are 1.5 um wide and face each other over 1.5 um, so M3.e's 0.24 um applies, not
+       M3.b's 0.21 um. The deck checks M3.e as a separation between Metal3 and its own wide part,
+       which does not report this pair.
+     - The vdd box ends 0.24 um short of the vss box. A plain space check with each layer's
+       figures (M1.e on Metal1, Mn.e on Metal2 to Metal5) finds no pair left in the slicer.
